@@ -5,9 +5,9 @@ XO1 vdd vss pre out out tail1 ib1 bump_ota
 XO2 vdd vss out vcm lp tail2 ib2 bump_ota
 XO3 vdd vss vcm lp out tail3 ib3 bump_ota
 
-* integrating capacitors, 1 pF plates: C1 plus the 2 pF load equals C2, 13 pF
-XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=11 m=11
-XC2 lp vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=13 m=13
+* integrating capacitors, 1 pF plates: C1 plus the 2 pF load equals C2, 12 pF
+XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=10 m=10
+XC2 lp vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=12 m=12
 
 * estimated wire loads
 CWO out vss 30f

@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := pseudo_res preamp_ota bump_ota bias test_mux sf_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/testctl.spice
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists typical test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# leaf cells
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -q -x -n -s --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o build/netlist --netlist_filename $*.spice $< > build/netlist/$*.log 2>&1
+	grep -q '^\.subckt $* ' $@
+
+# test controller
+build/testctl/testctl.json: rtl/testctl.sv scripts/synth_testctl.ys
+	@mkdir -p build/testctl
+	TMPDIR=/tmp yosys -q -l build/testctl/synth.log -s scripts/synth_testctl.ys
+
+build/netlist/testctl.spice: build/testctl/testctl.json scripts/netlist_spice.py
+	@mkdir -p build/netlist
+	python3 scripts/netlist_spice.py $< $@
+
+# the channel at the typical corner
+typical: netlists
+	signoff sim signoff/channel.toml ac --corner tt --samples 0
+	signoff sim signoff/channel.toml tran --corner tt --samples 0
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@set -e; for config in $(RUNS); do signoff run $$config; done
+
+test: netlists unit signoff
+	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+clean:
+	rm -rf build

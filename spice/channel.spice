@@ -1,0 +1,19 @@
+.subckt channel vdd vss in out iref code0 code1 code2 clk rst_n key atest
+
+XB vdd vss iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
+XP vdd vss vcm in x pre inj tailp ibp preamp
+XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+
+* test path
+XL vdd vss clk rst_n key code0 code1 code2 inj test_en sel0 sel1 sel2 sel3 testctl
+XM vdd vss pre out lp vcm sel0 sel1 sel2 sel3 test_en mux test_mux
+XS vdd vss mux atest isf sf_buffer
+
+* estimated wire loads
+CWV vcm vss 50f
+CWJ inj vss 20f
+CWM mux vss 20f
+CWB tail1 vss 20f
+CWC tail2 vss 20f
+CWD tail3 vss 20f
+.ends
