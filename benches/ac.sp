@@ -1,6 +1,5 @@
 * dapple-band ac: centre frequency, gain at f0, q, biquad peak and tail headroom
-.include $ROOT/benches/fixture.spice
-VKEY key_s 0 0
+.include $ROOT/benches/rest.spice
 VSIG sound 0 dc 0 ac 1
 
 .control

@@ -15,11 +15,17 @@ RC0 code0_s code0 1k
 RC1 code1_s code1 1k
 RC2 code2_s code2 1k
 
-* clock, reset and key through 1 kohm with 5 ns edges
+* clock, reset and key through 1 kohm, with the 1 ns edges of on-chip logic
+* reset is released after three clocks and asserted again at texit
+* ngspice resolves the flip-flops only in the short steps that follow a source
+* edge, so a bench in which the registers must count sharpens the clock edge
 .param tclk = {1 / 32768}
-VCLK clk_s 0 pulse(0 {vdd} {tclk / 2} 5n 5n {tclk / 2 - 5n} {tclk})
+.param tedge = 1n
+.param texit = 1
+VCLK clk_s 0 pulse(0 {vdd} {tclk / 2} {tedge} {tedge} {tclk / 2 - tedge} {tclk})
 RCLK clk_s clk 1k
-VRST rst_s 0 pwl(0 0 {3 * tclk} 0 {3 * tclk + 5n} {vdd})
+VRST rst_s 0 pwl(0 0 {3 * tclk} 0 {3 * tclk + 1n} {vdd} {texit} {vdd} {texit + 1n} 0
++ {texit + 3 * tclk} 0 {texit + 3 * tclk + 1n} {vdd})
 RRST rst_s rst_n 1k
 RKEY key_s key 1k
 

@@ -1,0 +1,74 @@
+* dapple-band hpf: pseudo-resistor corners of in and pre, and the pole of every floating-gate shelf
+.include $ROOT/benches/rest.spice
+VSIG sound 0 dc 0 ac 1
+
+.control
+* signal path, driven from the microphone
+ac dec 20 1m 10k
+
+let front_in = mag(v(in) / v(sound))
+meas ac in_mid find front_in at=1k
+let in_norm = front_in / in_mid
+meas ac corner_in when in_norm=0.70711 rise=1
+
+let front_pre = mag(v(xdut.pre) / v(sound))
+meas ac pre_mid find front_pre at=1k
+let pre_norm = front_pre / pre_mid
+meas ac corner_pre when pre_norm=0.70711 rise=1
+
+* a shelf from 1 to hinf has its pole where the ratio is sqrt((1 + hinf^2) / 2)
+let shelf = mag(v(xdut.xf.xo1.g1) / v(xdut.pre))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
+meas ac pole_o1p when shelf=level fall=1
+let attenuation = 1 / hinf
+
+* out carries almost no signal far below f0, where the tail's coupling swamps the
+* out-side gate, so that gate is read through the pair's differential input
+let shelf = mag((v(xdut.xf.xo1.g1) - v(xdut.xf.xo1.g2)) / (v(xdut.pre) - v(out)))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
+meas ac pole_o1d when shelf=level fall=1
+
+let shelf = mag(v(xdut.xf.xo2.g1) / v(out))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
+meas ac pole_o2p when shelf=level fall=1
+
+let shelf = mag(v(xdut.xf.xo3.g2) / v(xdut.lp))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
+meas ac pole_o3n when shelf=level fall=1
+
+set poles = ( $&corner_in $&corner_pre $&pole_o1p $&pole_o1d $&pole_o2p $&pole_o3n )
+echo "corner_in_hz = $&corner_in"
+echo "corner_pre_hz = $&corner_pre"
+echo "pole_o1p_hz = $&pole_o1p"
+echo "pole_o1d_hz = $&pole_o1d"
+echo "pole_o2p_hz = $&pole_o2p"
+echo "pole_o3n_hz = $&pole_o3n"
+echo "attenuation = $&attenuation"
+
+* gates on vcm carry no signal, so the supply drives them
+alter @vsig[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 20 1m 10k
+
+let shelf = mag(v(xdut.xf.xo2.g2) / v(xdut.vcm))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
+meas ac pole_o2n when shelf=level fall=1
+
+let shelf = mag(v(xdut.xf.xo3.g1) / v(xdut.vcm))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
+meas ac pole_o3p when shelf=level fall=1
+
+echo "pole_o2n_hz = $&pole_o2n"
+echo "pole_o3p_hz = $&pole_o3p"
+
+compose all values $poles $&pole_o2n $&pole_o3p
+let corner_hz = vecmax(all)
+echo "corner_hz = $&corner_hz"
+.endc
+.end

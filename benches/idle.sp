@@ -1,0 +1,16 @@
+* dapple-band idle: supply current with the clock running and test mode off
+.include $ROOT/benches/fixture.spice
+VKEY key_s 0 0
+VSIG sound 0 dc 0
+
+.control
+tran 1u 2.5m 0 2u
+meas tran supply avg i(vdd) from=0.5m to=2.5m
+* IREF is an ideal 100 nA sink fed from vdd through the bias diode: the
+* reference itself is excluded
+let idd_ua = 1e6 * (-supply) - 0.1
+let total_ua = 1e6 * (-supply)
+echo "total_ua = $&total_ua"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

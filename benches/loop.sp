@@ -1,0 +1,70 @@
+* dapple-band loop: preamplifier loop gain by voltage and current injection at the ota output
+.include $ROOT/spice/biquad.spice
+.include $ROOT/benches/mic.spice
+
+VDD vdd 0 {vdd}
+IREF iref 0 100n
+VC0 code0 0 {vdd}
+VC1 code1 0 {vdd}
+VC2 code2 0 0
+VSIG sound 0 dc 0
+XMIC in sound 0 mic
+
+* the preamplifier as in the channel, its loop opened between the ota output and pre
+XB vdd 0 iref code0 code1 code2 0 vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
+XCI0 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI1 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI2 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI3 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI4 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI5 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI6 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI7 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI8 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCI9 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCF pre x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
+XCJ inj x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
+XRF x pre pseudo_res
+XRI in vcm pseudo_res
+XA vdd 0 vcm x drive tailp ibp preamp_ota
+CWX x 0 10f
+CWP pre 0 20f
+
+* injection: series voltage, then shunt current
+VINJ pre drive dc 0 ac 0
+IINJ 0 pre dc 0 ac 0
+
+* real load on pre
+XF vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+XM vdd 0 pre out lp vcm 0 0 0 0 0 mux test_mux
+XS vdd 0 mux atest isf sf_buffer
+CLOAD out 0 2p
+CPAD atest 0 10p
+CWV vcm 0 50f
+CWJ inj 0 20f
+CWM mux 0 20f
+.option gmin=1e-15
+
+.control
+* t = (tv ti - 1) / (tv + ti + 2)
+alter @vinj[acmag] = 1
+ac dec 40 10 100meg
+let tv = -v(drive) / v(pre)
+
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 100meg
+let ti = i(vinj) / (1 - i(vinj))
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase = 180 * cph(loop) / pi
+let low_gain_db = db(loop[0])
+meas ac fcross when loop_mag=1 fall=1
+meas ac phase_cross find loop_phase at=fcross
+let pm_deg = 180 + phase_cross
+let ugf_khz = fcross / 1000
+echo "loop_dc_db = $&low_gain_db"
+echo "ugf_khz = $&ugf_khz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,42 @@
+* dapple-band tran: 25 mV and 40 mV peak at f0, clock running, from the operating point
+.include $ROOT/benches/fixture.spice
+VKEY key_s 0 0
+VSIG sound 0 dc 0 ac 1 sin(0 0 1k)
+
+.control
+set wr_singlescale
+
+* centre frequency and the microphone divider at f0
+ac dec 400 200 5k
+let gain = mag(v(out) / v(in))
+let slope = deriv(gain)
+meas ac fpeak when slope=0
+let divider = mag(v(in) / v(sound))
+meas ac kin find divider at=fpeak
+let fsig = fpeak
+let tstep = 1 / (256 * fpeak)
+let tstop = 7 / fpeak
+let amp25 = 0.025 / kin
+let amp40 = 0.040 / kin
+echo "fsig_hz = $&fsig"
+* reset drops the vectors of the ac plot: keep them as variables
+set fsig = $&fsig
+set tstep = $&tstep
+set tstop = $&tstop
+set amp25 = $&amp25
+set amp40 = $&amp40
+
+* 25 mV peak at the pin
+alter @vsig[sin] = [ 0 $amp25 $fsig ]
+tran $tstep $tstop 0 $tstep
+linearize v(in) v(out)
+wrdata tran25.txt v(in) v(out)
+
+* 40 mV peak at the pin
+reset
+alter @vsig[sin] = [ 0 $amp40 $fsig ]
+tran $tstep $tstop 0 $tstep
+linearize v(in) v(out)
+wrdata tran40.txt v(in) v(out)
+.endc
+.end

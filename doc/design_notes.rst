@@ -1,0 +1,138 @@
+Design notes
+============
+
+Each entry is a failure met while building the channel, its cause and its fix
+or next step. Figures name the bench and corner that made them, and all of
+them come from the schematic with estimated wire loads.
+
+Bias mirrors off by tens of percent
+-----------------------------------
+
+The first bias cell copied iref through single narrow pfet_01v8 devices. The
+legs came out tens of percent away from their ratios, because narrow-width
+threshold shift differs between devices of different widths. Every mirror in
+the bias cell is now built from equal 4 um fingers, so a ratio is a count of
+fingers (the 100 nA master diode is 24 fingers).
+
+Long pfet bin missing at the slow corner
+----------------------------------------
+
+Long diodes and rest-level devices were first drawn at L = 20 um. At the ss
+corner ngspice stopped with a fatal model-bin error for that length. They are
+now L = 16 um, which every corner of the kit covers.
+
+Source follower input range
+---------------------------
+
+The sf_buffer follower drops 0.5 to 0.6 V at its bias current, so a tap below
+about 0.6 V pushes its sink into triode. Every tap rests at vcm (0.77 V at tt),
+so the buffer works for the normal swing, but a tap driven below 0.6 V is read
+low. The follower is biased at 100 nA from the bias cell, half the 200 nA it
+was sized for, which keeps the supply current down in test mode and moves the
+limit by about one UT.
+
+Q below its ratio
+-----------------
+
+The ac bench reads Q = 1.42 at tt where the mirror ratio sets 1.5. The
+floating-gate attenuators are not exactly equal in their loading, and the
+cascode bias legs of each bump OTA take part of its tail. Gain and f0 are set
+by ratios that do not depend on Q, so this is left for the corner work.
+
+Pseudo-resistor corner read single-ended
+----------------------------------------
+
+The first hpf bench read OTA1's out-side floating gate as v(g2)/v(out) and got
+11.5 Hz. Far below f0 the out node barely moves, and the common tail couples
+the other gate's signal into it, so the ratio does not show the attenuator's
+shelf. The bench now reads that gate through the pair's differential input,
+and drives the vcm-side gates with an ac source on the supply in a second run.
+Every floating-gate pole then reads 0.41 to 0.46 Hz at tt and 70 C (hpf).
+
+Noise read a hundred times low
+------------------------------
+
+With the test controller's 133 standard cells in the deck, the operating point
+of a .noise run did not converge. ngspice then fell back to a transient
+operating point without an error, which leaves every floating gate far from
+its DC level, so the OTAs were nearly off. The first noise figure was 0.21 uV,
+with 2 uV rms at the output, less than kT/C of the 12 pF integrators. The same
+deck's .ac found the right operating point, so the fault showed only in the
+noise figure.
+
+The small-signal benches (ac, noise, hpf) now hold the controller in its rest
+state (benches/rest.spice), which is what it does in those analyses, and the
+controller's transistors run in tran, idle and testmode, where it acts. The
+noise bench also compares the gain that .noise used, out over the source at
+1 kHz, with the ac run's, and prints no figure when they differ by more than
+1%. Each small-signal run now takes seconds instead of a minute.
+
+Noise above its limit
+---------------------
+
+The noise bench reads 78.7 uV at slow and 70 C, and 81.5 uV at tt, against
+30 uV. At tt the output carries 813 uV rms from 100 Hz to 10 kHz. A breakdown
+of the .noise contributions at tt (outside CI) gives:
+
+========================================  ==============
+source                                    at out, uV rms
+========================================  ==============
+OTA2 (out to lp)                          575
+OTA3 (lp to out)                          444
+OTA1 (pre to out)                         317
+vcm replica and its sink (bias cell)      170
+preamp OTA                                74
+========================================  ==============
+
+Flicker noise gives 747 uV of the 813 uV. Inside each bump OTA the two nfet
+sinks of the folded cascode (W 3 L 4, in weak inversion) give about two thirds
+of its noise, because a sink in weak inversion has the same gm as the input
+device that it carries, and nfet flicker noise is several times that of the
+pfet pair. OTA2's noise reaches out through the low-pass path of the loop, so
+it is not filtered by the band-pass.
+
+The next steps, in order:
+
+1. Put the folded-cascode sinks and the top mirrors of the bump OTA in strong
+   inversion with long, narrow devices (gm/I about five times lower), and
+   give them more area against flicker noise.
+2. Filter vcm with a pseudo-resistor and a MIM capacitor, so that the
+   replica's noise is cut far below 100 Hz before it reaches the preamplifier
+   and the OTA references.
+3. Enlarge the preamp OTA's nfet sinks the same way.
+4. Only then trade attenuation against linearity, or C against area.
+
+The row stays in signoff/pending with its figure until then.
+
+Microphone data
+---------------
+
+The microphone model needs its capacitance and bias from a cited datasheet of
+a capacitive microphone. No such datasheet was at hand, so benches/mic.spice
+carries placeholder figures (1.5 pF, 0.5 pF of pad and board, no bias), and
+the divider that they set (0.244 at f0) is only an example. The gain rows are
+referred to the input pin, so they do not depend on these figures, but the
+noise and THD levels at the pin do. The item is listed in signoff/pending.
+
+Key and count registers lost bits in ngspice
+--------------------------------------------
+
+The first testmode runs never left normal mode at tt, fast and slow_cold,
+while the same key entered test mode at slow and in a run with a 1 us step
+limit. Traced through the flip-flops, the key register moved some bits two
+places in one clock and the count register later gave inj half periods of 14
+to 23 clocks instead of 16. After a 5 ns clock edge, ngspice solved each
+flip-flop's switching in one or two steps of about 0.5 ns, so a flip-flop could
+take its neighbour's new value in the same edge. Tighter truncation-error
+settings (trtol 0.15, chgtol 1e-16, gear) did not help, and made a run five
+times slower.
+
+Two changes were made. The controller now has a sky130_fd_sc_hd__clkbuf_4 on
+its clock input, inserted by the synthesis script, so every flip-flop sees one
+sharp edge whatever the edge at the pin. The testmode bench, in which the
+registers must shift and count, drives the clock with 0.1 ns edges as on-chip
+logic can. ngspice shortens its steps after each source edge, and with 0.1 ns
+edges those steps resolve the flip-flops. The tran and idle benches, in which
+the registers only hold zeros, keep 1 ns edges, because 0.1 ns edges doubled the
+tran run. The testmode bench also checks that every inj half period in test
+mode is 16 clocks, and prints no figure when one is not.

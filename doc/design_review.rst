@@ -1,0 +1,116 @@
+Design review
+=============
+
+The channel plan was reviewed against the specification before design work,
+by hand calculation of concrete failing cases at the worst corner. Each
+finding below has its fix and the run that covers it. A second review of the
+plan added A1. Figures are from the schematic with estimated wire loads,
+taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
+30 mismatch samples where a row has them) unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With f0 at 0.96 kHz at tt, the slow corner reaches 0.70 kHz, and small
+       unit plates lose another 2% to edge shrink, so mismatch samples fall
+       out of range.
+     - f0 centred at 0.99 kHz on the extracted biquad, C1 and C2 drawn as
+       plates 22.4 um wide, mismatch sigma of 1.5% or less.
+     - Rows f0 and f0_mismatch. Met: 0.922 to 1.144 kHz over corners,
+       0.895 to 1.224 kHz with mismatch.
+   * - R2
+     - high
+     - With G3 larger than G1, lp swings Q times out and OTA3's gates see
+       75 mV, which gives up to 3.6% HD3.
+     - C1 = C2 and G2 = G3, so lp swings no more than out. Attenuation of
+       about 8. At most 31 mV at any pair's gates.
+     - Rows thd (met, 0.49% worst at slow) and thd_40mv (stretch, met,
+       0.30% at tt).
+   * - R3
+     - high
+     - Each floating-gate attenuator is a lag network. Poles of 30 Hz raise
+       the peak by 6 dB at slow, and poles of 100 Hz make the biquad
+       oscillate at fast and 70 C.
+     - Every floating-gate pole at 0.5 Hz or below at fast and 70 C. Every
+       transient starts from its operating point.
+     - Rows gain and hpf_corner. The hpf bench reads every floating-gate
+       pole (0.41 to 0.46 Hz at tt and 70 C). The fast-and-hot crossing at
+       1.62 V has not been run and is listed in signoff/pending.
+   * - R4
+     - high
+     - Plain OTA outputs load the biquad and take up to 1.8 dB off its
+       peak.
+     - Cascoded OTA outputs with G1 at least 100 times the loading of out
+       and lp. The ac bench prints the biquad's own peak.
+     - Rows gain (met, 19.92 to 20.00 dB) and gain_mismatch (met, 19.89 to
+       20.03 dB). Biquad peak -0.02 dB at tt.
+   * - R5
+     - high
+     - PMOS tails run out of headroom at slow_cold and 1.62 V, where the pfet
+       VSG of 0.75 to 0.84 V puts the common source near the supply.
+     - vcm from a replica of the input pairs, bump-pair polarity chosen for
+       headroom, every tail keeps 4 UT + 50 mV. The ac bench prints the
+       drain-source voltage of every tail.
+     - Every row at slow_cold (met). Tail VSD at tt 0.256 V (preamp), 0.226,
+       0.206 and 0.206 V (biquad). The slow-and-cold crossing has not been
+       run and is listed.
+   * - R6
+     - high
+     - Cinj on the input pin shares its charge with Cin, the microphone and
+       the pad, so test mode reads 1.2 dB low.
+     - Cinj on the summing node x (spice/preamp.spice).
+     - Row testmode_gain.
+   * - R7
+     - high
+     - inj resting at 0 V steps pre by 0.18 V on entry, which takes seconds
+       to decay at 0 C and moves the test gain by up to 1.2 dB.
+     - inj tri-stated in normal mode and held at mid-supply. Ten biquad time
+       constants of settling before readback.
+     - Row testmode_gain. The testmode bench prints the DC step of pre on
+       entry (pre_entry_mv) and after the reset exit (pre_exit_mv).
+   * - R8
+     - high
+     - At fast, a fixed 1.024 kHz tone sits on the skirt of the response,
+       where G3 compression and the f0 shift move the test gain by up to
+       0.7 dB.
+     - Fixes of R2 and R7, and A1. Injection of 11.5 mV input equivalent.
+     - Row testmode_gain at fast.
+   * - R9
+     - medium
+     - The biquad gives about 16 uV at slow instead of 10 uV, and
+       floating-gate noise reaches out through OTA2's low-pass path.
+     - C of about 12 pF, floating-gate poles of 0.5 Hz or below, 15 uV
+       budget.
+     - Row noise. Missed, 78.7 uV at slow, listed in signoff/pending. The
+       cause and the next steps are in the design notes.
+   * - R10
+     - medium
+     - A floating gate's ac response is a shelf from 1 to 1/8 with no -3 dB
+       point, so a corner cannot be read there.
+     - The hpf bench reports the pole of each shelf, and the -3 dB corner of
+       in and pre.
+     - Row hpf_corner (met, 0.76 Hz worst at fast and 70 C).
+   * - R11
+     - medium
+     - A fixed divide by 32 puts inj at 0.4 to 0.53 f0 at code 7, where its
+       third harmonic dominates out.
+     - inj at clk / round(128 / (code + 1)) (rtl/testctl.sv).
+     - The logic bench at every code, not built yet and listed.
+   * - A1
+     - high
+     - Injection at a fixed 1.024 kHz, compared with the ac gain at that same
+       frequency, hides an f0 shift. At slow (f0 0.73 kHz, Q 1.5) both read
+       3.2 dB low and the error still reads near 0 dB, so a tester cannot
+       check 20 +- 1.5 dB on a die.
+     - The tester sweeps clk to find the response peak, over 32 times the
+       f0 range (22.4 to 43.2 kHz at code 3). The testmode bench clocks at
+       32 times the corner's f0 and compares with the normal-mode gain at f0.
+     - Row testmode_gain at every corner.

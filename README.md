@@ -1,0 +1,146 @@
+# dapple-band
+
+dapple-band is one analysis channel of a behind-the-ear hearing-aid processor
+on SKY130 (sky130A). A capacitive microphone drives the input pin. A
+capacitive-feedback preamplifier gives 20 dB, and a 1 kHz OTA-C band-pass
+biquad, built from bump-linearised subthreshold OTAs with capacitive input
+attenuation, drives the output into 2 pF. pfet_01v8 mirrors bias every block
+from a 100 nA reference current, and a static three-bit code sets f0. A test
+controller, entered by a serial key, injects a square wave at the
+preamplifier's summing node and routes one internal node to a shared pad
+through an analog mux and a source follower, so that a production tester can
+read the channel's gain on every die.
+
+```
+                                     Cinj (1 unit)
+                                 inj ---||---+
+                                             |
+ mic --- in ---||--- x ---[preamp_ota]--- pre ---[biquad]--- out ---+--- 2 pF
+         |   Cin     |                |           |                |
+         |  (100 u)  +---||---+-pr-+--+          lp           [test_mux]---[sf_buffer]--- atest
+     pseudo_res        Cf (10 u)                              (pre, out, lp, vcm)
+      to vcm
+ iref ---[bias]--- every tail current, vcm, code[2:0] scales the biquad legs
+ clk, rst_n, key, code ---[testctl]--- inj, tap, test_en
+```
+
+Every floating node takes its DC from a pseudo-resistor (a stack of
+back-to-back pfet_01v8 pairs), never from the simulator's gmin, and every
+bench lowers gmin to 1e-15 S.
+
+## Results
+
+Every row of the specification, from `signoff run signoff/channel.toml` on
+2026-12-23 (corners tt, slow, fast and slow_cold, 30 fixed-seed mismatch
+samples a corner where a row has them). Every figure comes from the schematic
+with estimated wire loads. No block is drawn yet, so no figure comes from an
+extracted layout, and the model is not built.
+
+| row | limit | figure | where | source |
+|---|---|---|---|---|
+| f0 | 0.70 to 1.35 kHz | 0.922 to 1.144 kHz | slow to fast | schematic |
+| f0_mismatch | 0.70 to 1.35 kHz | 0.895 to 1.224 kHz | every corner, 30 samples | schematic |
+| gain | 18.5 to 21.5 dB | 19.92 to 20.00 dB | slow_cold to slow | schematic |
+| gain_mismatch | 18.5 to 21.5 dB | 19.89 to 20.03 dB | every corner, 30 samples | schematic |
+| thd | at most 1% | 0.49% worst | slow | schematic |
+| thd_40mv (stretch) | at most 1% | 0.30% worst | tt | schematic |
+| function_typical | 18.5 to 21.5 dB | 19.95 dB | tt | schematic, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.91 to 20.25 dB | every corner | schematic, logic as cell transistors |
+| noise | at most 30 uV | 78.7 uV, not met | slow, 70 C | schematic, .noise estimate |
+| supply_current | at most 6 uA | 2.20 uA | tt | schematic, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | TESTMODE_RANGE | TESTMODE_WHERE | schematic, logic as cell transistors |
+| hpf_corner | at most 100 Hz | 0.76 Hz worst | fast, 70 C | schematic |
+| preamp_stability | at least 45 deg | 85.8 deg worst | fast | schematic |
+| model_f0 | -5 to 5% | not built | | model |
+| dynamic_range (stretch) | at least 60 dB | not built | | model |
+| logic_bench | 0 failures | not built | | Icarus |
+| logic_reset | 0 unknown outputs | not built | | Icarus |
+| flow_violations | 0 | not built | | OpenROAD |
+| slack_slow | at least 0 ns | not built | | OpenROAD |
+| slack_fast | at least 0 ns | not built | | OpenROAD |
+
+Figures at the typical corner (tt, 1.8 V, 27 C), from
+`signoff sim signoff/channel.toml BENCH --corner tt` on the schematic:
+
+| figure | value | bench |
+|---|---|---|
+| f0 | 1.026 kHz (0.99 kHz is the target on the extracted biquad) | ac |
+| gain at f0, out over the input pin | 19.93 dB | ac |
+| Q | 1.42 | ac |
+| biquad peak gain | -0.02 dB | ac |
+| THD at 25 mV peak, at f0 | 0.12% | tran |
+| THD at 40 mV peak, at f0 | 0.30% | tran |
+| noise, 100 Hz to 10 kHz, over the gain at f0 | 81.5 uV (813 uV rms at out) | noise |
+| supply current, reference excluded | 2.20 uA | idle |
+| test-mode gain error | TESTMODE_TT | testmode |
+| DC step of pre on test-mode entry | PRE_ENTRY | testmode |
+| highest pseudo-resistor pole at 70 C | 0.65 Hz (across Cf), floating gates 0.41 to 0.46 Hz | hpf |
+| preamplifier phase margin | 86.0 deg, unity gain at 393 kHz | loop |
+
+The rows that are not met, and every part not built yet, are listed with
+their reasons in [signoff/pending](signoff/pending). The noise figure is 2.6
+times its limit; [doc/design_notes.rst](doc/design_notes.rst) gives its
+breakdown and the next steps. The microphone model carries placeholder
+figures until a microphone datasheet is cited.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| in | input | microphone pin, AC coupled through Cin, DC from a pseudo-resistor to vcm |
+| out | output | band-pass output, DC at vcm, specified into 2 pF |
+| iref | input | 100 nA reference current sunk from the pin, excluded from the supply current |
+| code[2:0] | input, static | f0 code, biquad bias of (code + 1) units, nominal 3'b011 |
+| clk | input | controller clock, 32.768 kHz in normal mode |
+| rst_n | input | active-low reset of the test controller, the only exit from test mode |
+| key | input | serial key, sampled on the rising edge of clk |
+| atest | output | shared analog test pad, high impedance unless test mode is on |
+
+## Test mode
+
+After reset the channel is in normal mode: test_en is low, the mux and the
+follower are off, and inj is held at mid-supply. The tester shifts 16'hA5C3
+into key, most significant bit first, followed by two tap bits (00 pre, 01 out,
+10 lp, 11 vcm), one bit per rising clk edge. test_en is then asserted, the
+selected tap drives atest, and inj toggles between vss and vdd at
+clk / round(128 / (code + 1)), which is clk / 32 at the nominal code.
+
+Because f0 is untrimmed, the tester sweeps clk over 32 times the f0 range,
+22.4 to 43.2 kHz at code 3, and takes the peak of the out fundamental. The
+test-mode gain is that fundamental over (2 VDD / pi) Cinj / Cin, with
+Cin / Cinj = 100 as drawn, and it agrees with the normal-mode gain at f0
+within 0.5 dB. The testmode bench clocks at 32 times the corner's f0, which is
+the sweep's peak, and compares with the ac gain at f0.
+
+## Using it
+
+The project needs these tools on the PATH, with sky130A under `PDK_ROOT`
+(default /opt/pdk): `signoff` (the sign-off command), ngspice, xschem and
+yosys (with read_slang), plus Python 3 with pytest. `signoff run` is the sign-off:
+only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failure is on the pending list.
+
+```
+make typical    # netlists, then the channel at the typical corner (ac and tran)
+make test       # netlists, unit tests, signoff run on every configuration, pending list
+```
+
+`.ci/run` installs pytest and runs `make test`. A whole CI run took
+CI_MINUTES minutes on 8 cores.
+
+| folder | content |
+|---|---|
+| cells/ | xschem leaf cells: pseudo_res, preamp_ota, bump_ota, bias, test_mux, sf_buffer |
+| spice/ | hand-written levels above them: preamp, biquad, channel |
+| rtl/ | the test controller in SystemVerilog |
+| scripts/ | synthesis to sky130_fd_sc_hd and the SPICE netlister for its cells |
+| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop), their fixtures and post-processing |
+| tools/ | the harmonic measurement used by tran and testmode |
+| tests/ | unit tests of the measurements, with their cases in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| doc/ | design review and design notes |
+
+The small-signal benches (ac, noise, hpf, loop) hold the test controller in
+its rest state. The transient benches (tran, idle, testmode) simulate its
+synthesised netlist as the kit's cell transistors.
