@@ -17,13 +17,16 @@ RC2 code2_s code2 1k
 
 * clock, reset and key through 1 kohm, with the 1 ns edges of on-chip logic
 * reset is released after three clocks and asserted again at texit
-* ngspice resolves the flip-flops only in the short steps that follow a source
-* edge, so a bench in which the registers must count sharpens the clock edge
 .param tclk = {1 / 32768}
-.param tedge = 1n
 .param texit = 1
-VCLK clk_s 0 pulse(0 {vdd} {tclk / 2} {tedge} {tedge} {tclk / 2 - tedge} {tclk})
+VCLK clk_s 0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 RCLK clk_s clk 1k
+
+* simulation aid, no part of the channel: breakpoints 0.2 and 1.2 ns after
+* every clock edge make ngspice take short steps while the flip-flops switch,
+* else it can solve a whole shift in one step and a register races through
+VBREAK tick 0 pulse(0 1 {tclk / 2 + 0.2n} 1n 1n {tclk / 2 - 2.2n} {tclk / 2})
+RBREAK tick 0 1k
 VRST rst_s 0 pwl(0 0 {3 * tclk} 0 {3 * tclk + 1n} {vdd} {texit} {vdd} {texit + 1n} 0
 + {texit + 3 * tclk} 0 {texit + 3 * tclk + 1n} {vdd})
 RRST rst_s rst_n 1k

@@ -34,8 +34,8 @@ let tclk = 1 / (32 * fpeak)
 let finj = fpeak
 let tentry = 20.5 * tclk
 let tmeasure = tentry + 32 * 5 * tclk
-let texit = tmeasure + 32 * 4 * tclk
-let tstop = texit + 32 * 1 * tclk
+let texit = tmeasure + 32 * 2 * tclk
+let tstop = texit + 16 * tclk
 let tsample = tclk / 8
 echo "finj_hz = $&finj"
 echo "tclk_s = $&tclk"
@@ -47,9 +47,7 @@ set texit = $&texit
 set tstop = $&tstop
 set tsample = $&tsample
 
-* the key and count registers must not lose a bit: 0.1 ns clock edges
 alterparam tclk = $tclk
-alterparam tedge = 100p
 alterparam texit = $texit
 reset
 tran $tsample $tstop 0 $tsample

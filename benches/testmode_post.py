@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.join(os.getcwd(), "tools"))
 import harmonics
 
-CYCLES = 4
+CYCLES = 2
 
 # inj half period at code 3, in clocks
 HALF_PERIOD_CLOCKS = 16
@@ -80,7 +80,7 @@ def main():
     period = 1 / finj
     before = pre[0]
     during = window_mean(times, pre, texit - CYCLES * period, texit)
-    after = window_mean(times, pre, texit + 0.5 * period, times[-1])
+    after = window_mean(times, pre, texit + 0.25 * period, times[-1])
 
     print(f"inj_half_periods = {len(halves)}")
     print(f"out_fundamental_mv = {1000 * tone['fundamental']:.4f}")

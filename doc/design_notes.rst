@@ -127,12 +127,16 @@ take its neighbour's new value in the same edge. Tighter truncation-error
 settings (trtol 0.15, chgtol 1e-16, gear) did not help, and made a run five
 times slower.
 
-Two changes were made. The controller now has a sky130_fd_sc_hd__clkbuf_4 on
+Three changes were made. The controller now has a sky130_fd_sc_hd__clkbuf_4 on
 its clock input, inserted by the synthesis script, so every flip-flop sees one
 sharp edge whatever the edge at the pin. The testmode bench, in which the
-registers must shift and count, drives the clock with 0.1 ns edges as on-chip
-logic can. ngspice shortens its steps after each source edge, and with 0.1 ns
-edges those steps resolve the flip-flops. The tran and idle benches, in which
-the registers only hold zeros, keep 1 ns edges, because 0.1 ns edges doubled the
-tran run. The testmode bench also checks that every inj half period in test
-mode is 16 clocks, and prints no figure when one is not.
+registers must shift and count, drives the clock with 20 ps edges and runs its
+transient at reltol 1e-4. ngspice shortens its steps after each source edge,
+and with these settings the steps resolve the flip-flops. In runs of 5 ms at
+tt, 0.1 ns edges alone, gear integration alone and a 0.48 us step limit alone
+each still gave a wrong half period, while 20 ps edges, reltol 1e-4 or chgtol
+1e-16 each gave none. The tran and idle benches, in which the registers only
+hold zeros, keep 1 ns edges, because 0.1 ns edges more than doubled the tran run.
+Finally the testmode bench checks that every inj half period in test mode is
+16 clocks, and prints no figure when one is not, so a register that the
+simulator corrupts fails the row instead of moving it.

@@ -47,6 +47,21 @@ def read_library(path):
     return subckts
 
 
+def with_junctions(line):
+    # the library's cells carry no diffusion areas: give each device its own
+    # 0.29 um drain and source, as the analog cells have
+    fields = line.split()
+    if len(fields) < 6 or fields[0][0] not in "xX" or not fields[5].startswith("sky130_fd_pr__"):
+        return line
+    sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+    if "w" not in sizes or any(key in sizes for key in ("ad", "as", "pd", "ps")):
+        return line
+    width = float(sizes["w"].rstrip("u")) * 1e-6
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    return f"{line} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+
+
 def with_children(library, kinds):
     # cells such as the spare-cell macro instantiate other library cells
     ordered = []
@@ -177,7 +192,7 @@ def build(json_path, spice_path, pdk_root):
     lines += instances
     lines += [f".ends {top}", ""]
     for kind in with_children(library, used_cells):
-        lines += library[kind]["lines"]
+        lines += [with_junctions(line) for line in library[kind]["lines"]]
         lines.append("")
 
     directory = os.path.dirname(spice_path)
