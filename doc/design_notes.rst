@@ -118,25 +118,35 @@ Key and count registers lost bits in ngspice
 --------------------------------------------
 
 The first testmode runs never left normal mode at tt, fast and slow_cold,
-while the same key entered test mode at slow and in a run with a 1 us step
-limit. Traced through the flip-flops, the key register moved some bits two
-places in one clock and the count register later gave inj half periods of 14
-to 23 clocks instead of 16. After a 5 ns clock edge, ngspice solved each
-flip-flop's switching in one or two steps of about 0.5 ns, so a flip-flop could
-take its neighbour's new value in the same edge. Tighter truncation-error
-settings (trtol 0.15, chgtol 1e-16, gear) did not help, and made a run five
-times slower.
+while the same key entered test mode at slow. Later runs entered test mode but
+gave inj half periods of 1 to 24 clocks instead of 16, and one tran run at
+fast carried a second tone near 1 kHz. Traced through the key register, a
+flip-flop took its neighbour's new value at the same clock edge. ngspice had
+taken one step of tens of nanoseconds across the edge, in which the clock
+buffer, the first flip-flop and the next flip-flop's data input all switched,
+so the order of events inside the step was lost. The result changed with the
+clock edge rate, the step limit and the corner, and runs of 5 ms at tt showed
+that neither 0.1 ns clock edges, gear integration nor a 0.48 us step limit
+removed it.
 
-Three changes were made. The controller now has a sky130_fd_sc_hd__clkbuf_4 on
-its clock input, inserted by the synthesis script, so every flip-flop sees one
-sharp edge whatever the edge at the pin. The testmode bench, in which the
-registers must shift and count, drives the clock with 20 ps edges and runs its
-transient at reltol 1e-4. ngspice shortens its steps after each source edge,
-and with these settings the steps resolve the flip-flops. In runs of 5 ms at
-tt, 0.1 ns edges alone, gear integration alone and a 0.48 us step limit alone
-each still gave a wrong half period, while 20 ps edges, reltol 1e-4 or chgtol
-1e-16 each gave none. The tran and idle benches, in which the registers only
-hold zeros, keep 1 ns edges, because 0.1 ns edges more than doubled the tran run.
-Finally the testmode bench checks that every inj half period in test mode is
-16 clocks, and prints no figure when one is not, so a register that the
-simulator corrupts fails the row instead of moving it.
+The controller now has a sky130_fd_sc_hd__clkbuf_4 on its clock input,
+inserted by the synthesis script, so every flip-flop sees one sharp edge
+whatever the edge at the pin, and its cells are simulated with estimated
+drain and source areas, as the analog cells are. The transient benches carry
+a source that connects to nothing in the channel and only places breakpoints
+0.2 and 1.2 ns after every clock edge (VBREAK in benches/fixture.spice).
+ngspice shortens its steps after each breakpoint, so it follows the flip-flops
+through their switching. A 5 ms run at tt then gave sixteen clocks for every
+half period, as did the signoff runs at tt, slow and slow_cold, and every tran
+and idle run. The testmode bench also checks that every inj half period in
+test mode is 16 clocks, and prints no figure when one is not, so a register
+that the simulator corrupts fails the row instead of moving it.
+
+At fast (ff, 1.98 V, 0 C) the fix is not enough: inj toggles every clock for
+half of each period, so testmode_gain and testmode_reads_gain have no figure
+there and stay in signoff/pending. At that corner the flip-flops switch
+sooner after the clock edge, between the breakpoints. The next step is to
+place breakpoints every 0.1 ns through the first 1.3 ns after each edge, and
+to check the gate netlist against the RTL in Icarus with the kit's cell
+models, so that a real fault in the netlist is told apart from the
+simulator's.

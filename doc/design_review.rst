@@ -113,4 +113,6 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - The tester sweeps clk to find the response peak, over 32 times the
        f0 range (22.4 to 43.2 kHz at code 3). The testmode bench clocks at
        32 times the corner's f0 and compares with the normal-mode gain at f0.
-     - Row testmode_gain at every corner.
+     - Row testmode_gain at every corner, and the project's own row
+       testmode_reads_gain, which holds the gain read through test mode to
+       18.5 to 21.5 dB at every corner.

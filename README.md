@@ -42,13 +42,14 @@ extracted layout, and the model is not built.
 | f0_mismatch | 0.70 to 1.35 kHz | 0.895 to 1.224 kHz | every corner, 30 samples | schematic |
 | gain | 18.5 to 21.5 dB | 19.92 to 20.00 dB | slow_cold to slow | schematic |
 | gain_mismatch | 18.5 to 21.5 dB | 19.89 to 20.03 dB | every corner, 30 samples | schematic |
-| thd | at most 1% | 0.49% worst | slow | schematic |
-| thd_40mv (stretch) | at most 1% | 0.30% worst | tt | schematic |
+| thd | at most 1% | 0.62% worst | slow | schematic |
+| thd_40mv (stretch) | at most 1% | 0.36% worst | tt | schematic |
 | function_typical | 18.5 to 21.5 dB | 19.95 dB | tt | schematic, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.91 to 20.25 dB | every corner | schematic, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.91 to 20.31 dB | every corner | schematic, logic as cell transistors |
 | noise | at most 30 uV | 78.7 uV, not met | slow, 70 C | schematic, .noise estimate |
-| supply_current | at most 6 uA | 2.20 uA | tt | schematic, logic as cell transistors |
-| testmode_gain | -0.5 to 0.5 dB | TESTMODE_RANGE | TESTMODE_WHERE | schematic, logic as cell transistors |
+| supply_current | at most 6 uA | 2.21 uA | tt | schematic, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | 0.009 to 0.069 dB; no figure at fast, not met | tt, slow, slow_cold | schematic, logic as cell transistors |
+| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 19.93 to 20.07 dB; no figure at fast, not met | tt, slow, slow_cold | schematic, logic as cell transistors |
 | hpf_corner | at most 100 Hz | 0.76 Hz worst | fast, 70 C | schematic |
 | preamp_stability | at least 45 deg | 85.8 deg worst | fast | schematic |
 | model_f0 | -5 to 5% | not built | | model |
@@ -59,8 +60,9 @@ extracted layout, and the model is not built.
 | slack_slow | at least 0 ns | not built | | OpenROAD |
 | slack_fast | at least 0 ns | not built | | OpenROAD |
 
-Figures at the typical corner (tt, 1.8 V, 27 C), from
-`signoff sim signoff/channel.toml BENCH --corner tt` on the schematic:
+Figures at the typical corner (tt, 1.8 V, 27 C), from the same run and from
+`signoff sim signoff/channel.toml BENCH --corner tt` for the figures that no
+row names, all on the schematic:
 
 | figure | value | bench |
 |---|---|---|
@@ -69,18 +71,20 @@ Figures at the typical corner (tt, 1.8 V, 27 C), from
 | Q | 1.42 | ac |
 | biquad peak gain | -0.02 dB | ac |
 | THD at 25 mV peak, at f0 | 0.12% | tran |
-| THD at 40 mV peak, at f0 | 0.30% | tran |
+| THD at 40 mV peak, at f0 | 0.36% | tran |
 | noise, 100 Hz to 10 kHz, over the gain at f0 | 81.5 uV (813 uV rms at out) | noise |
-| supply current, reference excluded | 2.20 uA | idle |
-| test-mode gain error | TESTMODE_TT | testmode |
-| DC step of pre on test-mode entry | PRE_ENTRY | testmode |
+| supply current, reference excluded | 2.21 uA | idle |
+| test-mode gain error | 0.009 dB (19.94 dB read through test mode) | testmode |
+| DC step of pre on test-mode entry, and after the reset exit | 0.06 mV, 0.05 mV | testmode |
 | highest pseudo-resistor pole at 70 C | 0.65 Hz (across Cf), floating gates 0.41 to 0.46 Hz | hpf |
 | preamplifier phase margin | 86.0 deg, unity gain at 393 kHz | loop |
 
 The rows that are not met, and every part not built yet, are listed with
 their reasons in [signoff/pending](signoff/pending). The noise figure is 2.6
-times its limit; [doc/design_notes.rst](doc/design_notes.rst) gives its
-breakdown and the next steps. The microphone model carries placeholder
+times its limit, and at the fast corner the simulated test controller does
+not divide the clock correctly, so the test-mode rows have no figure there.
+[doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
+next steps. The microphone model carries placeholder
 figures until a microphone datasheet is cited.
 
 ## Pins
