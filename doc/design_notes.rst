@@ -122,7 +122,7 @@ while the same key entered test mode at slow. Later runs entered test mode but
 gave inj half periods of 1 to 24 clocks instead of 16, and one tran run at
 fast carried a second tone near 1 kHz. Traced through the key register, a
 flip-flop took its neighbour's new value at the same clock edge. ngspice had
-taken one step of about 100 ns across the edge, in which the clock
+taken one step of tens of nanoseconds across the edge, in which the clock
 buffer, the first flip-flop and the next flip-flop's data input all switched,
 so the order of events inside the step was lost. The result changed with the
 clock edge rate, the step limit and the corner, and runs of 5 ms at tt showed
@@ -133,17 +133,20 @@ The controller now has a sky130_fd_sc_hd__clkbuf_4 on its clock input,
 inserted by the synthesis script, so every flip-flop sees one sharp edge
 whatever the edge at the pin, and its cells are simulated with estimated
 drain and source areas, as the analog cells are. The transient benches carry
-sources that connect to nothing in the channel and only place breakpoints
-(VBREAK1 to VBREAK3 in benches/fixture.spice). ngspice shortens its steps
-after each breakpoint, so it follows the flip-flops through their switching.
-Breakpoints at 0.2 and 1.2 ns after each edge were enough at tt, slow and
-slow_cold, but at fast (ff, 1.98 V, 0 C), where the flip-flops switch sooner,
-inj still toggled every clock for half of each period. Breakpoints every
-0.1 ns from 0.2 to 1.3 ns after each edge gave sixteen clocks for every half
-period in a 5 ms run at fast.
+a source that connects to nothing in the channel and only places breakpoints
+0.2 and 1.2 ns after every clock edge (VBREAK in benches/fixture.spice).
+ngspice shortens its steps after each breakpoint, so it follows the flip-flops
+through their switching. A 5 ms run at tt then gave sixteen clocks for every
+half period, as did the signoff runs at tt, slow and slow_cold, and every tran
+and idle run. The testmode bench also checks that every inj half period in
+test mode is 16 clocks, and prints no figure when one is not, so a register
+that the simulator corrupts fails the row instead of moving it.
 
-The testmode bench also checks that every inj half period in test mode is 16
-clocks, and prints no figure when one is not, so a register that the
-simulator corrupts fails the row instead of moving it. The gate netlist has
-not yet been checked against the RTL in Icarus with the kit's cell models,
-which would tell a real netlist fault apart from the simulator's.
+At fast (ff, 1.98 V, 0 C) the fix is not enough: inj toggles every clock for
+half of each period, so testmode_gain and testmode_reads_gain have no figure
+there and stay in signoff/pending. At that corner the flip-flops switch
+sooner after the clock edge, between the breakpoints. The next step is to
+place breakpoints every 0.1 ns through the first 1.3 ns after each edge, and
+to check the gate netlist against the RTL in Icarus with the kit's cell
+models, so that a real fault in the netlist is told apart from the
+simulator's.
