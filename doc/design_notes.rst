@@ -145,8 +145,12 @@ that the simulator corrupts fails the row instead of moving it.
 At fast (ff, 1.98 V, 0 C) the fix is not enough: inj toggles every clock for
 half of each period, so testmode_gain and testmode_reads_gain have no figure
 there and stay in signoff/pending. At that corner the flip-flops switch
-sooner after the clock edge, between the breakpoints. The next step is to
-place breakpoints every 0.1 ns through the first 1.3 ns after each edge, and
-to check the gate netlist against the RTL in Icarus with the kit's cell
-models, so that a real fault in the netlist is told apart from the
-simulator's.
+sooner after the clock edge, between the breakpoints. Breakpoints every 0.1 ns
+from 0.2 to 1.3 ns after each edge were tried in a full signoff run outside
+CI: the testmode bench then met its row at every corner (0.008 dB at fast,
+0.009 dB at tt, 0.070 dB at slow, 0.010 dB at slow_cold), but each tran run
+took over 23 minutes and the whole run passed 30 minutes, so the change was
+taken back. The next step is to place the dense breakpoints in the testmode
+bench alone, where the registers count, and to check the gate netlist
+against the RTL in Icarus with the kit's cell models, so that a real fault in
+the netlist is told apart from the simulator's.
