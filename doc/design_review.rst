@@ -32,8 +32,8 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        75 mV, which gives up to 3.6% HD3.
      - C1 = C2 and G2 = G3, so lp swings no more than out. Attenuation of
        about 8. At most 31 mV at any pair's gates.
-     - Rows thd (met, 0.49% worst at slow) and thd_40mv (stretch, met,
-       0.30% at tt).
+     - Rows thd (met, 0.62% worst at slow) and thd_40mv (stretch, met,
+       0.36% worst at tt).
    * - R3
      - high
      - Each floating-gate attenuator is a lag network. Poles of 30 Hz raise
@@ -75,14 +75,18 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - inj tri-stated in normal mode and held at mid-supply. Ten biquad time
        constants of settling before readback.
      - Row testmode_gain. The testmode bench prints the DC step of pre on
-       entry (pre_entry_mv) and after the reset exit (pre_exit_mv).
+       entry (pre_entry_mv) and after the reset exit (pre_exit_mv): 0.06 and
+       0.05 mV at tt, 2.4 and 2.7 mV at slow, against 5 mV.
    * - R8
      - high
      - At fast, a fixed 1.024 kHz tone sits on the skirt of the response,
        where G3 compression and the f0 shift move the test gain by up to
        0.7 dB.
      - Fixes of R2 and R7, and A1. Injection of 11.5 mV input equivalent.
-     - Row testmode_gain at fast.
+     - Row testmode_gain at fast, which has no figure yet because the
+       simulated controller does not divide correctly there (listed in
+       signoff/pending). At tt, slow and slow_cold the error is 0.009 to
+       0.069 dB.
    * - R9
      - medium
      - The biquad gives about 16 uV at slow instead of 10 uV, and
