@@ -154,3 +154,19 @@ taken back. The next step is to place the dense breakpoints in the testmode
 bench alone, where the registers count, and to check the gate netlist
 against the RTL in Icarus with the kit's cell models, so that a real fault in
 the netlist is told apart from the simulator's.
+
+THD record not settled at slow
+------------------------------
+
+In the signoff run on the clean clone, the 25 mV tran record at slow (ss,
+1.62 V, 70 C) is still moving in the measured window: the DC level of out
+rises by about 8 mV a cycle (0.662 to 0.693 V over cycles 2 to 6) and the
+peak-to-peak swing falls by about 1% a cycle. The bench reads 0.62% THD at
+25 mV but 0.28% at 40 mV, and 20.31 dB against 20.00 dB from ac, which shows
+that the figure carries this drift as well as the distortion. The row is met,
+but the figure overstates THD at slow. The cause is the floating-gate and
+pseudo-resistor nodes moving away from their operating point once the tone
+starts, with poles of about 0.5 Hz. The record was cut from eight to seven
+cycles to save CI time, which made this worse. The next step is to remove the
+linear drift over the window before the harmonic fit, or to start the tone at
+the bench's own DC level, and to show both figures before changing the bench.
