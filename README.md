@@ -30,8 +30,8 @@ bench lowers gmin to 1e-15 S.
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/channel.toml` on
-2026-12-23 (corners tt, slow, fast and slow_cold, 30 fixed-seed mismatch
+Every row of the specification, from `signoff run signoff/channel.toml` as
+`.ci/run` ran it on a clean clone of commit c1a6477 on 2026-12-23 (corners tt, slow, fast and slow_cold, 30 fixed-seed mismatch
 samples a corner where a row has them). Every figure comes from the schematic
 with estimated wire loads. No block is drawn yet, so no figure comes from an
 extracted layout, and the model is not built.
