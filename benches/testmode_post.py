@@ -14,6 +14,7 @@ HALF_PERIOD_CLOCKS = 16
 # drawn capacitors, in unit plates
 CIN_UNITS = 100
 CINJ_UNITS = 1
+CF_UNITS = 10
 
 
 def figure(text, name):
@@ -60,6 +61,14 @@ def main():
     _, pre = harmonics.read_wrdata(path, 3)
     if times[-1] < texit:
         raise ValueError(f"{path}: record ends at {times[-1]:g} s, before the exit at {texit:g} s")
+
+    # inj must swing pre by VDD Cinj / Cf, else test mode was never entered
+    window = [v for t, v in zip(times, pre) if tentry + 0.25 / finj <= t <= texit]
+    swing = max(window) - min(window) if window else 0.0
+    expected = vdd * CINJ_UNITS / CF_UNITS
+    if swing < 0.5 * expected:
+        raise ValueError(f"pre moved {1000 * swing:.2f} mV peak to peak in test mode, "
+                         f"{1000 * expected:.0f} mV expected: inj did not toggle")
 
     # the divider must have run at exactly 32 clocks a period since entry
     halves = half_periods(times, pre, tentry + 0.25 / finj, texit, tclk)

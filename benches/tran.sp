@@ -1,4 +1,4 @@
-* dapple-band tran: 25 mV and 40 mV peak at f0, clock running, from the operating point
+* dapple-band tran: 25 mV peak at f0 with the clock running and 40 mV peak with it stopped, from the operating point
 .include $ROOT/benches/fixture.spice
 VKEY key_s 0 0
 VSIG sound 0 dc 0 ac 1 sin(0 0 1k)
@@ -32,8 +32,11 @@ tran $tstep $tstop 0 $tstep
 linearize v(in) v(out)
 wrdata tran25.txt v(in) v(out)
 
-* 40 mV peak at the pin
+* 40 mV peak at the pin, with the clock stopped: in normal mode the
+* controller reaches the analog path only through its static outputs, and
+* every clock costs seconds of cell transistors
 reset
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsig[sin] = [ 0 $amp40 $fsig ]
 tran $tstep $tstop 0 $tstep
 linearize v(in) v(out)

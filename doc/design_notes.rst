@@ -107,12 +107,20 @@ The row stays in signoff/pending with its figure until then.
 Microphone data
 ---------------
 
-The microphone model needs its capacitance and bias from a cited datasheet of
-a capacitive microphone. No such datasheet was at hand, so benches/mic.spice
-carries placeholder figures (1.5 pF, 0.5 pF of pad and board, no bias), and
-the divider that they set (0.244 at f0) is only an example. The gain rows are
-referred to the input pin, so they do not depend on these figures, but the
-noise and THD levels at the pin do. The item is listed in signoff/pending.
+The first microphone model carried placeholder figures (1.5 pF, 0.5 pF of
+pad and board, no polarization), because no datasheet of a capacitive
+microphone was at hand. benches/mic.spice now takes 18 pF and a 200 V
+polarization from the Microphone Handbook for the Falcon Range of Microphone
+Products, chapter 5 (Type 4191), sections 5.7 and 5.8, and keeps 0.5 pF of
+pad, bond wire and board as an estimate. The pin now sees 0.80 of the open
+circuit voltage at f0 instead of 0.24.
+
+The gain rows are referred to the pin and did not move (19.93 dB at tt, ac).
+The larger capacitance on in raises the preamplifier's noise gain, the
+capacitance on x over Cf, from about 4.5 to 9.3 (estimated from the drawn
+capacitors), so the noise figure at tt rose from 81.5 to 86.2 uV (noise, tt),
+and the loop's unity-gain frequency fell from 393 to 167 kHz with 88.3 deg of
+phase margin (loop, tt).
 
 Key and count registers lost bits in ngspice
 --------------------------------------------
@@ -142,18 +150,67 @@ and idle run. The testmode bench also checks that every inj half period in
 test mode is 16 clocks, and prints no figure when one is not, so a register
 that the simulator corrupts fails the row instead of moving it.
 
-At fast (ff, 1.98 V, 0 C) the fix is not enough: inj toggles every clock for
-half of each period, so testmode_gain and testmode_reads_gain have no figure
-there and stay in signoff/pending. At that corner the flip-flops switch
-sooner after the clock edge, between the breakpoints. Breakpoints every 0.1 ns
-from 0.2 to 1.3 ns after each edge were tried in a full signoff run outside
-CI: the testmode bench then met its row at every corner (0.008 dB at fast,
-0.009 dB at tt, 0.070 dB at slow, 0.010 dB at slow_cold), but each tran run
-took over 23 minutes and the whole run passed 30 minutes, so the change was
-taken back. The next step is to place the dense breakpoints in the testmode
-bench alone, where the registers count, and to check the gate netlist
-against the RTL in Icarus with the kit's cell models, so that a real fault in
-the netlist is told apart from the simulator's.
+At fast (ff, 1.98 V, 0 C) those two breakpoints were not enough: inj toggled
+every clock for half of each period, because the flip-flops switch sooner
+after the clock edge there, between the breakpoints.
+
+ngspice's default chgtol (1e-14 C) is larger than the charge on a cell's
+inner nodes, so step control ignores them. chgtol=1e-16 with no breakpoint
+source was tried on the testmode bench outside CI, with the microphone of
+the datasheet, and failed at both corners that were run. At fast one inj
+edge came half a clock early, on a falling clock edge (21 minutes). At tt the
+key register lost its first two bits and test mode was never entered (12
+minutes). Further runs of the testmode deck at fast, each with
+chgtol=1e-16, gave these results:
+
+=============================================  =========================  ========
+change                                         inj at fast                minutes
+=============================================  =========================  ========
+trtol=1                                        17-clock half periods      43
+chgtol=1e-17                                   17-clock half periods      28
+5 ns clock edges at the pin                    3 half periods             19
+0.1 ns clock edges at the pin                  16 clocks, 0.0018 dB       22
+=============================================  =========================  ========
+
+0.1 ns clock edges with chgtol=1e-16 then failed at tt in the same way as
+before (the first key bits lost). Runs of 24 clocks at tt that check the key
+register after every edge showed that the result also changes with the
+solver and with whether an .ac analysis ran before the transient, so no
+single option was trusted.
+
+The transient benches now carry breakpoints every 0.1 ns from 0.2 to 1.3 ns
+after each clock edge (VBREAK1 to VBREAK3 in benches/fixture.spice, sources
+that connect to nothing in the channel), without the chgtol change. The
+testmode bench then divided correctly at every corner (fast 0.0017 dB, tt
+0.0036 dB, slow 0.0645 dB, slow_cold 0.0025 dB), in 22 to 30 minutes a run on one core. The
+testmode bench also checks that pre swings by VDD Cinj / Cf in test mode, and
+prints no figure when it does not, so a key that the simulator drops fails
+the row with a plain message. The gate netlist has not been checked against
+the RTL in Icarus yet, and the simulator's sensitivity means that a change of
+the analog path can still upset the controller in a run. The divider and
+swing checks make such a run fail rather than report a figure.
+
+Transient benches and the controller's clock
+--------------------------------------------
+
+Every clock costs seconds of one core, because ngspice takes short steps
+through every cell at each edge (idle with chgtol=1e-16 at tt: 2.5 ms in 5.7
+minutes). With chgtol=1e-16, the tran bench at slow_cold took 28.5 minutes
+with the clock running through both tones, close to the 30-minute limit of
+one run.
+
+In normal mode the controller reaches the analog path only through its
+static outputs (test_en and sel low, the inj driver off), and the bench's
+supply is ideal, so the clock cannot move the analog figures. The 40 mV
+tone, which feeds only the stretch row thd_40mv, now runs with the clock
+stopped, and the 25 mV tone, which the function rows read, keeps it running.
+At slow_cold, with chgtol=1e-16 in both runs, the two versions gave the same
+figures (thd_pct 0.1296%, gain_db 19.908 dB, thd40_pct 0.3124% clocked
+against 0.3121% stopped), and the bench took 16.2 minutes instead of 28.5.
+With the breakpoint sources that the transient benches now use, the tran
+bench at slow_cold ran past the 30-minute limit of one run outside CI (with
+five other runs on the machine), so tran and testmode now allow 60 and 45
+minutes in signoff/channel.toml.
 
 THD record not settled at slow
 ------------------------------

@@ -4,7 +4,7 @@ Design review
 The channel plan was reviewed against the specification before design work,
 by hand calculation of concrete failing cases at the worst corner. Each
 finding below has its fix and the run that covers it. A second review of the
-plan added A1. Figures are from the schematic with estimated wire loads,
+plan added A1, and the review of the first channel added L4 and L6. Figures are from the schematic with estimated wire loads,
 taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
 30 mismatch samples where a row has them) unless the entry says otherwise.
 
@@ -83,10 +83,9 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        where G3 compression and the f0 shift move the test gain by up to
        0.7 dB.
      - Fixes of R2 and R7, and A1. Injection of 11.5 mV input equivalent.
-     - Row testmode_gain at fast, which has no figure yet because the
-       simulated controller does not divide correctly there (listed in
-       signoff/pending). At tt, slow and slow_cold the error is 0.009 to
-       0.069 dB.
+     - Row testmode_gain at every corner. Met in the testmode runs outside
+       CI with the breakpoint sources of the transient benches: 0.0017 dB at
+       fast, 0.0036 dB at tt, 0.0645 dB at slow, 0.0025 dB at slow_cold.
    * - R9
      - medium
      - The biquad gives about 16 uV at slow instead of 10 uV, and
@@ -120,3 +119,21 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - Row testmode_gain at every corner, and the project's own row
        testmode_reads_gain, which holds the gain read through test mode to
        18.5 to 21.5 dB at every corner.
+   * - L4
+     - high
+     - The simulated controller raced at fast: ngspice stepped across the
+       cells' switching and inj toggled on a falling clock edge, or the key
+       register lost bits, so test mode had no figure there.
+     - Breakpoints every 0.1 ns from 0.2 to 1.3 ns after each clock edge.
+       The plan's chgtol=1e-16 without breakpoints was run and failed at
+       fast and at tt (design notes, key and count registers). The testmode
+       bench fails its row when inj does not swing pre or when a half period
+       is not 16 clocks.
+     - Rows testmode_gain and testmode_reads_gain at every corner.
+   * - L6
+     - medium
+     - The microphone model carried placeholder figures.
+     - 18 pF and 200 V from the Microphone Handbook for the Falcon Range of
+       Microphone Products, chapter 5 (Type 4191), sections 5.7 and 5.8, in
+       benches/mic.spice.
+     - Every bench that includes the microphone.

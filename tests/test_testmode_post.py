@@ -98,6 +98,15 @@ def test_wrong_divider_fails(tmp_path):
     assert "half periods" in result.stderr
 
 
+def test_no_entry_fails(tmp_path):
+    # key not taken: pre stays at its rest level with a trace of noise
+    def halves(elapsed):
+        return 0.77 + 1e-6 * math.sin(2 * math.pi * elapsed / (3.3 * TCLK))
+    result = run(folder(tmp_path, 0.18, 0.0001, 20.0, halves))
+    assert result.returncode != 0
+    assert "did not toggle" in result.stderr
+
+
 def test_missing_record_fails(tmp_path):
     amplitude = 10 * (2 * VDD / math.pi) / 100
     path = folder(tmp_path, 0.18, amplitude, 20.0)

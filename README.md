@@ -84,8 +84,9 @@ their reasons in [signoff/pending](signoff/pending). The noise figure is 2.6
 times its limit, and at the fast corner the simulated test controller does
 not divide the clock correctly, so the test-mode rows have no figure there.
 [doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
-next steps. The microphone model carries placeholder
-figures until a microphone datasheet is cited.
+next steps. The microphone model takes 18 pF and a 200 V
+polarization from the Microphone Handbook for the Falcon Range of Microphone
+Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
 
 ## Pins
 
@@ -147,4 +148,8 @@ make test       # netlists, unit tests, signoff run on every configuration, pend
 
 The small-signal benches (ac, noise, hpf, loop) hold the test controller in
 its rest state. The transient benches (tran, idle, testmode) simulate its
-synthesised netlist as the kit's cell transistors.
+synthesised netlist as the kit's cell transistors. The tran bench runs its
+25 mV tone, which the function rows read, with the clock running, and its
+40 mV tone, which only the stretch row thd_40mv reads, with the clock
+stopped, because a clocked record costs seconds of cell transistors a clock
+(doc/design_notes.rst, transient benches and the controller's clock).
