@@ -70,9 +70,10 @@ noise bench also compares the gain that .noise used, out over the source at
 Noise above its limit
 ---------------------
 
-The noise bench reads 78.7 uV at slow and 70 C, and 81.5 uV at tt, against
-30 uV. At tt the output carries 813 uV rms from 100 Hz to 10 kHz. A breakdown
-of the .noise contributions at tt (outside CI) gives:
+With the first microphone model the noise bench read 78.7 uV at slow and
+70 C, and 81.5 uV at tt, against 30 uV (84.0 and 86.2 uV with the datasheet's
+microphone). At tt the output then carried 813 uV rms from 100 Hz to 10 kHz.
+A breakdown of the .noise contributions at tt (outside CI) gave:
 
 ========================================  ==============
 source                                    at out, uV rms
@@ -118,7 +119,8 @@ circuit voltage at f0 instead of 0.24.
 The gain rows are referred to the pin and did not move (19.93 dB at tt, ac).
 The larger capacitance on in raises the preamplifier's noise gain, the
 capacitance on x over Cf, from about 4.5 to 9.3 (estimated from the drawn
-capacitors), so the noise figure at tt rose from 81.5 to 86.2 uV (noise, tt),
+capacitors), so the noise figure rose from 81.5 to 86.2 uV at tt (noise, tt)
+and from 78.7 to 84.0 uV at slow (CI run of commit a3e5163),
 and the loop's unity-gain frequency fell from 393 to 167 kHz with 88.3 deg of
 phase margin (loop, tt).
 
@@ -210,7 +212,12 @@ against 0.3121% stopped), and the bench took 16.2 minutes instead of 28.5.
 With the breakpoint sources that the transient benches now use, the tran
 bench at slow_cold ran past the 30-minute limit of one run outside CI (with
 five other runs on the machine), so tran and testmode now allow 60 and 45
-minutes in signoff/channel.toml.
+minutes in signoff/channel.toml. In the CI run of commit a3e5163 the 40 mV
+tone at fast still took 11 minutes with the clock stopped, because the
+breakpoint sources keep placing breakpoints after every clock period, and the
+whole CI run took 40 minutes against the 30 that it aims at. The next step is
+to stop the breakpoint sources with the clock for the 40 mV tone, which has
+not been run yet.
 
 THD record not settled at slow
 ------------------------------

@@ -92,7 +92,7 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        floating-gate noise reaches out through OTA2's low-pass path.
      - C of about 12 pF, floating-gate poles of 0.5 Hz or below, 15 uV
        budget.
-     - Row noise. Missed, 78.7 uV at slow, listed in signoff/pending. The
+     - Row noise. Missed, 84.0 uV at slow, listed in signoff/pending. The
        cause and the next steps are in the design notes.
    * - R10
      - medium

@@ -31,7 +31,7 @@ bench lowers gmin to 1e-15 S.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit c1a6477 on 2026-12-23 (corners tt, slow, fast and slow_cold, 30 fixed-seed mismatch
+`.ci/run` ran it on a clean clone of commit a3e5163 on 2026-12-23 (corners tt, slow, fast and slow_cold, 30 fixed-seed mismatch
 samples a corner where a row has them). Every figure comes from the schematic
 with estimated wire loads. No block is drawn yet, so no figure comes from an
 extracted layout, and the model is not built.
@@ -42,16 +42,16 @@ extracted layout, and the model is not built.
 | f0_mismatch | 0.70 to 1.35 kHz | 0.895 to 1.224 kHz | every corner, 30 samples | schematic |
 | gain | 18.5 to 21.5 dB | 19.92 to 20.00 dB | slow_cold to slow | schematic |
 | gain_mismatch | 18.5 to 21.5 dB | 19.89 to 20.03 dB | every corner, 30 samples | schematic |
-| thd | at most 1% | 0.62% worst | slow | schematic |
-| thd_40mv (stretch) | at most 1% | 0.36% worst | tt | schematic |
-| function_typical | 18.5 to 21.5 dB | 19.95 dB | tt | schematic, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.91 to 20.31 dB | every corner | schematic, logic as cell transistors |
-| noise | at most 30 uV | 78.7 uV, not met | slow, 70 C | schematic, .noise estimate |
+| thd | at most 1% | 0.53% worst | slow | schematic |
+| thd_40mv (stretch) | at most 1% | 0.31% worst | slow_cold | schematic, clock stopped |
+| function_typical | 18.5 to 21.5 dB | 19.94 dB | tt | schematic, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.91 to 20.17 dB | every corner | schematic, logic as cell transistors |
+| noise | at most 30 uV | 84.0 uV, not met | slow, 70 C | schematic, .noise estimate |
 | supply_current | at most 6 uA | 2.21 uA | tt | schematic, logic as cell transistors |
-| testmode_gain | -0.5 to 0.5 dB | 0.009 to 0.069 dB; no figure at fast, not met | tt, slow, slow_cold | schematic, logic as cell transistors |
-| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 19.93 to 20.07 dB; no figure at fast, not met | tt, slow, slow_cold | schematic, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | 0.002 to 0.065 dB | every corner | schematic, logic as cell transistors |
+| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 19.92 to 20.07 dB | every corner | schematic, logic as cell transistors |
 | hpf_corner | at most 100 Hz | 0.76 Hz worst | fast, 70 C | schematic |
-| preamp_stability | at least 45 deg | 85.8 deg worst | fast | schematic |
+| preamp_stability | at least 45 deg | 88.0 deg worst | fast | schematic |
 | model_f0 | -5 to 5% | not built | | model |
 | dynamic_range (stretch) | at least 60 dB | not built | | model |
 | logic_bench | 0 failures | not built | | Icarus |
@@ -70,19 +70,18 @@ row names, all on the schematic:
 | gain at f0, out over the input pin | 19.93 dB | ac |
 | Q | 1.42 | ac |
 | biquad peak gain | -0.02 dB | ac |
-| THD at 25 mV peak, at f0 | 0.12% | tran |
-| THD at 40 mV peak, at f0 | 0.36% | tran |
-| noise, 100 Hz to 10 kHz, over the gain at f0 | 81.5 uV (813 uV rms at out) | noise |
+| THD at 25 mV peak, at f0 | 0.10% | tran |
+| THD at 40 mV peak, at f0, clock stopped | 0.19% | tran |
+| noise, 100 Hz to 10 kHz, over the gain at f0 | 86.2 uV (855 uV rms at out) | noise |
 | supply current, reference excluded | 2.21 uA | idle |
-| test-mode gain error | 0.009 dB (19.94 dB read through test mode) | testmode |
-| DC step of pre on test-mode entry, and after the reset exit | 0.06 mV, 0.05 mV | testmode |
-| highest pseudo-resistor pole at 70 C | 0.65 Hz (across Cf), floating gates 0.41 to 0.46 Hz | hpf |
-| preamplifier phase margin | 86.0 deg, unity gain at 393 kHz | loop |
+| test-mode gain error | 0.004 dB (19.94 dB read through test mode) | testmode |
+| DC step of pre on test-mode entry, and after the reset exit | 0.07 mV, 0.05 mV | testmode |
+| highest pseudo-resistor pole at 70 C | 0.64 Hz (across Cf), floating gates 0.41 to 0.46 Hz | hpf |
+| preamplifier phase margin | 88.3 deg, unity gain at 167 kHz | loop |
 
 The rows that are not met, and every part not built yet, are listed with
-their reasons in [signoff/pending](signoff/pending). The noise figure is 2.6
-times its limit, and at the fast corner the simulated test controller does
-not divide the clock correctly, so the test-mode rows have no figure there.
+their reasons in [signoff/pending](signoff/pending). The noise figure is 2.8
+times its limit.
 [doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
 next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
@@ -132,7 +131,10 @@ make test       # netlists, unit tests, signoff run on every configuration, pend
 ```
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-19 minutes on 8 cores (1182 s for `.ci/run` on a clean clone with an empty HOME).
+40 minutes on 8 cores (2427 s for `.ci/run` on a clean clone with an empty
+HOME), over the 30 minutes that CI aims at. The tran bench is the longest
+(about 30 minutes a corner, 11 of them for the 40 mV tone), then testmode (22
+to 30 minutes a corner).
 
 | folder | content |
 |---|---|
