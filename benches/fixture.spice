@@ -42,4 +42,3 @@ XMIC in sound 0 mic
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
-
