@@ -234,3 +234,9 @@ starts, with poles of about 0.5 Hz. The record was cut from eight to seven
 cycles to save CI time, which made this worse. The next step is to remove the
 linear drift over the window before the harmonic fit, or to start the tone at
 the bench's own DC level, and to show both figures before changing the bench.
+
+The CI run of commit a3e5163, with the datasheet's microphone, shows the same
+drift at slow: the mean of out rises from 0.663 to 0.693 V over cycles 2 to 6
+(6 to 8 mV a cycle) while its swing falls from 521 to 507 mV peak to peak, and
+the bench reads 0.53% there. That figure still comes from a drifting record
+and is not a steady-state THD.

@@ -42,7 +42,7 @@ extracted layout, and the model is not built.
 | f0_mismatch | 0.70 to 1.35 kHz | 0.895 to 1.224 kHz | every corner, 30 samples | schematic |
 | gain | 18.5 to 21.5 dB | 19.92 to 20.00 dB | slow_cold to slow | schematic |
 | gain_mismatch | 18.5 to 21.5 dB | 19.89 to 20.03 dB | every corner, 30 samples | schematic |
-| thd | at most 1% | 0.53% worst | slow | schematic |
+| thd | at most 1% | 0.53% worst, from a record whose DC still drifts | slow | schematic |
 | thd_40mv (stretch) | at most 1% | 0.31% worst | slow_cold | schematic, clock stopped |
 | function_typical | 18.5 to 21.5 dB | 19.94 dB | tt | schematic, logic as cell transistors |
 | function_corners | 18.5 to 21.5 dB | 19.91 to 20.17 dB | every corner | schematic, logic as cell transistors |
