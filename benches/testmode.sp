@@ -34,7 +34,7 @@ let tclk = 1 / (32 * fpeak)
 let finj = fpeak
 let tentry = 20.5 * tclk
 let tmeasure = tentry + 32 * 5 * tclk
-let texit = tmeasure + 32 * 2 * tclk
+let texit = tmeasure + 32 * tclk
 let tstop = texit + 16 * tclk
 let tsample = tclk / 8
 echo "finj_hz = $&finj"

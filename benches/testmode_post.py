@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.join(os.getcwd(), "tools"))
 import harmonics
 
-CYCLES = 2
+CYCLES = 1
 
 # inj half period at code 3, in clocks
 HALF_PERIOD_CLOCKS = 16

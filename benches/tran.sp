@@ -34,9 +34,13 @@ wrdata tran25.txt v(in) v(out)
 
 * 40 mV peak at the pin, with the clock stopped: in normal mode the
 * controller reaches the analog path only through its static outputs, and
-* every clock costs seconds of cell transistors
+* every clock costs seconds of cell transistors; the fixture's breakpoint
+* sources stop with it, since they only serve the clock edges
 reset
 alter @vclk[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vbreak1[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vbreak2[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vbreak3[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsig[sin] = [ 0 $amp40 $fsig ]
 tran $tstep $tstop 0 $tstep
 linearize v(in) v(out)
