@@ -1,4 +1,5 @@
 * dapple-band loop: preamplifier loop gain by voltage and current injection at the ota output
+.include $ROOT/spice/preamp.spice
 .include $ROOT/spice/biquad.spice
 .include $ROOT/benches/mic.spice
 
@@ -12,23 +13,8 @@ XMIC in sound 0 mic
 
 * the preamplifier as in the channel, its loop opened between the ota output and pre
 XB vdd 0 iref code0 code1 code2 0 vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
-XCI0 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI1 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI2 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI3 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI4 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI5 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI6 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI7 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI8 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCI9 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCF pre x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
-XCJ inj x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
-XRF x pre pseudo_res
-XRI in vcm pseudo_res
+XN 0 vcm in x pre inj preamp_network
 XA vdd 0 vcm x drive tailp ibp preamp_ota
-CWX x 0 10f
-CWP pre 0 20f
 
 * injection: series voltage, then shunt current
 VINJ pre drive dc 0 ac 0

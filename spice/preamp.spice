@@ -1,4 +1,4 @@
-.subckt preamp vdd vss vcm in x pre inj tail ib
+.subckt preamp_network vss vcm in x pre inj
 
 * input coupling, 100 units in ten groups of ten
 XCI0 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
@@ -22,9 +22,13 @@ XCJ inj x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1 m=1
 XRF x pre pseudo_res
 XRI in vcm pseudo_res
 
-XA vdd vss vcm x pre tail ib preamp_ota
-
 * estimated wire loads
 CWX x vss 10f
 CWP pre vss 20f
+.ends
+
+* the loop bench opens the loop between the ota and pre, with this same network
+.subckt preamp vdd vss vcm in x pre inj tail ib
+XN vss vcm in x pre inj preamp_network
+XA vdd vss vcm x pre tail ib preamp_ota
 .ends
