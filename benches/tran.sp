@@ -26,16 +26,21 @@ set tstop = $&tstop
 set amp25 = $&amp25
 set amp40 = $&amp40
 
-* 25 mV peak at the pin
+* 25 mV peak at the pin, clock running
+* In normal mode every register holds zero and no data moves at a clock edge,
+* so no race can corrupt a state, and the fixture's breakpoint sources are
+* stopped. test_en is recorded, and a run in which it rises gives no figure.
+alter @vbreak1[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vbreak2[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vbreak3[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsig[sin] = [ 0 $amp25 $fsig ]
 tran $tstep $tstop 0 $tstep
-linearize v(in) v(out)
-wrdata tran25.txt v(in) v(out)
+linearize v(in) v(out) v(xdut.test_en)
+wrdata tran25.txt v(in) v(out) v(xdut.test_en)
 
 * 40 mV peak at the pin, with the clock stopped: in normal mode the
 * controller reaches the analog path only through its static outputs, and
-* every clock costs seconds of cell transistors; the fixture's breakpoint
-* sources stop with it, since they only serve the clock edges
+* every clock costs a second or more of cell transistors (reset undoes alter)
 reset
 alter @vclk[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vbreak1[pulse] = [ 0 0 0 1n 1n 1 2 ]
@@ -43,7 +48,7 @@ alter @vbreak2[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vbreak3[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsig[sin] = [ 0 $amp40 $fsig ]
 tran $tstep $tstop 0 $tstep
-linearize v(in) v(out)
-wrdata tran40.txt v(in) v(out)
+linearize v(in) v(out) v(xdut.test_en)
+wrdata tran40.txt v(in) v(out) v(xdut.test_en)
 .endc
 .end

@@ -17,7 +17,15 @@ def frequency(log_path):
     return float(found[0])
 
 
-def tone(path, fsig):
+def normal_mode(path, vdd):
+    times, test_en = harmonics.read_wrdata(path, 4)
+    high = [t for t, v in zip(times, test_en) if v > vdd / 2]
+    if high:
+        raise ValueError(f"{path}: test_en rose at {high[0]:g} s, the record is not in normal mode")
+
+
+def tone(path, fsig, vdd):
+    normal_mode(path, vdd)
     pin = harmonics.measure(*harmonics.read_wrdata(path, 2), fsig, CYCLES)
     out = harmonics.measure(*harmonics.read_wrdata(path, 3), fsig, CYCLES)
     return pin, out
@@ -25,9 +33,10 @@ def tone(path, fsig):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     fsig = frequency(os.path.join(folder, "run.log"))
-    pin25, out25 = tone(os.path.join(folder, "tran25.txt"), fsig)
-    pin40, out40 = tone(os.path.join(folder, "tran40.txt"), fsig)
+    pin25, out25 = tone(os.path.join(folder, "tran25.txt"), fsig, vdd)
+    pin40, out40 = tone(os.path.join(folder, "tran40.txt"), fsig, vdd)
     print(f"pin_peak_mv = {1000 * pin25['fundamental']:.4f}")
     print(f"out_peak_mv = {1000 * out25['fundamental']:.4f}")
     print(f"gain_db = {20 * math.log10(out25['fundamental'] / pin25['fundamental']):.4f}")

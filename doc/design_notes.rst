@@ -214,10 +214,31 @@ bench at slow_cold ran past the 30-minute limit of one run outside CI (with
 five other runs on the machine), so tran and testmode now allow 60 and 45
 minutes in signoff/channel.toml. In the CI run of commit a3e5163 the 40 mV
 tone at fast still took 11 minutes with the clock stopped, because the
-breakpoint sources keep placing breakpoints after every clock period, and the
-whole CI run took 40 minutes against the 30 that it aims at. The next step is
-to stop the breakpoint sources with the clock for the 40 mV tone, which has
-not been run yet.
+breakpoint sources kept placing breakpoints after every clock period, and the
+whole CI run took 40 minutes against the 30 that it aims at.
+
+The breakpoint sources now stop with the clock for the 40 mV tone, and the
+testmode bench reads out over the last inj period before the exit instead of
+the last two, which saves 32 clocks a run. They must
+be stopped again after the deck's ``reset``, which restores every altered
+source: one run at tt that stopped them only once spent over 9 minutes on the
+40 mV tone instead of 40 s. With the sources stopped, the clean-clone CI run
+of commit e44117a took 30.0 minutes (1800 s). Its longest runs were tran at
+slow (1524 s), slow_cold (1497 s), tt (1222 s) and fast (1077 s), and testmode
+at 1128 to 1294 s. The testmode run at slow_cold started only after the idle
+run (460 s) had freed a core, so it ended last.
+
+Two further cuts followed. In normal mode every register of the controller
+holds zero and no data moves at a clock edge, so no race can corrupt a state,
+and the tran bench now stops the breakpoint sources for its 25 mV tone too,
+with the clock still running. It records test_en, and tran_post.py gives no
+figure when test_en rises in either record. At tt the tran bench then took
+9.8 instead of 16.7 minutes on one core, and read 0.1031% THD and 19.940 dB
+against 0.1018% and 19.939 dB with the breakpoints running (thd40_pct
+0.1924% in both). The idle bench averages the
+supply current over 32 whole clock periods after reset instead of 2 ms. At tt
+the idle run took 3.7 instead of 7.7 minutes on one core and read the same
+2.21 uA.
 
 THD record not settled at slow
 ------------------------------
