@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/testctl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typical test unit signoff clean
+.PHONY: all netlists typical test unit signoff long-tone crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -34,6 +34,23 @@ build/netlist/testctl.spice: build/testctl/testctl.json scripts/netlist_spice.py
 typical: netlists
 	signoff sim signoff/channel.toml ac --corner tt --samples 0
 	signoff sim signoff/channel.toml tran --corner tt --samples 0
+
+# records outside CI; slow and cold is the corner slow_cold of every CI run
+CROSSINGS := fast_hot_low,slow_passives_low,fast_passives_high,slow_cold
+long-tone: netlists
+	@mkdir -p build/records
+	signoff sim benches/extra.toml long_tone --corner tt,slow,fast,slow_cold --samples 0 \
+	  --out build/records/long_tone > build/records/long_tone.log 2>&1; \
+	  status=$$?; cat build/records/long_tone.log; exit $$status
+	signoff sim benches/extra.toml long_tone --corner tt,slow --samples 10 \
+	  --out build/records/long_tone_mismatch > build/records/long_tone_mismatch.log 2>&1; \
+	  status=$$?; cat build/records/long_tone_mismatch.log; exit $$status
+
+crossings: netlists
+	@mkdir -p build/records
+	signoff sim benches/extra.toml ac hpf loop noise --corner $(CROSSINGS) --samples 0 \
+	  --out build/records/crossings > build/records/crossings.log 2>&1; \
+	  status=$$?; cat build/records/crossings.log; exit $$status
 
 unit:
 	python3 -m pytest -q tests

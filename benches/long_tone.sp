@@ -1,0 +1,49 @@
+* dapple-band long tone: 300 ms of 25, 40 and 60 mV peak at f0 on the analog path, from the operating point
+.include $ROOT/benches/rest.spice
+VSIG sound 0 dc 0 ac 1 sin(0 0 1k)
+
+.control
+set wr_singlescale
+
+* f0 and the microphone divider, as in the tran bench
+ac dec 400 200 5k
+let gain = mag(v(out) / v(in))
+let slope = deriv(gain)
+meas ac fpeak when slope=0
+let divider = mag(v(in) / v(sound))
+meas ac kin find divider at=fpeak
+let fsig = fpeak
+let tstep = 1 / (256 * fpeak)
+let tstop = 0.3
+let amp25 = 0.025 / kin
+let amp40 = 0.040 / kin
+let amp60 = 0.060 / kin
+echo "fsig_hz = $&fsig"
+set fsig = $&fsig
+set tstep = $&tstep
+set tstop = $&tstop
+set amp25 = $&amp25
+set amp40 = $&amp40
+set amp60 = $&amp60
+
+save in out xdut.pre
+alter @vsig[sin] = [ 0 $amp25 $fsig ]
+tran $tstep $tstop 0 $tstep
+linearize in out xdut.pre
+wrdata long25.txt v(in) v(out) v(xdut.pre)
+
+reset
+save in out xdut.pre
+alter @vsig[sin] = [ 0 $amp40 $fsig ]
+tran $tstep $tstop 0 $tstep
+linearize in out xdut.pre
+wrdata long40.txt v(in) v(out) v(xdut.pre)
+
+reset
+save in out xdut.pre
+alter @vsig[sin] = [ 0 $amp60 $fsig ]
+tran $tstep $tstop 0 $tstep
+linearize in out xdut.pre
+wrdata long60.txt v(in) v(out) v(xdut.pre)
+.endc
+.end
