@@ -1,5 +1,8 @@
 * dapple-band hpf: pseudo-resistor corners of in and pre, and the pole of every floating-gate shelf
 .include $ROOT/benches/rest.spice
+* the sparse solver loses the operating point of the pseudo-resistor nodes,
+* whose conductances are ten decades below the rest of the matrix
+.option klu
 VSIG sound 0 dc 0 ac 1
 
 .control

@@ -13,7 +13,7 @@ XMIC in sound 0 mic
 
 * the preamplifier as in the channel, its loop opened between the ota output and pre
 XB vdd 0 iref code0 code1 code2 0 vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
-XN 0 vcm in x pre inj preamp_network
+XN 0 vcm in x pre inj vdd vdd preamp_network
 XA vdd 0 vcm x drive tailp ibp preamp_ota
 
 * injection: series voltage, then shunt current
@@ -30,6 +30,9 @@ CWV vcm 0 50f
 CWJ inj 0 20f
 CWM mux 0 20f
 .option gmin=1e-15
+* the sparse solver loses the operating point of the pseudo-resistor nodes,
+* whose conductances are ten decades below the rest of the matrix
+.option klu
 
 .control
 * t = (tv ti - 1) / (tv + ti + 2)

@@ -101,13 +101,34 @@ C {lab_pin.sym} 1140 1730 0 1 {name=l54 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1700 0 0 {name=C28 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1670 0 1 {name=l55 lab=g2}
 C {lab_pin.sym} 1560 1730 0 1 {name=l56 lab=vss}
-C {pseudo_res.sym} 300 1920 0 0 {name=R1 spiceprefix=X}
-C {lab_pin.sym} 300 1890 0 1 {name=l57 lab=g1}
-C {lab_pin.sym} 300 1950 0 1 {name=l58 lab=inp}
-T {floating gate dc from its own input, pole below 0.5 hz at 70 c} 370 1870 0 0 0.2 0.2 {}
-C {pseudo_res.sym} 720 1920 0 0 {name=R2 spiceprefix=X}
-C {lab_pin.sym} 720 1890 0 1 {name=l59 lab=g2}
-C {lab_pin.sym} 720 1950 0 1 {name=l60 lab=inn}
+T {floating gate dc from its own input: one back-to-back pair, each gate on its own drain, source and well shared in the middle} 2000 320 0 0 0.2 0.2 {}
+T {well diodes: leakage of each shared well to the substrate, an estimate for a 1.3 x 3.5 um well} 2000 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 440 0 0 {name=MR1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 410 0 1 {name=l201 lab=w1}
+C {lab_pin.sym} 1980 440 0 0 {name=l202 lab=g1}
+C {lab_pin.sym} 2020 440 0 1 {name=l203 lab=w1}
+C {lab_pin.sym} 2020 470 0 1 {name=l204 lab=g1}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 440 0 0 {name=MR2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 410 0 1 {name=l205 lab=w1}
+C {lab_pin.sym} 2400 440 0 0 {name=l206 lab=inp}
+C {lab_pin.sym} 2440 440 0 1 {name=l207 lab=w1}
+C {lab_pin.sym} 2440 470 0 1 {name=l208 lab=inp}
+C {sky130_fd_pr/diode.sym} 2840 440 0 0 {name=DR1 model=model__parasitic__diode_pd2nw area=4.6 perim=9.6 spiceprefix=X}
+C {lab_pin.sym} 2840 410 0 1 {name=l209 lab=w1}
+C {lab_pin.sym} 2840 470 0 1 {name=l210 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 660 0 0 {name=MR3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 630 0 1 {name=l211 lab=w2}
+C {lab_pin.sym} 1980 660 0 0 {name=l212 lab=g2}
+C {lab_pin.sym} 2020 660 0 1 {name=l213 lab=w2}
+C {lab_pin.sym} 2020 690 0 1 {name=l214 lab=g2}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 660 0 0 {name=MR4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 630 0 1 {name=l215 lab=w2}
+C {lab_pin.sym} 2400 660 0 0 {name=l216 lab=inn}
+C {lab_pin.sym} 2440 660 0 1 {name=l217 lab=w2}
+C {lab_pin.sym} 2440 690 0 1 {name=l218 lab=inn}
+C {sky130_fd_pr/diode.sym} 2840 660 0 0 {name=DR2 model=model__parasitic__diode_pd2nw area=4.6 perim=9.6 spiceprefix=X}
+C {lab_pin.sym} 2840 630 0 1 {name=l219 lab=w2}
+C {lab_pin.sym} 2840 690 0 1 {name=l220 lab=vss}
 T {floating gate dc from its own input} 790 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 1920 0 0 {name=M1 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1950 0 1 {name=l61 lab=f1}

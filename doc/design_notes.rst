@@ -240,3 +240,178 @@ drift at slow: the mean of out rises from 0.663 to 0.693 V over cycles 2 to 6
 (6 to 8 mV a cycle) while its swing falls from 521 to 507 mV peak to peak, and
 the bench reads 0.53% there. That figure still comes from a drifting record
 and is not a steady-state THD.
+
+Pseudo-resistor element
+-----------------------
+
+The first pseudo_res put each gate on an outer terminal and every well on
+terminal b. In one polarity it passed only the leakage of a pfet at VGS = 0,
+so after a supply ramp from zero pre stayed at the rail, and under a 40 mV
+tone the wells forward-biased and pumped the DC of pre.
+
+Every pseudo-resistor is now built from MOS-bipolar elements: a pfet_01v8
+with its gate on its drain and its own well on its source. It conducts
+exponentially both ways, as a diode-connected MOS one way and through its
+drain-to-well junction the other. The elements are used in back-to-back
+pairs whose two elements share their source and well in the middle (E1 with
+drain and gate on a, E2 with drain and gate on b, both sources and wells on
+m), so each pair is its own mirror image and its I-V is odd-symmetric.
+
+================  ============  ========  ======================  ==================
+place             elements      W / L     pole at 70 C (hpf)      DC level at 70 C
+================  ============  ========  ======================  ==================
+across Cf         8 (4 pairs)   0.42 / 0.2  7.6 Hz tt, 31.3 Hz fast  pre -3.9 mV
+in to vcm         4 (2 pairs)   0.42 / 0.2  0.28 Hz tt, 1.0 Hz fast  in +7.3 mV
+floating gates    2 (1 pair)    0.42 / 1  0.23 to 0.31 Hz         -11.6 to -46.7 mV
+================  ============  ========  ======================  ==================
+
+The poles come from the hpf bench at tt and at fast, both at 70 C, and the DC
+levels from the ac bench at tt and 70 C, all on the schematic (the floating
+gate column gives the run with one pair, -11.6 mV, and the run with two
+pairs, -46.7 mV; the pre and in figures are from the final switch sizes).
+The pairs across Cf and from in use pseudo_res. The floating-gate pairs are
+drawn inline in bump_ota, because signoff copies a child cell into its
+parent's section and pseudo_res was defined twice in every run.
+
+Measured on one pair at tt (ngspice dc sweeps, abstol 1e-20): W 0.42 L 1
+gives a small-signal resistance of 1.1e14 ohm at 27 C and 1.2e12 ohm at 70 C,
+the same at ff and ss because the drain junction sets it. At L 0.2 the
+channel takes over: 1.25e10 ohm at 70 C at tt, 3.6e9 at ff and 4.6e10 at ss.
+
+Well leakage along a stack
+--------------------------
+
+The shared well of each pair sits on its middle node, which only the stack
+holds. Its junction to the substrate is not part of the kit's MOS models, so
+every pair carries a kit junction diode (the combined models'
+sky130_fd_pr__model__parasitic__diode_pd2nw, whose junction parameters equal
+those of the ps2nw parasitic diode in libs.tech/ngspice) sized from an
+estimated well: 1.3 x 3.5 um (4.6 um2, 9.6 um) for L 1 and 1.3 x 1.9 um
+(2.5 um2, 6.4 um) for L 0.2. The substrate is the global ground. These are
+estimates. No element allows its well on the driven end of a pair, because
+each well is on its own source.
+
+The leakage of a well is supplied through the elements between it and the
+driven end, so it adds up along a stack: a stack of n pairs offsets its
+floating end by about n^2 times the drop that one pair gives. With four
+pairs on each floating gate, a gmin of 1e-14 or 3e-15 (1e-15 did not
+converge) held every floating gate 550 to 660 mV below its input at tt. With
+one pair the ac bench reads -11.6 mV at tt and 70 C, and with two pairs
+-46.7 mV. The floating gates therefore keep one pair each, whose pole (0.23
+to 0.31 Hz at 70 C) meets the 0.5 Hz budget.
+
+Note that gmin (1e-15 S) sits across every junction, so a junction on a
+pseudo-resistor node leaks about 1 fA whatever its size. At 0 C that is far
+more than the real leakage, and it sets the DC level of those nodes: the ac
+bench reads -100 to -127 mV at every floating gate at fast and slow_cold, and
+-68 mV at pre at slow_cold, where the gain (19.95 dB) and f0 still meet their
+rows.
+
+Operating point lost by the sparse solver
+-----------------------------------------
+
+With the new element the ac bench failed its operating point: gmin and
+source stepping failed, ngspice fell back to a transient operating point and
+left in at 7 V and x at -8 V. The same netlist converged with gmin of 1e-14
+and above, and with the KLU solver at 1e-15. The ac, hpf, loop and settle
+benches now set `.option klu`. The noise bench keeps the sparse solver,
+because KLU breaks .noise, and it has not been run with the new element.
+Neither have the tran, idle and testmode benches, whose operating point
+comes from benches/fixture.spice and its controller cells.
+
+Settle switches
+---------------
+
+The in stack and the Cf stack each have a pfet_01v8 in parallel, gate on
+rst_n and well on vdd, so it conducts while rst_n is low. rst_n is a port at
+the end of preamp_network, preamp and channel_analog; preamp_network also
+gained vdd for the switches' wells. benches/rest.spice and benches/loop.sp
+tie rst_n to vdd.
+
+===========  ==========  =====================================================
+switch       W / L       reason
+===========  ==========  =====================================================
+in to vcm    4 / 0.15    charges in (about 22 pF with the microphone) to vcm in 5 ms
+x to pre     1 / 0.15    carries the current of Cin while in charges
+===========  ==========  =====================================================
+
+The first switches (W 0.42, L 0.5) were too weak: in reached only 0.38 V of
+its 0.77 V when rst_n rose at 10 ms (settle, tt). The off switch's drain
+junction sits 1 V below its well, and leaks 67 fA into x or in at 70 C (1 fA
+at 0 C, gmin). Through eight W 0.42 L 1 elements that leakage moved pre by
+420 mV at 70 C, which is why the Cf and in stacks use L 0.2. With L 0.2 the
+ac bench reads pre -3.9 mV and in +7.3 mV against vcm at tt and 70 C, with
+the switches off. The charge injection when rst_n rises, read by the settle
+bench from an operating point in reset without a tone, moves pre by -0.71 mV
+at tt, -0.63 mV at slow, -1.12 mV at fast and -0.43 mV at slow_cold.
+
+A tone that is present when the switches open is trapped: in keeps its
+instantaneous value, and pre takes ten times the difference between that
+value and the mean of the tone at in. At tt this put pre 134 mV below vcm
+after release (settle, tt, 25 mV peak at the pin from t = 0). The offset
+decays only through the in and Cf stacks, over seconds at 27 C and far
+longer at 0 C.
+
+Power-up and overload settling
+------------------------------
+
+The settle bench (benches/settle.sp) runs channel_analog with the controller
+at rest, as benches/rest.spice does, and drives rst_n through 1 kohm. It
+takes the operating level of out from a .op of the same deck with rst_n high,
+and the settled gain from an .ac at that operating point. It then ramps the
+supply and the 100 nA reference from zero in 1 ms, with every capacitor
+discharged except the microphone (uic), holds rst_n low for 10 ms, and
+applies 25 mV peak at f0 at the pin from t = 0 with a 20 ms burst of 100 mV
+peak from about 2 s. benches/settle_post.py reads the record one period at a
+time. settle_s is the end of the last period before the burst in which the
+mean of out is more than 50 mV from its operating level or the gain is more
+than 1 dB from the settled gain, and recover_s is the same after the burst,
+from its end. A figure is printed only when at least ten passing periods
+follow. Each corner takes about 70 s on one core.
+
+None of the four corners settles (settle, schematic, every corner):
+
+==========  ========  =================  ====================  =================
+corner      out .op   out at 2 s         gain at 2 s (.ac)     after the burst
+==========  ========  =================  ====================  =================
+tt          0.773 V   0.730 V            17.09 dB (19.96 dB)   1.51 dB at 2.62 s
+slow        0.629 V   see below          see below             see below
+fast        0.930 V   0.853 V            19.97 dB (19.96 dB)   -21.8 dB, out 0.367 V
+slow_cold   0.553 V   0.465 V            19.45 dB (19.95 dB)   19.46 dB, out 0.442 V
+==========  ========  =================  ====================  =================
+
+.. image:: settle_tt.png
+
+.. image:: settle_slow_cold.png
+
+The plots show the mean of each node over every period (doc/plot_settle.py,
+from the settle record). After power-up every floating gate sits near an
+eighth of its input (0.19 to 0.20 V at tt), where the attenuator's charge
+sharing leaves it, and its one pair raises it by only 0.2 V in 2 s at 27 C.
+While the gates travel, their inputs differ (pre, out, lp and vcm), so the
+gates of OTA1 and OTA3 charge at different rates. At tt 0.1 s after
+power-up the two gates of OTA1 were 90 mV apart and those of OTA3 62 mV,
+while OTA2 kept its own gates equal and out sat 130 mV below its operating
+level. Because the attenuator divides by eight, a charge difference between
+the two gates of a pair shows at out eight times over. The burst pumps charge
+onto the gates in the same way, and at tt and fast the gain is still 20 to
+40 dB low 0.6 s after it.
+
+Attempts, each run at tt on the schematic:
+
+1. First cut, switches W 0.42 L 0.5: in at 0.38 V at release, out 110 to
+   130 mV low for 1 s, gain 0.9 dB at the end of the record. Not settled.
+2. Switches W 4 L 0.15 and W 1 L 0.15: in settled in 5 ms, pre trapped
+   134 mV low by the tone, out 120 mV low for 1.6 s, then 0.730 V and
+   17.1 dB at 2 s. Not settled.
+3. Two pairs on each floating gate: the operating point in reset did not
+   converge, and the DC level of the gates fell to -46.7 mV at 70 C.
+4. Tone started after reset (diagnostic record of 0.4 s): pre within 27 mV
+   of vcm, but out 130 mV low at 0.1 s, as in attempt 2.
+
+A floating gate cannot be both slow enough for its 0.5 Hz pole at 70 C and
+fast enough to travel 0.6 V in a second at 0 C, since the element's
+resistance rises about a thousand times from 70 C to 0 C. The next step is
+for every floating gate to start near its input: a settle switch on each
+gate closed by rst_n (which adds a port to bump_ota), or attenuator shunt
+capacitors returned to a node at the input level instead of vss.

@@ -1,9 +1,9 @@
 * analog path of the channel: bias, preamplifier, biquad, test mux and the
 * source follower to the shared pad; the controller drives inj, test_en and sel
-.subckt channel_analog vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3
+.subckt channel_analog vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n
 
 XB vdd vss iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
-XP vdd vss vcm in x pre inj tailp ibp preamp
+XP vdd vss vcm in x pre inj tailp ibp rst_n preamp
 XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
 
 * test path
@@ -22,6 +22,6 @@ CWD tail3 vss 20f
 * the whole channel: analog path and its test controller, the synthesised
 * netlist of sky130_fd_sc_hd cells
 .subckt channel vdd vss in out iref code0 code1 code2 clk rst_n key atest
-XA vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 channel_analog
+XA vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n channel_analog
 XL vdd vss clk rst_n key code0 code1 code2 inj test_en sel0 sel1 sel2 sel3 testctl
 .ends
