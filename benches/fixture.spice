@@ -42,3 +42,7 @@ XMIC in sound 0 mic
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
+
+* the sparse solver loses the operating point of the pseudo-resistor nodes,
+* whose conductances are ten decades below the rest of the matrix
+.option klu

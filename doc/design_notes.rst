@@ -257,100 +257,106 @@ pairs whose two elements share their source and well in the middle (E1 with
 drain and gate on a, E2 with drain and gate on b, both sources and wells on
 m), so each pair is its own mirror image and its I-V is odd-symmetric.
 
-================  ============  ========  ======================  ==================
-place             elements      W / L     pole at 70 C (hpf)      DC level at 70 C
-================  ============  ========  ======================  ==================
-across Cf         8 (4 pairs)   0.42 / 0.2  7.6 Hz tt, 31.3 Hz fast  pre -3.9 mV
-in to vcm         4 (2 pairs)   0.42 / 0.2  0.28 Hz tt, 1.0 Hz fast  in +7.3 mV
-floating gates    2 (1 pair)    0.42 / 1  0.23 to 0.31 Hz         -11.6 to -46.7 mV
-================  ============  ========  ======================  ==================
+===============  ============  ==========  =========================  ==============
+place            elements      W / L (um)  pole at 70 C, tt and fast  DC at 70 C, tt
+===============  ============  ==========  =========================  ==============
+across Cf        8 (4 pairs)   0.42 / 0.2  7.6 Hz, 31.3 Hz            pre -3.9 mV
+in to vcm        4 (2 pairs)   0.42 / 0.2  0.29 Hz, 1.0 Hz            in -0.3 mV
+floating gates   2 (1 pair)    0.42 / 1    0.23 to 0.31 Hz            -11.6 mV
+===============  ============  ==========  =========================  ==============
 
-The poles come from the hpf bench at tt and at fast, both at 70 C, and the DC
-levels from the ac bench at tt and 70 C, all on the schematic (the floating
-gate column gives the run with one pair, -11.6 mV, and the run with two
-pairs, -46.7 mV; the pre and in figures are from the final switch sizes).
-The pairs across Cf and from in use pseudo_res. The floating-gate pairs are
-drawn inline in bump_ota, because signoff copies a child cell into its
-parent's section and pseudo_res was defined twice in every run.
+The poles come from the hpf bench and the DC levels (against vcm for pre and
+in, against its own input for each floating gate) from the ac bench, all on
+the schematic. The pairs across Cf and from in use pseudo_res. The
+floating-gate pairs are drawn inline in bump_ota, because signoff copies a
+child cell into its parent's section and pseudo_res was defined twice in
+every run.
 
-Measured on one pair at tt (ngspice dc sweeps, abstol 1e-20): W 0.42 L 1
-gives a small-signal resistance of 1.1e14 ohm at 27 C and 1.2e12 ohm at 70 C,
+One pair measured at tt (ngspice dc sweeps, abstol 1e-20) has a small-signal
+resistance of 1.1e14 ohm at 27 C and 1.2e12 ohm at 70 C at W 0.42 L 1, about
 the same at ff and ss because the drain junction sets it. At L 0.2 the
 channel takes over: 1.25e10 ohm at 70 C at tt, 3.6e9 at ff and 4.6e10 at ss.
+The resistance rises 300 to 1,300 times from 70 C to 0 C.
 
 Well leakage along a stack
 --------------------------
 
 The shared well of each pair sits on its middle node, which only the stack
-holds. Its junction to the substrate is not part of the kit's MOS models, so
-every pair carries a kit junction diode (the combined models'
-sky130_fd_pr__model__parasitic__diode_pd2nw, whose junction parameters equal
-those of the ps2nw parasitic diode in libs.tech/ngspice) sized from an
-estimated well: 1.3 x 3.5 um (4.6 um2, 9.6 um) for L 1 and 1.3 x 1.9 um
-(2.5 um2, 6.4 um) for L 0.2. The substrate is the global ground. These are
-estimates. No element allows its well on the driven end of a pair, because
-each well is on its own source.
+holds, and no element allows its well on the driven end of a pair because
+each well is on its own source. The junction of that well to the substrate
+is not part of the kit's MOS models, so every pair carries a kit junction
+diode (sky130_fd_pr__model__parasitic__diode_pd2nw of the combined models,
+whose junction parameters equal those of the ps2nw parasitic diode in
+libs.tech/ngspice) sized from an estimated well: 1.3 x 3.5 um (4.6 um2,
+9.6 um) at L 1 and 1.3 x 1.9 um (2.5 um2, 6.4 um) at L 0.2. The anode is the
+global ground. Both sizes are estimates.
 
 The leakage of a well is supplied through the elements between it and the
-driven end, so it adds up along a stack: a stack of n pairs offsets its
-floating end by about n^2 times the drop that one pair gives. With four
-pairs on each floating gate, a gmin of 1e-14 or 3e-15 (1e-15 did not
-converge) held every floating gate 550 to 660 mV below its input at tt. With
-one pair the ac bench reads -11.6 mV at tt and 70 C, and with two pairs
--46.7 mV. The floating gates therefore keep one pair each, whose pole (0.23
-to 0.31 Hz at 70 C) meets the 0.5 Hz budget.
+driven end, so it adds up along a stack: n pairs offset the floating end by
+about n^2 times the drop of one pair. With four pairs on each floating gate
+the operating point did not converge at gmin 1e-15, and at gmin 1e-14 every
+floating gate sat 660 mV below its input at tt. Two pairs read -46.7 mV at tt
+and 70 C, -434 mV at fast, and did not converge at slow_cold. One pair reads
+-11.6 mV at 70 C, so the floating gates keep one pair each.
 
-Note that gmin (1e-15 S) sits across every junction, so a junction on a
-pseudo-resistor node leaks about 1 fA whatever its size. At 0 C that is far
-more than the real leakage, and it sets the DC level of those nodes: the ac
-bench reads -100 to -127 mV at every floating gate at fast and slow_cold, and
--68 mV at pre at slow_cold, where the gain (19.95 dB) and f0 still meet their
-rows.
+gmin (1e-15 S) sits across every junction, so a junction on a
+pseudo-resistor node leaks about 1 fA whatever its size. At 27 C and below
+that is more than the real leakage, and it sets the DC level of those nodes:
+the ac bench reads -29.3 to -29.9 mV at the floating gates at tt, -126 mV at fast and
+-100 to -105 mV at slow_cold, with pre -68 mV at slow_cold. Gain and f0 still
+meet their rows there (ac: 19.96 dB and 1.131 kHz at fast, 19.95 dB and
+0.942 kHz at slow_cold).
 
 Operating point lost by the sparse solver
 -----------------------------------------
 
-With the new element the ac bench failed its operating point: gmin and
-source stepping failed, ngspice fell back to a transient operating point and
+With the new element the ac bench failed its operating point: gmin and source
+stepping failed, and ngspice fell back to a transient operating point that
 left in at 7 V and x at -8 V. The same netlist converged with gmin of 1e-14
-and above, and with the KLU solver at 1e-15. The ac, hpf, loop and settle
-benches now set `.option klu`. The noise bench keeps the sparse solver,
-because KLU breaks .noise, and it has not been run with the new element.
-Neither have the tran, idle and testmode benches, whose operating point
-comes from benches/fixture.spice and its controller cells.
+or more, and with the KLU solver at 1e-15. The ac, hpf, loop and settle
+benches and benches/fixture.spice now set `.option klu`. With it the
+fixture's operating point (rst_n low) holds pre within 0.02 mV and out within
+0.3 mV of vcm at tt and slow_cold. The tran, idle and testmode benches have
+not been run with KLU, and the controller's behaviour in ngspice was seen to
+change with the solver (key and count registers above), so they must be rerun
+before their rows are trusted. The noise bench keeps the sparse solver,
+because KLU breaks .noise, and its operating point converged at tt (86.6 uV,
+noise, tt).
 
 Settle switches
 ---------------
 
-The in stack and the Cf stack each have a pfet_01v8 in parallel, gate on
-rst_n and well on vdd, so it conducts while rst_n is low. rst_n is a port at
-the end of preamp_network, preamp and channel_analog; preamp_network also
-gained vdd for the switches' wells. benches/rest.spice and benches/loop.sp
-tie rst_n to vdd.
+The in stack and the Cf stack each have a pfet_01v8 in parallel with gate on
+rst_n, which conducts while rst_n is low. rst_n is the last port of
+preamp_network, preamp and channel_analog, and preamp_network also gained vdd.
+benches/rest.spice and benches/loop.sp tie rst_n to vdd.
 
-===========  ==========  =====================================================
-switch       W / L       reason
-===========  ==========  =====================================================
-in to vcm    4 / 0.15    charges in (about 22 pF with the microphone) to vcm in 5 ms
-x to pre     1 / 0.15    carries the current of Cin while in charges
-===========  ==========  =====================================================
+===========  ==========  ========  ===============================================
+switch       W / L (um)  well      DC level of its node at 70 C, off (ac)
+===========  ==========  ========  ===============================================
+in to vcm    1 / 0.15    vcm       in -0.3 mV at tt, -1.1 mV at slow
+x to pre     1 / 0.15    vdd       pre -3.9 mV at tt, -14.5 mV at slow
+===========  ==========  ========  ===============================================
 
-The first switches (W 0.42, L 0.5) were too weak: in reached only 0.38 V of
-its 0.77 V when rst_n rose at 10 ms (settle, tt). The off switch's drain
-junction sits 1 V below its well, and leaks 67 fA into x or in at 70 C (1 fA
-at 0 C, gmin). Through eight W 0.42 L 1 elements that leakage moved pre by
-420 mV at 70 C, which is why the Cf and in stacks use L 0.2. With L 0.2 the
-ac bench reads pre -3.9 mV and in +7.3 mV against vcm at tt and 70 C, with
-the switches off. The charge injection when rst_n rises, read by the settle
-bench from an operating point in reset without a tone, moves pre by -0.71 mV
-at tt, -0.63 mV at slow, -1.12 mV at fast and -0.43 mV at slow_cold.
+The drain junction of an off switch whose well is on vdd sits 1 V reverse
+biased and leaks 67 fA at 70 C into its node (1 fA at 0 C, from gmin). Through
+eight elements of W 0.42 L 1 that moved pre by 420 mV at 70 C, which is why
+the Cf and in stacks use L 0.2. An in switch with its well on vdd also had too
+little drive at slow_cold, where vcm is 0.55 V and the body effect is large:
+W 0.42 L 0.5 charged in to 0.38 V of 0.77 V in 10 ms at tt, and W 4 L 0.15
+to 0.35 V of 0.55 V at slow_cold. W 16 L 0.15 reached vcm but leaked enough to
+put in 96 mV above vcm at slow. The in switch therefore has its well on vcm,
+the driven side: its junction on in is at zero bias, it has no body effect,
+and in swings far less than a junction drop. The x switch keeps its well on
+vdd. With its well on pre, pre's swing in a burst forward-biased
+its junction on x and left pre up to 540 mV high after the burst at tt. With
+its well on vcm the gain at slow_cold was 45.6 dB low after the burst.
 
-A tone that is present when the switches open is trapped: in keeps its
-instantaneous value, and pre takes ten times the difference between that
-value and the mean of the tone at in. At tt this put pre 134 mV below vcm
-after release (settle, tt, 25 mV peak at the pin from t = 0). The offset
-decays only through the in and Cf stacks, over seconds at 27 C and far
-longer at 0 C.
+The charge injection when rst_n rises, read by the settle bench from the
+operating point with rst_n low from 0.2 to 1.2 ms and no tone, moves pre by
+-0.53 mV at tt, -0.43 mV at slow and -0.84 mV at fast. At slow_cold the
+1 ms reset does not bring pre back to x through the x switch, so that run
+reads +15.3 mV, which is not an injection figure.
 
 Power-up and overload settling
 ------------------------------
@@ -361,57 +367,76 @@ takes the operating level of out from a .op of the same deck with rst_n high,
 and the settled gain from an .ac at that operating point. It then ramps the
 supply and the 100 nA reference from zero in 1 ms, with every capacitor
 discharged except the microphone (uic), holds rst_n low for 10 ms, and
-applies 25 mV peak at f0 at the pin from t = 0 with a 20 ms burst of 100 mV
-peak from about 2 s. benches/settle_post.py reads the record one period at a
-time. settle_s is the end of the last period before the burst in which the
-mean of out is more than 50 mV from its operating level or the gain is more
-than 1 dB from the settled gain, and recover_s is the same after the burst,
-from its end. A figure is printed only when at least ten passing periods
-follow. Each corner takes about 70 s on one core.
+applies 25 mV peak at f0 at the pin from t = 0, with a burst of 100 mV peak
+for 20 ms from about 2 s. benches/settle_post.py reads the record one period
+at a time. settle_s is the end of the last period before the burst in which
+the mean of out is more than 50 mV from its operating level or the gain is
+more than 1 dB from the settled gain, and recover_s is the same after the
+burst, from its end. A figure is printed only when ten passing periods follow
+it. Each corner took 65 to 85 s on one core.
 
-None of the four corners settles (settle, schematic, every corner):
+==========  ========  ================  =================  ==========================
+corner      out .op   at 2 s, out       at 2 s, gain       0.6 s after the burst
+==========  ========  ================  =================  ==========================
+tt          0.774 V   0.754 V           17.01 dB           0.772 V, 1.89 dB
+slow        0.629 V   0.544 V           19.91 dB           0.550 V, 19.92 dB
+fast        0.930 V   0.884 V           19.96 dB           0.177 V, -55.8 dB
+slow_cold   0.553 V   0.466 V           19.48 dB           0.448 V, 19.51 dB
+==========  ========  ================  =================  ==========================
 
-==========  ========  =================  ====================  =================
-corner      out .op   out at 2 s         gain at 2 s (.ac)     after the burst
-==========  ========  =================  ====================  =================
-tt          0.773 V   0.730 V            17.09 dB (19.96 dB)   1.51 dB at 2.62 s
-slow        0.629 V   see below          see below             see below
-fast        0.930 V   0.853 V            19.97 dB (19.96 dB)   -21.8 dB, out 0.367 V
-slow_cold   0.553 V   0.465 V            19.45 dB (19.95 dB)   19.46 dB, out 0.442 V
-==========  ========  =================  ====================  =================
+The settled gain from .ac is 19.96 dB at tt and fast, 19.985 dB at slow and
+19.95 dB at slow_cold. settle_s reads 1.78 s at fast against its limit of
+1 s, and gives no figure at the other corners, where out had not settled
+2 s after power-up. recover_s gives no figure at any corner.
 
 .. image:: settle_tt.png
 
 .. image:: settle_slow_cold.png
 
-The plots show the mean of each node over every period (doc/plot_settle.py,
-from the settle record). After power-up every floating gate sits near an
-eighth of its input (0.19 to 0.20 V at tt), where the attenuator's charge
-sharing leaves it, and its one pair raises it by only 0.2 V in 2 s at 27 C.
-While the gates travel, their inputs differ (pre, out, lp and vcm), so the
-gates of OTA1 and OTA3 charge at different rates. At tt 0.1 s after
-power-up the two gates of OTA1 were 90 mV apart and those of OTA3 62 mV,
-while OTA2 kept its own gates equal and out sat 130 mV below its operating
-level. Because the attenuator divides by eight, a charge difference between
-the two gates of a pair shows at out eight times over. The burst pumps charge
-onto the gates in the same way, and at tt and fast the gain is still 20 to
-40 dB low 0.6 s after it.
+The plots show the mean of out, pre, x and the out-side gate of OTA2 over
+every period, from the settle record at tt and at slow_cold
+(doc/plot_settle.py). Two causes were found.
 
-Attempts, each run at tt on the schematic:
+A tone that is present when the switches open is trapped. in keeps its
+instantaneous value, and pre takes ten times the difference between that
+value and the mean of the tone at in: 142 mV low at tt after release. The
+in stack has about 22 pF to charge, so that offset decays over tens of
+seconds at 27 C, while the Cf stack pulls pre back within a second, and pre
+overshoots to 57 mV above vcm. At slow_cold the x switch is too weak to
+bring pre to x within the 10 ms reset: pre is 208 mV low when rst_n rises
+and 230 mV low after it.
 
-1. First cut, switches W 0.42 L 0.5: in at 0.38 V at release, out 110 to
-   130 mV low for 1 s, gain 0.9 dB at the end of the record. Not settled.
-2. Switches W 4 L 0.15 and W 1 L 0.15: in settled in 5 ms, pre trapped
-   134 mV low by the tone, out 120 mV low for 1.6 s, then 0.730 V and
-   17.1 dB at 2 s. Not settled.
-3. Two pairs on each floating gate: the operating point in reset did not
-   converge, and the DC level of the gates fell to -46.7 mV at 70 C.
-4. Tone started after reset (diagnostic record of 0.4 s): pre within 27 mV
-   of vcm, but out 130 mV low at 0.1 s, as in attempt 2.
+Every floating gate starts near an eighth of its input (0.15 to 0.20 V),
+where the attenuator's charge sharing leaves it, and its one pair raises it
+by only 0.2 V in 2 s at 27 C. While the gates travel, their inputs differ
+(pre, out, lp and vcm), so the two gates of OTA1 and of OTA3 charge at
+different rates and are driven apart. At tt OTA1's gates were 140 mV apart
+2 s after power-up, which is why the gain there reads 17 dB. Because the
+attenuator divides by eight, a charge difference between the gates of a pair
+shows eight times over at out. A burst pumps the gate on the swinging input
+much harder (OTA1's gate on pre rose by 220 mV in the burst at tt), and at
+tt and fast the gain is still 18 to 76 dB low 0.6 s after the burst.
+
+Attempts, each on the schematic:
+
+===  ===============================================  ===================================================
+no.  change                                           result
+===  ===============================================  ===================================================
+1    switches W 0.42 L 0.5, wells on vdd              tt: in 0.38 V at release, out 110 to 130 mV low for 1 s, gain 0.9 dB after the burst
+2    switches W 4 and W 1, L 0.15, wells on vdd       tt: out 0.730 V and 17.1 dB at 2 s; slow_cold: in 0.35 V at release
+3    floating-gate pairs at L 0.5                     tt: out 0.765 V but 3.1 dB at 2 s; fast: 0.831 V, -11 dB after the burst
+4    two pairs on each floating gate                  tt: out 0.873 V, 19.95 dB before and after the burst; slow_cold .op fails
+5    four pairs on each floating gate                 .op fails at tt
+6    in switch W 16, well on vdd                      slow_cold: in reaches vcm, pre about 200 mV low; in 96 mV high at slow
+7    x switch well on pre, then on vcm                on pre, tt: pre up to 540 mV high after the burst; on vcm, slow_cold: -45.6 dB after it
+8    in switch well on vcm (kept)                     the table above
+9    tone started after reset (0.4 s record, tt)      pre within 27 mV of vcm, out still 130 mV low at 0.1 s
+===  ===============================================  ===================================================
 
 A floating gate cannot be both slow enough for its 0.5 Hz pole at 70 C and
 fast enough to travel 0.6 V in a second at 0 C, since the element's
 resistance rises about a thousand times from 70 C to 0 C. The next step is
-for every floating gate to start near its input: a settle switch on each
-gate closed by rst_n (which adds a port to bump_ota), or attenuator shunt
-capacitors returned to a node at the input level instead of vss.
+for every floating gate to start near its input: a settle switch on each gate
+closed by rst_n, or attenuator shunt capacitors returned to a node at the
+input level instead of vss. A soft release of the in and Cf switches over
+several periods of the tone would remove the trapped tone.

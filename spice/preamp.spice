@@ -27,8 +27,10 @@ XRI1 in cin1 pseudo_res
 XRI2 cin1 vcm pseudo_res
 
 * settle switches, on while rst_n is low
+* the in switch has its well on vcm, so that its junction on in neither
+* leaks into in nor loses drive to the body effect at slow_cold
 XSF pre rst_n x vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XSI vcm rst_n in vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XSI vcm rst_n in vcm sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * estimated wire loads
 CWX x vss 10f
