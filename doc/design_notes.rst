@@ -272,11 +272,11 @@ floating-gate pairs are drawn inline in bump_ota, because signoff copies a
 child cell into its parent's section and pseudo_res was defined twice in
 every run.
 
-One pair measured at tt (ngspice dc sweeps, abstol 1e-20) has a small-signal
-resistance of 1.1e14 ohm at 27 C and 1.2e12 ohm at 70 C at W 0.42 L 1, about
-the same at ff and ss because the drain junction sets it. At L 0.2 the
-channel takes over: 1.25e10 ohm at 70 C at tt, 3.6e9 at ff and 4.6e10 at ss.
-The resistance rises 300 to 1,300 times from 70 C to 0 C.
+One pair at W 0.42 L 1 has a small-signal resistance of 1.1e14 ohm at 27 C
+and 1.2e12 ohm at 70 C at tt (ngspice dc sweeps, abstol 1e-20). At 70 C it
+is about the same at ff and ss, because the drain junction sets it. At L 0.2
+the channel takes over: 1.25e10 ohm at 70 C at tt, 3.6e9 at ff and 4.6e10 at
+ss. From 70 C to 0 C the resistance rises about 350 to 1,400 times.
 
 Well leakage along a stack
 --------------------------
@@ -301,9 +301,10 @@ and 70 C, -434 mV at fast, and did not converge at slow_cold. One pair reads
 
 gmin (1e-15 S) sits across every junction, so a junction on a
 pseudo-resistor node leaks about 1 fA whatever its size. At 27 C and below
-that is more than the real leakage, and it sets the DC level of those nodes:
-the ac bench reads -29.3 to -29.9 mV at the floating gates at tt, -126 mV at fast and
--100 to -105 mV at slow_cold, with pre -68 mV at slow_cold. Gain and f0 still
+that is more than the real leakage, and it sets the DC level of those
+nodes: the ac bench reads -29.3 to -29.9 mV at the floating gates at tt,
+-126 mV at fast and -100 to -105 mV at slow_cold, with pre -68 mV at
+slow_cold. Gain and f0 still
 meet their rows there (ac: 19.96 dB and 1.131 kHz at fast, 19.95 dB and
 0.942 kHz at slow_cold).
 
