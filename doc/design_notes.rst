@@ -441,3 +441,26 @@ for every floating gate to start near its input: a settle switch on each gate
 closed by rst_n, or attenuator shunt capacitors returned to a node at the
 input level instead of vss. A soft release of the in and Cf switches over
 several periods of the tone would remove the trapped tone.
+
+Controller power-up
+-------------------
+
+benches/powerup.sp runs the whole channel, the controller as cell
+transistors with chgtol=1e-16, for 4 ms from a supply and reference ramp of
+1 ms with uic. The clock starts at 1.5 ms, rst_n is released at 2 ms and key
+stays low. It prints the highest level that test_en and any sel line reach
+over the run, and the level of inj against half the supply over the last
+0.5 ms. It has no row. Each corner took about 200 s on one core.
+
+==========  ============  ============  ===========
+corner      test_en max   sel max       inj rest
+==========  ============  ============  ===========
+tt          0.168 V       0.096 V       0.0 mV
+slow        0.150 V       0.057 V       0.0 mV
+fast        0.155 V       0.110 V       0.0 mV
+slow_cold   0.259 V       0.154 V       0.0 mV
+==========  ============  ============  ===========
+
+test_en and sel stay low through the ramp and after reset, and inj rests at
+half the supply (the rest level's two equal diodes set it, with the inj
+driver off), so the controller powers up into normal mode at every corner.

@@ -142,7 +142,7 @@ to 30 minutes a corner).
 | spice/ | hand-written levels above them: preamp, biquad, channel |
 | rtl/ | the test controller in SystemVerilog |
 | scripts/ | synthesis to sky130_fd_sc_hd and the SPICE netlister for its cells |
-| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle), their fixtures and post-processing |
+| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, powerup), their fixtures and post-processing |
 | tools/ | the harmonic measurement used by tran and testmode |
 | tests/ | unit tests of the measurements, with their cases in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
