@@ -101,9 +101,10 @@ alter @vdd[pwl] = [ 0 0 1m $supply ]
 alter @iref[pwl] = [ 0 0 1m 100n ]
 alter @vrst[pwl] = [ 0 0 10m 0 10.000001m $supply 100 $supply 101 $supply ]
 alter @vcar[sin] = [ 0 1 $fsig ]
-let t1 = $burst_start + 1u
+* variables keep six digits, so the envelope steps take 50 us
+let t1 = $burst_start + 50u
 let t2 = $burst_end
-let t3 = $burst_end + 1u
+let t3 = $burst_end + 50u
 alter @venv[pwl] = [ 0 $amp25 $burst_start $amp25 $&t1 $amp100 $&t2 $amp100 $&t3 $amp25 100 $amp25 ]
 tran $tstep $tstop 0 $tmax uic
 linearize v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2.g1) v(xdut.xf.xo2.g2) v(xdut.xf.xo1.g1) v(xdut.xf.xo1.g2) v(xdut.xf.xo3.g1) v(xdut.xf.xo3.g2) v(xdut.lp) v(xdut.vcm)

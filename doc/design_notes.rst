@@ -379,10 +379,10 @@ it. Each corner took 65 to 85 s on one core.
 ==========  ========  ================  =================  ==========================
 corner      out .op   at 2 s, out       at 2 s, gain       0.6 s after the burst
 ==========  ========  ================  =================  ==========================
-tt          0.774 V   0.754 V           17.01 dB           0.772 V, 1.89 dB
+tt          0.774 V   0.754 V           17.01 dB           0.772 V, 1.80 dB
 slow        0.629 V   0.544 V           19.91 dB           0.550 V, 19.92 dB
-fast        0.930 V   0.884 V           19.96 dB           0.177 V, -55.8 dB
-slow_cold   0.553 V   0.466 V           19.48 dB           0.448 V, 19.51 dB
+fast        0.930 V   0.884 V           19.96 dB           0.177 V, -59.8 dB
+slow_cold   0.553 V   0.466 V           19.48 dB           0.449 V, 19.51 dB
 ==========  ========  ================  =================  ==========================
 
 The settled gain from .ac is 19.96 dB at tt and fast, 19.985 dB at slow and
@@ -416,7 +416,7 @@ different rates and are driven apart. At tt OTA1's gates were 140 mV apart
 attenuator divides by eight, a charge difference between the gates of a pair
 shows eight times over at out. A burst pumps the gate on the swinging input
 much harder (OTA1's gate on pre rose by 220 mV in the burst at tt), and at
-tt and fast the gain is still 18 to 76 dB low 0.6 s after the burst.
+tt and fast the gain is still 18 to 80 dB low 0.6 s after the burst.
 
 Attempts, each on the schematic:
 
