@@ -32,7 +32,9 @@ VBREAK3 tick3 0 pulse(0 1 {tclk / 2 + 1.0n} 0.1n 0.1n 0.1n {tclk / 2})
 RBREAK1 tick1 0 1k
 RBREAK2 tick2 0 1k
 RBREAK3 tick3 0 1k
-VRST rst_s 0 pwl(0 0 {3 * tclk} 0 {3 * tclk + 1n} {vdd} {texit} {vdd} {texit + 1n} 0
+* rst_n also closes the settle switches, so the operating point and the .ac
+* take it high, as in normal mode
+VRST rst_s 0 dc {vdd} pwl(0 0 {3 * tclk} 0 {3 * tclk + 1n} {vdd} {texit} {vdd} {texit + 1n} 0
 + {texit + 3 * tclk} 0 {texit + 3 * tclk + 1n} {vdd})
 RRST rst_s rst_n 1k
 RKEY key_s key 1k

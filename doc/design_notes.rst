@@ -315,14 +315,25 @@ With the new element the ac bench failed its operating point: gmin and source
 stepping failed, and ngspice fell back to a transient operating point that
 left in at 7 V and x at -8 V. The same netlist converged with gmin of 1e-14
 or more, and with the KLU solver at 1e-15. The ac, hpf, loop and settle
-benches and benches/fixture.spice now set `.option klu`. With it the
-fixture's operating point (rst_n low) holds pre within 0.02 mV and out within
-0.3 mV of vcm at tt and slow_cold. The tran, idle and testmode benches have
-not been run with KLU, and the controller's behaviour in ngspice was seen to
-change with the solver (key and count registers above), so they must be rerun
-before their rows are trusted. The noise bench keeps the sparse solver,
-because KLU breaks .noise, and its operating point converged at tt (86.6 uV,
-noise, tt).
+benches and benches/fixture.spice now set `.option klu`. The noise bench
+keeps the sparse solver, because KLU breaks .noise, and its operating point
+converged at tt (86.6 uV, noise, tt).
+
+The fixture of the tran, idle and testmode benches held rst_n low in its
+operating point, which the controller's reset had needed. With the settle
+switches closed there, the .ac that tran and testmode run before their
+transients saw in shorted to vcm and Cf shorted: the tran bench read the
+microphone divider as 0.19 instead of 0.80, drove the pin at 108 mV and read
+14.2% THD at 15.6 dB, and the testmode bench read an error of 11.2 dB (tt).
+rst_n now has a dc value of vdd in the fixture, so the operating point and
+the .ac are taken in normal mode, and reset is asserted from t = 0 as before.
+At tt the tran bench then read 0.112% THD, 0.209% at 40 mV and 19.96 dB, the
+testmode bench 0.0025 dB (19.97 dB through test mode, ten half periods of
+16 clocks) and the idle bench 2.21 uA. The other corners of these three
+benches have not been run with KLU and the new fixture. The controller's
+behaviour in ngspice was seen to change with the solver (key and count
+registers above), so those corners must be run before their rows are
+trusted.
 
 Settle switches
 ---------------
