@@ -261,3 +261,238 @@ drift at slow: the mean of out rises from 0.663 to 0.693 V over cycles 2 to 6
 (6 to 8 mV a cycle) while its swing falls from 521 to 507 mV peak to peak, and
 the bench reads 0.53% there. That figure still comes from a drifting record
 and is not a steady-state THD.
+
+Pseudo-resistor element
+-----------------------
+
+The first pseudo_res put each gate on an outer terminal and every well on
+terminal b. In one polarity it passed only the leakage of a pfet at VGS = 0,
+so after a supply ramp from zero pre stayed at the rail, and under a 40 mV
+tone the wells forward-biased and pumped the DC of pre.
+
+Every pseudo-resistor is now built from MOS-bipolar elements: a pfet_01v8
+with its gate on its drain and its own well on its source. It conducts
+exponentially both ways, as a diode-connected MOS one way and through its
+drain-to-well junction the other. The elements are used in back-to-back
+pairs whose two elements share their source and well in the middle (E1 with
+drain and gate on a, E2 with drain and gate on b, both sources and wells on
+m), so each pair is its own mirror image and its I-V is odd-symmetric.
+
+===============  ============  ==========  =========================  ==============
+place            elements      W / L (um)  pole at 70 C, tt and fast  DC at 70 C, tt
+===============  ============  ==========  =========================  ==============
+across Cf        8 (4 pairs)   0.42 / 0.2  7.6 Hz, 31.3 Hz            pre -3.9 mV
+in to vcm        4 (2 pairs)   0.42 / 0.2  0.29 Hz, 1.0 Hz            in -0.3 mV
+floating gates   2 (1 pair)    0.42 / 1    0.23 to 0.31 Hz            -11.6 mV
+===============  ============  ==========  =========================  ==============
+
+The poles come from the hpf bench and the DC levels (against vcm for pre and
+in, against its own input for each floating gate) from the ac bench, all on
+the schematic. The pairs across Cf and from in use pseudo_res. The
+floating-gate pairs are drawn inline in bump_ota, because signoff copies a
+child cell into its parent's section and pseudo_res was defined twice in
+every run.
+
+One pair at W 0.42 L 1 has a small-signal resistance of 1.1e14 ohm at 27 C
+and 1.2e12 ohm at 70 C at tt (ngspice dc sweeps, abstol 1e-20). At 70 C it
+is about the same at ff and ss, because the drain junction sets it. At L 0.2
+the channel takes over: 1.25e10 ohm at 70 C at tt, 3.6e9 at ff and 4.6e10 at
+ss. From 70 C to 0 C the resistance rises about 350 to 1,400 times.
+
+Well leakage along a stack
+--------------------------
+
+The shared well of each pair sits on its middle node, which only the stack
+holds, and no element allows its well on the driven end of a pair because
+each well is on its own source. The junction of that well to the substrate
+is not part of the kit's MOS models, so every pair carries a kit junction
+diode (sky130_fd_pr__model__parasitic__diode_pd2nw of the combined models,
+whose junction parameters equal those of the ps2nw parasitic diode in
+libs.tech/ngspice) sized from an estimated well: 1.3 x 3.5 um (4.6 um2,
+9.6 um) at L 1 and 1.3 x 1.9 um (2.5 um2, 6.4 um) at L 0.2. The anode is the
+global ground. Both sizes are estimates.
+
+The leakage of a well is supplied through the elements between it and the
+driven end, so it adds up along a stack: n pairs offset the floating end by
+about n^2 times the drop of one pair. With four pairs on each floating gate
+the operating point did not converge at gmin 1e-15, and at gmin 1e-14 every
+floating gate sat 660 mV below its input at tt. Two pairs read -46.7 mV at tt
+and 70 C, -434 mV at fast, and did not converge at slow_cold. One pair reads
+-11.6 mV at 70 C, so the floating gates keep one pair each.
+
+gmin (1e-15 S) sits across every junction, so a junction on a
+pseudo-resistor node leaks about 1 fA whatever its size. At 27 C and below
+that is more than the real leakage, and it sets the DC level of those
+nodes: the ac bench reads -29.3 to -29.9 mV at the floating gates at tt,
+-126 mV at fast and -100 to -105 mV at slow_cold, with pre -68 mV at
+slow_cold. Gain and f0 still
+meet their rows there (ac: 19.96 dB and 1.131 kHz at fast, 19.95 dB and
+0.942 kHz at slow_cold).
+
+Operating point lost by the sparse solver
+-----------------------------------------
+
+With the new element the ac bench failed its operating point: gmin and source
+stepping failed, and ngspice fell back to a transient operating point that
+left in at 7 V and x at -8 V. The same netlist converged with gmin of 1e-14
+or more, and with the KLU solver at 1e-15. The ac, hpf, loop and settle
+benches and benches/fixture.spice now set `.option klu`. The noise bench
+keeps the sparse solver, because KLU breaks .noise, and its operating point
+converged at tt (86.6 uV, noise, tt).
+
+The fixture of the tran, idle and testmode benches held rst_n low in its
+operating point, which the controller's reset had needed. With the settle
+switches closed there, the .ac that tran and testmode run before their
+transients saw in shorted to vcm and Cf shorted: the tran bench read the
+microphone divider as 0.19 instead of 0.80, drove the pin at 108 mV and read
+14.2% THD at 15.6 dB, and the testmode bench read an error of 11.2 dB (tt).
+rst_n now has a dc value of vdd in the fixture, so the operating point and
+the .ac are taken in normal mode, and reset is asserted from t = 0 as before.
+At tt the tran bench then read 0.112% THD, 0.209% at 40 mV and 19.96 dB, the
+testmode bench 0.0025 dB (19.97 dB through test mode, ten half periods of
+16 clocks) and the idle bench 2.21 uA. The other corners of these three
+benches have not been run with KLU and the new fixture. The controller's
+behaviour in ngspice was seen to change with the solver (key and count
+registers above), so those corners must be run before their rows are
+trusted.
+
+Settle switches
+---------------
+
+The in stack and the Cf stack each have a pfet_01v8 in parallel with gate on
+rst_n, which conducts while rst_n is low. rst_n is the last port of
+preamp_network, preamp and channel_analog, and preamp_network also gained vdd.
+benches/rest.spice and benches/loop.sp tie rst_n to vdd.
+
+===========  ==========  ========  ===============================================
+switch       W / L (um)  well      DC level of its node at 70 C, off (ac)
+===========  ==========  ========  ===============================================
+in to vcm    1 / 0.15    vcm       in -0.3 mV at tt, -1.1 mV at slow
+x to pre     1 / 0.15    vdd       pre -3.9 mV at tt, -14.5 mV at slow
+===========  ==========  ========  ===============================================
+
+The drain junction of an off switch whose well is on vdd sits 1 V reverse
+biased and leaks 67 fA at 70 C into its node (1 fA at 0 C, from gmin). Through
+eight elements of W 0.42 L 1 that moved pre by 420 mV at 70 C, which is why
+the Cf and in stacks use L 0.2. An in switch with its well on vdd also had too
+little drive at slow_cold, where vcm is 0.55 V and the body effect is large:
+W 0.42 L 0.5 charged in to 0.38 V of 0.77 V in 10 ms at tt, and W 4 L 0.15
+to 0.35 V of 0.55 V at slow_cold. W 16 L 0.15 reached vcm but leaked enough to
+put in 96 mV above vcm at slow. The in switch therefore has its well on vcm,
+the driven side: its junction on in is at zero bias, it has no body effect,
+and in swings far less than a junction drop. The x switch keeps its well on
+vdd. With its well on pre, pre's swing in a burst forward-biased
+its junction on x and left pre up to 540 mV high after the burst at tt. With
+its well on vcm the gain at slow_cold was 45.6 dB low after the burst.
+
+The charge injection when rst_n rises, read by the settle bench from the
+operating point with rst_n low from 0.2 to 1.2 ms and no tone, moves pre by
+-0.53 mV at tt, -0.43 mV at slow and -0.84 mV at fast. At slow_cold the
+1 ms reset does not bring pre back to x through the x switch, so that run
+reads +15.3 mV, which is not an injection figure.
+
+Power-up and overload settling
+------------------------------
+
+The settle bench (benches/settle.sp) runs channel_analog with the controller
+at rest, as benches/rest.spice does, and drives rst_n through 1 kohm. It
+takes the operating level of out from a .op of the same deck with rst_n high,
+and the settled gain from an .ac at that operating point. It then ramps the
+supply and the 100 nA reference from zero in 1 ms, with every capacitor
+discharged except the microphone (uic), holds rst_n low for 10 ms, and
+applies 25 mV peak at f0 at the pin from t = 0, with a burst of 100 mV peak
+for 20 ms from about 2 s. benches/settle_post.py reads the record one period
+at a time. settle_s is the end of the last period before the burst in which
+the mean of out is more than 50 mV from its operating level or the gain is
+more than 1 dB from the settled gain, and recover_s is the same after the
+burst, from its end. A figure is printed only when ten passing periods follow
+it. Each corner took 65 to 85 s on one core.
+
+==========  ========  ================  =================  ==========================
+corner      out .op   at 2 s, out       at 2 s, gain       0.6 s after the burst
+==========  ========  ================  =================  ==========================
+tt          0.774 V   0.754 V           17.01 dB           0.772 V, 1.80 dB
+slow        0.629 V   0.544 V           19.91 dB           0.550 V, 19.92 dB
+fast        0.930 V   0.884 V           19.96 dB           0.177 V, -59.8 dB
+slow_cold   0.553 V   0.466 V           19.48 dB           0.449 V, 19.51 dB
+==========  ========  ================  =================  ==========================
+
+The settled gain from .ac is 19.96 dB at tt and fast, 19.985 dB at slow and
+19.95 dB at slow_cold. settle_s reads 1.78 s at fast against its limit of
+1 s, and gives no figure at the other corners, where out had not settled
+2 s after power-up. recover_s gives no figure at any corner.
+
+.. image:: settle_tt.png
+
+.. image:: settle_slow_cold.png
+
+The plots show the mean of out, pre, x and the out-side gate of OTA2 over
+every period, from the settle record at tt and at slow_cold
+(doc/plot_settle.py). Two causes were found.
+
+A tone that is present when the switches open is trapped. in keeps its
+instantaneous value, and pre takes ten times the difference between that
+value and the mean of the tone at in: 142 mV low at tt after release. The
+in stack has about 22 pF to charge, so that offset decays over tens of
+seconds at 27 C, while the Cf stack pulls pre back within a second, and pre
+overshoots to 57 mV above vcm. At slow_cold the x switch is too weak to
+bring pre to x within the 10 ms reset: pre is 208 mV low when rst_n rises
+and 230 mV low after it.
+
+Every floating gate starts near an eighth of its input (0.15 to 0.20 V),
+where the attenuator's charge sharing leaves it, and its one pair raises it
+by only 0.2 V in 2 s at 27 C. While the gates travel, their inputs differ
+(pre, out, lp and vcm), so the two gates of OTA1 and of OTA3 charge at
+different rates and are driven apart. At tt OTA1's gates were 140 mV apart
+2 s after power-up, which is why the gain there reads 17 dB. Because the
+attenuator divides by eight, a charge difference between the gates of a pair
+shows eight times over at out. A burst pumps the gate on the swinging input
+much harder (OTA1's gate on pre rose by 220 mV in the burst at tt), and at
+tt and fast the gain is still 18 to 80 dB low 0.6 s after the burst.
+
+Attempts, each on the schematic:
+
+===  ===============================================  ===================================================
+no.  change                                           result
+===  ===============================================  ===================================================
+1    switches W 0.42 L 0.5, wells on vdd              tt: in 0.38 V at release, out 110 to 130 mV low for 1 s, gain 0.9 dB after the burst
+2    switches W 4 and W 1, L 0.15, wells on vdd       tt: out 0.730 V and 17.1 dB at 2 s; slow_cold: in 0.35 V at release
+3    floating-gate pairs at L 0.5                     tt: out 0.765 V but 3.1 dB at 2 s; fast: 0.831 V, -11 dB after the burst
+4    two pairs on each floating gate                  tt: out 0.873 V, 19.95 dB before and after the burst; slow_cold .op fails
+5    four pairs on each floating gate                 .op fails at tt
+6    in switch W 16, well on vdd                      slow_cold: in reaches vcm, pre about 200 mV low; in 96 mV high at slow
+7    x switch well on pre, then on vcm                on pre, tt: pre up to 540 mV high after the burst; on vcm, slow_cold: -45.6 dB after it
+8    in switch well on vcm (kept)                     the table above
+9    tone started after reset (0.4 s record, tt)      pre within 27 mV of vcm, out still 130 mV low at 0.1 s
+===  ===============================================  ===================================================
+
+A floating gate cannot be both slow enough for its 0.5 Hz pole at 70 C and
+fast enough to travel 0.6 V in a second at 0 C, since the element's
+resistance rises about a thousand times from 70 C to 0 C. The next step is
+for every floating gate to start near its input: a settle switch on each gate
+closed by rst_n, or attenuator shunt capacitors returned to a node at the
+input level instead of vss. A soft release of the in and Cf switches over
+several periods of the tone would remove the trapped tone.
+
+Controller power-up
+-------------------
+
+benches/powerup.sp runs the whole channel, the controller as cell
+transistors with chgtol=1e-16, for 4 ms from a supply and reference ramp of
+1 ms with uic. The clock starts at 1.5 ms, rst_n is released at 2 ms and key
+stays low. It prints the highest level that test_en and any sel line reach
+over the run, and the level of inj against half the supply over the last
+0.5 ms. It has no row. Each corner took about 200 s on one core.
+
+==========  ============  ============  ===========
+corner      test_en max   sel max       inj rest
+==========  ============  ============  ===========
+tt          0.168 V       0.096 V       0.0 mV
+slow        0.150 V       0.057 V       0.0 mV
+fast        0.155 V       0.110 V       0.0 mV
+slow_cold   0.259 V       0.154 V       0.0 mV
+==========  ============  ============  ===========
+
+test_en and sel stay low through the ramp and after reset, and inj rests at
+half the supply (the rest level's two equal diodes set it, with the inj
+driver off), so the controller powers up into normal mode at every corner.
