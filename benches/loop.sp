@@ -12,24 +12,28 @@ VSIG sound 0 dc 0
 XMIC in sound 0 mic
 
 * the preamplifier as in the channel, its loop opened between the ota output and pre
-XB vdd 0 iref code0 code1 code2 0 vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
+XB vdd 0 iref code0 code1 code2 0 vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf vdd bias
 XN 0 vcm in x pre inj preamp_network
-XA vdd 0 vcm x drive tailp ibp preamp_ota
+XA vdd 0 vcmf x drive tailp ibp preamp_ota
 
 * injection: series voltage, then shunt current
 VINJ pre drive dc 0 ac 0
 IINJ 0 pre dc 0 ac 0
 
 * real load on pre
-XF vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+XF vdd 0 vcmf pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
 XM vdd 0 pre out lp vcm 0 0 0 0 0 mux test_mux
 XS vdd 0 mux atest isf sf_buffer
 CLOAD out 0 2p
 CPAD atest 0 10p
 CWV vcm 0 50f
+CWF vcmf 0 30f
 CWJ inj 0 20f
 CWM mux 0 20f
 .option gmin=1e-15
+
+* a first guess for the operating point only, as in rest.spice
+.nodeset v(vcmf)=0.75
 
 .control
 * t = (tv ti - 1) / (tv + ti + 2)

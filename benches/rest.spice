@@ -32,8 +32,13 @@ RS2 sel2 0 3k
 RS3 sel3 0 3k
 CJD inj 0 3f
 
-XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 channel_analog
+XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 vdd channel_analog
 XMIC in sound 0 mic
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
+
+* a first guess for the operating point only: vcmf is held by its low-pass
+* stack alone, and gmin stepping can lose it at 0 C; the solution does not
+* depend on the value
+.nodeset v(xdut.vcmf)=0.75

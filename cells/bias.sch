@@ -22,6 +22,8 @@ C {iopin.sym} 0 560 0 0 {name=p15 lab=ib1}
 C {iopin.sym} 0 600 0 0 {name=p16 lab=ib2}
 C {iopin.sym} 0 640 0 0 {name=p17 lab=ib3}
 C {iopin.sym} 0 680 0 0 {name=p18 lab=isf}
+C {iopin.sym} 0 720 0 0 {name=p19 lab=vcmf}
+C {iopin.sym} 0 760 0 0 {name=p20 lab=rst_n}
 C {sky130_fd_pr/pfet_01v8.sym} 300 820 0 0 {name=MP0 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 850 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 280 820 0 0 {name=l2 lab=iref}
@@ -44,13 +46,13 @@ C {lab_pin.sym} 1540 820 0 0 {name=l12 lab=iref}
 C {lab_pin.sym} 1580 790 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1580 820 0 1 {name=l14 lab=vdd}
 T {preamp cascode bias, 100 nA} 1630 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MT1a W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MT1a W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l15 lab=tail1}
 C {lab_pin.sym} 280 1040 0 0 {name=l16 lab=iref}
 C {lab_pin.sym} 320 1010 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 320 1040 0 1 {name=l18 lab=vdd}
-T {ota1 unit 16.7 nA: q = 1.5 against tail2 and tail3} 370 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=MT10 W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ota1 unit 33.3 nA: q = 1.5 against tail2 and tail3} 370 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=MT10 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1070 0 1 {name=l19 lab=tail1_b0}
 C {lab_pin.sym} 700 1040 0 0 {name=l20 lab=iref}
 C {lab_pin.sym} 740 1010 0 1 {name=l21 lab=vdd}
@@ -62,7 +64,7 @@ C {lab_pin.sym} 1120 1040 0 0 {name=l24 lab=code0_n}
 C {lab_pin.sym} 1160 1010 0 1 {name=l25 lab=tail1_b0}
 C {lab_pin.sym} 1160 1040 0 1 {name=l26 lab=vdd}
 T {code switch} 1210 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=MT11 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=MT11 W=64 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1070 0 1 {name=l27 lab=tail1_b1}
 C {lab_pin.sym} 1540 1040 0 0 {name=l28 lab=iref}
 C {lab_pin.sym} 1580 1010 0 1 {name=l29 lab=vdd}
@@ -73,7 +75,7 @@ C {lab_pin.sym} 320 1290 0 1 {name=l31 lab=tail1}
 C {lab_pin.sym} 280 1260 0 0 {name=l32 lab=code1_n}
 C {lab_pin.sym} 320 1230 0 1 {name=l33 lab=tail1_b1}
 C {lab_pin.sym} 320 1260 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1260 0 0 {name=MT12 W=64 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1260 0 0 {name=MT12 W=128 L=4 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1290 0 1 {name=l35 lab=tail1_b2}
 C {lab_pin.sym} 700 1260 0 0 {name=l36 lab=iref}
 C {lab_pin.sym} 740 1230 0 1 {name=l37 lab=vdd}
@@ -84,13 +86,13 @@ C {lab_pin.sym} 1160 1290 0 1 {name=l39 lab=tail1}
 C {lab_pin.sym} 1120 1260 0 0 {name=l40 lab=code2_n}
 C {lab_pin.sym} 1160 1230 0 1 {name=l41 lab=tail1_b2}
 C {lab_pin.sym} 1160 1260 0 1 {name=l42 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1260 0 0 {name=MT2a W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1260 0 0 {name=MT2a W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1290 0 1 {name=l43 lab=tail2}
 C {lab_pin.sym} 1540 1260 0 0 {name=l44 lab=iref}
 C {lab_pin.sym} 1580 1230 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1580 1260 0 1 {name=l46 lab=vdd}
-T {unit 25 nA, 100 nA at code 3: f0 = g / 2 pi c} 1630 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1480 0 0 {name=MT20 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {unit 50 nA, 200 nA at code 3: f0 = g / 2 pi c} 1630 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1480 0 0 {name=MT20 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1510 0 1 {name=l47 lab=tail2_b0}
 C {lab_pin.sym} 280 1480 0 0 {name=l48 lab=iref}
 C {lab_pin.sym} 320 1450 0 1 {name=l49 lab=vdd}
@@ -100,7 +102,7 @@ C {lab_pin.sym} 740 1510 0 1 {name=l51 lab=tail2}
 C {lab_pin.sym} 700 1480 0 0 {name=l52 lab=code0_n}
 C {lab_pin.sym} 740 1450 0 1 {name=l53 lab=tail2_b0}
 C {lab_pin.sym} 740 1480 0 1 {name=l54 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1480 0 0 {name=MT21 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1480 0 0 {name=MT21 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1510 0 1 {name=l55 lab=tail2_b1}
 C {lab_pin.sym} 1120 1480 0 0 {name=l56 lab=iref}
 C {lab_pin.sym} 1160 1450 0 1 {name=l57 lab=vdd}
@@ -110,7 +112,7 @@ C {lab_pin.sym} 1580 1510 0 1 {name=l59 lab=tail2}
 C {lab_pin.sym} 1540 1480 0 0 {name=l60 lab=code1_n}
 C {lab_pin.sym} 1580 1450 0 1 {name=l61 lab=tail2_b1}
 C {lab_pin.sym} 1580 1480 0 1 {name=l62 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MT22 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MT22 W=192 L=4 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 1 {name=l63 lab=tail2_b2}
 C {lab_pin.sym} 280 1700 0 0 {name=l64 lab=iref}
 C {lab_pin.sym} 320 1670 0 1 {name=l65 lab=vdd}
@@ -120,13 +122,13 @@ C {lab_pin.sym} 740 1730 0 1 {name=l67 lab=tail2}
 C {lab_pin.sym} 700 1700 0 0 {name=l68 lab=code2_n}
 C {lab_pin.sym} 740 1670 0 1 {name=l69 lab=tail2_b2}
 C {lab_pin.sym} 740 1700 0 1 {name=l70 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1700 0 0 {name=MT3a W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1700 0 0 {name=MT3a W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1730 0 1 {name=l71 lab=tail3}
 C {lab_pin.sym} 1120 1700 0 0 {name=l72 lab=iref}
 C {lab_pin.sym} 1160 1670 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1160 1700 0 1 {name=l74 lab=vdd}
 T {matched to tail2} 1210 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1700 0 0 {name=MT30 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1700 0 0 {name=MT30 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1730 0 1 {name=l75 lab=tail3_b0}
 C {lab_pin.sym} 1540 1700 0 0 {name=l76 lab=iref}
 C {lab_pin.sym} 1580 1670 0 1 {name=l77 lab=vdd}
@@ -136,7 +138,7 @@ C {lab_pin.sym} 320 1950 0 1 {name=l79 lab=tail3}
 C {lab_pin.sym} 280 1920 0 0 {name=l80 lab=code0_n}
 C {lab_pin.sym} 320 1890 0 1 {name=l81 lab=tail3_b0}
 C {lab_pin.sym} 320 1920 0 1 {name=l82 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1920 0 0 {name=MT31 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1920 0 0 {name=MT31 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1950 0 1 {name=l83 lab=tail3_b1}
 C {lab_pin.sym} 700 1920 0 0 {name=l84 lab=iref}
 C {lab_pin.sym} 740 1890 0 1 {name=l85 lab=vdd}
@@ -146,7 +148,7 @@ C {lab_pin.sym} 1160 1950 0 1 {name=l87 lab=tail3}
 C {lab_pin.sym} 1120 1920 0 0 {name=l88 lab=code1_n}
 C {lab_pin.sym} 1160 1890 0 1 {name=l89 lab=tail3_b1}
 C {lab_pin.sym} 1160 1920 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1920 0 0 {name=MT32 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1920 0 0 {name=MT32 W=192 L=4 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1950 0 1 {name=l91 lab=tail3_b2}
 C {lab_pin.sym} 1540 1920 0 0 {name=l92 lab=iref}
 C {lab_pin.sym} 1580 1890 0 1 {name=l93 lab=vdd}
@@ -156,13 +158,13 @@ C {lab_pin.sym} 320 2170 0 1 {name=l95 lab=tail3}
 C {lab_pin.sym} 280 2140 0 0 {name=l96 lab=code2_n}
 C {lab_pin.sym} 320 2110 0 1 {name=l97 lab=tail3_b2}
 C {lab_pin.sym} 320 2140 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2140 0 0 {name=MB1a W=8 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2140 0 0 {name=MB1a W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2170 0 1 {name=l99 lab=ib1}
 C {lab_pin.sym} 700 2140 0 0 {name=l100 lab=iref}
 C {lab_pin.sym} 740 2110 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 740 2140 0 1 {name=l102 lab=vdd}
 T {half of tail1 for the ota cascode bias} 790 2090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2140 0 0 {name=MB10 W=8 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2140 0 0 {name=MB10 W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2170 0 1 {name=l103 lab=ib1_b0}
 C {lab_pin.sym} 1120 2140 0 0 {name=l104 lab=iref}
 C {lab_pin.sym} 1160 2110 0 1 {name=l105 lab=vdd}
@@ -172,7 +174,7 @@ C {lab_pin.sym} 1580 2170 0 1 {name=l107 lab=ib1}
 C {lab_pin.sym} 1540 2140 0 0 {name=l108 lab=code0_n}
 C {lab_pin.sym} 1580 2110 0 1 {name=l109 lab=ib1_b0}
 C {lab_pin.sym} 1580 2140 0 1 {name=l110 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2360 0 0 {name=MB11 W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2360 0 0 {name=MB11 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2390 0 1 {name=l111 lab=ib1_b1}
 C {lab_pin.sym} 280 2360 0 0 {name=l112 lab=iref}
 C {lab_pin.sym} 320 2330 0 1 {name=l113 lab=vdd}
@@ -182,7 +184,7 @@ C {lab_pin.sym} 740 2390 0 1 {name=l115 lab=ib1}
 C {lab_pin.sym} 700 2360 0 0 {name=l116 lab=code1_n}
 C {lab_pin.sym} 740 2330 0 1 {name=l117 lab=ib1_b1}
 C {lab_pin.sym} 740 2360 0 1 {name=l118 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2360 0 0 {name=MB12 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2360 0 0 {name=MB12 W=64 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2390 0 1 {name=l119 lab=ib1_b2}
 C {lab_pin.sym} 1120 2360 0 0 {name=l120 lab=iref}
 C {lab_pin.sym} 1160 2330 0 1 {name=l121 lab=vdd}
@@ -192,13 +194,13 @@ C {lab_pin.sym} 1580 2390 0 1 {name=l123 lab=ib1}
 C {lab_pin.sym} 1540 2360 0 0 {name=l124 lab=code2_n}
 C {lab_pin.sym} 1580 2330 0 1 {name=l125 lab=ib1_b2}
 C {lab_pin.sym} 1580 2360 0 1 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2580 0 0 {name=MB2a W=12 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2580 0 0 {name=MB2a W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2610 0 1 {name=l127 lab=ib2}
 C {lab_pin.sym} 280 2580 0 0 {name=l128 lab=iref}
 C {lab_pin.sym} 320 2550 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 320 2580 0 1 {name=l130 lab=vdd}
 T {half of tail2} 370 2530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2580 0 0 {name=MB20 W=12 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2580 0 0 {name=MB20 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2610 0 1 {name=l131 lab=ib2_b0}
 C {lab_pin.sym} 700 2580 0 0 {name=l132 lab=iref}
 C {lab_pin.sym} 740 2550 0 1 {name=l133 lab=vdd}
@@ -208,7 +210,7 @@ C {lab_pin.sym} 1160 2610 0 1 {name=l135 lab=ib2}
 C {lab_pin.sym} 1120 2580 0 0 {name=l136 lab=code0_n}
 C {lab_pin.sym} 1160 2550 0 1 {name=l137 lab=ib2_b0}
 C {lab_pin.sym} 1160 2580 0 1 {name=l138 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2580 0 0 {name=MB21 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2580 0 0 {name=MB21 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2610 0 1 {name=l139 lab=ib2_b1}
 C {lab_pin.sym} 1540 2580 0 0 {name=l140 lab=iref}
 C {lab_pin.sym} 1580 2550 0 1 {name=l141 lab=vdd}
@@ -218,7 +220,7 @@ C {lab_pin.sym} 320 2830 0 1 {name=l143 lab=ib2}
 C {lab_pin.sym} 280 2800 0 0 {name=l144 lab=code1_n}
 C {lab_pin.sym} 320 2770 0 1 {name=l145 lab=ib2_b1}
 C {lab_pin.sym} 320 2800 0 1 {name=l146 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2800 0 0 {name=MB22 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2800 0 0 {name=MB22 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2830 0 1 {name=l147 lab=ib2_b2}
 C {lab_pin.sym} 700 2800 0 0 {name=l148 lab=iref}
 C {lab_pin.sym} 740 2770 0 1 {name=l149 lab=vdd}
@@ -228,13 +230,13 @@ C {lab_pin.sym} 1160 2830 0 1 {name=l151 lab=ib2}
 C {lab_pin.sym} 1120 2800 0 0 {name=l152 lab=code2_n}
 C {lab_pin.sym} 1160 2770 0 1 {name=l153 lab=ib2_b2}
 C {lab_pin.sym} 1160 2800 0 1 {name=l154 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2800 0 0 {name=MB3a W=12 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2800 0 0 {name=MB3a W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2830 0 1 {name=l155 lab=ib3}
 C {lab_pin.sym} 1540 2800 0 0 {name=l156 lab=iref}
 C {lab_pin.sym} 1580 2770 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1580 2800 0 1 {name=l158 lab=vdd}
 T {half of tail3} 1630 2750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3020 0 0 {name=MB30 W=12 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3020 0 0 {name=MB30 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 3050 0 1 {name=l159 lab=ib3_b0}
 C {lab_pin.sym} 280 3020 0 0 {name=l160 lab=iref}
 C {lab_pin.sym} 320 2990 0 1 {name=l161 lab=vdd}
@@ -244,7 +246,7 @@ C {lab_pin.sym} 740 3050 0 1 {name=l163 lab=ib3}
 C {lab_pin.sym} 700 3020 0 0 {name=l164 lab=code0_n}
 C {lab_pin.sym} 740 2990 0 1 {name=l165 lab=ib3_b0}
 C {lab_pin.sym} 740 3020 0 1 {name=l166 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 3020 0 0 {name=MB31 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 3020 0 0 {name=MB31 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 3050 0 1 {name=l167 lab=ib3_b1}
 C {lab_pin.sym} 1120 3020 0 0 {name=l168 lab=iref}
 C {lab_pin.sym} 1160 2990 0 1 {name=l169 lab=vdd}
@@ -254,7 +256,7 @@ C {lab_pin.sym} 1580 3050 0 1 {name=l171 lab=ib3}
 C {lab_pin.sym} 1540 3020 0 0 {name=l172 lab=code1_n}
 C {lab_pin.sym} 1580 2990 0 1 {name=l173 lab=ib3_b1}
 C {lab_pin.sym} 1580 3020 0 1 {name=l174 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3240 0 0 {name=MB32 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3240 0 0 {name=MB32 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 3270 0 1 {name=l175 lab=ib3_b2}
 C {lab_pin.sym} 280 3240 0 0 {name=l176 lab=iref}
 C {lab_pin.sym} 320 3210 0 1 {name=l177 lab=vdd}
@@ -369,3 +371,43 @@ C {lab_pin.sym} 320 4310 0 1 {name=l253 lab=test_en_n}
 C {lab_pin.sym} 280 4340 0 0 {name=l254 lab=test_en}
 C {lab_pin.sym} 320 4370 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 320 4340 0 1 {name=l256 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 720 4560 0 0 {name=MF1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 4590 0 1 {name=l257 lab=vcm}
+C {lab_pin.sym} 700 4560 0 0 {name=l258 lab=vcm}
+C {lab_pin.sym} 740 4530 0 1 {name=l259 lab=vf_m1}
+C {lab_pin.sym} 740 4560 0 1 {name=l260 lab=vf_m1}
+T {vcm low-pass, two back-to-back mos-bipolar pairs} 790 4510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 4560 0 0 {name=MF2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 4590 0 1 {name=l261 lab=vf_n1}
+C {lab_pin.sym} 1120 4560 0 0 {name=l262 lab=vf_n1}
+C {lab_pin.sym} 1160 4530 0 1 {name=l263 lab=vf_m1}
+C {lab_pin.sym} 1160 4560 0 1 {name=l264 lab=vf_m1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 4780 0 0 {name=CF0 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 4750 0 1 {name=l273 lab=vcmf}
+C {lab_pin.sym} 720 4810 0 1 {name=l274 lab=vss}
+T {filter capacitor, 8 pf} 790 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 4780 0 0 {name=MFS W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 4810 0 1 {name=l275 lab=vcmf}
+C {lab_pin.sym} 1120 4780 0 0 {name=l276 lab=rst_n}
+C {lab_pin.sym} 1160 4750 0 1 {name=l277 lab=vcm}
+C {lab_pin.sym} 1160 4780 0 1 {name=l278 lab=vdd}
+T {settle switch, on while rst_n is low} 1210 4730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4780 0 0 {name=CF1 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 4750 0 1 {name=l279 lab=vcmf}
+C {lab_pin.sym} 1560 4810 0 1 {name=l280 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 4560 0 0 {name=MF3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 4590 0 1 {name=l281 lab=vf_n1}
+C {lab_pin.sym} 1540 4560 0 0 {name=l282 lab=vf_n1}
+C {lab_pin.sym} 1580 4530 0 1 {name=l283 lab=vf_m2}
+C {lab_pin.sym} 1580 4560 0 1 {name=l284 lab=vf_m2}
+C {sky130_fd_pr/pfet_01v8.sym} 300 4780 0 0 {name=MF4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 4810 0 1 {name=l285 lab=vcmf}
+C {lab_pin.sym} 280 4780 0 0 {name=l286 lab=vcmf}
+C {lab_pin.sym} 320 4750 0 1 {name=l287 lab=vf_m2}
+C {lab_pin.sym} 320 4780 0 1 {name=l288 lab=vf_m2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 5000 0 0 {name=CF2 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 4970 0 1 {name=l289 lab=vcmf}
+C {lab_pin.sym} 300 5030 0 1 {name=l290 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 5000 0 0 {name=CF3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 4970 0 1 {name=l291 lab=vcmf}
+C {lab_pin.sym} 720 5030 0 1 {name=l292 lab=vss}

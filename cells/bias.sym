@@ -7,7 +7,7 @@ template="name=x1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 380 {}
+B 4 -60 -10 60 420 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7 -77.5 12 {name=vdd dir=inout}
 T {vdd} -55 4 0 0 0.15 0.15 {}
@@ -62,5 +62,11 @@ T {ib3} -55 324 0 0 0.15 0.15 {}
 L 4 -80 350 -60 350 {}
 B 5 -82.5 347 -77.5 352 {name=isf dir=inout}
 T {isf} -55 344 0 0 0.15 0.15 {}
+L 4 -80 370 -60 370 {}
+B 5 -82.5 367 -77.5 372 {name=vcmf dir=inout}
+T {vcmf} -55 364 0 0 0.15 0.15 {}
+L 4 -80 390 -60 390 {}
+B 5 -82.5 387 -77.5 392 {name=rst_n dir=inout}
+T {rst_n} -55 384 0 0 0.15 0.15 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
-T {bias} -60 385 0 0 0.2 0.2 {}
+T {bias} -60 425 0 0 0.2 0.2 {}

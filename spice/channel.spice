@@ -1,10 +1,10 @@
 * analog path of the channel: bias, preamplifier, biquad, test mux and the
 * source follower to the shared pad; the controller drives inj, test_en and sel
-.subckt channel_analog vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3
+.subckt channel_analog vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n
 
-XB vdd vss iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
-XP vdd vss vcm in x pre inj tailp ibp preamp
-XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+XB vdd vss iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n bias
+XP vdd vss vcm in x pre inj tailp ibp vcmf preamp
+XF vdd vss vcmf pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
 
 * test path
 XM vdd vss pre out lp vcm sel0 sel1 sel2 sel3 test_en mux test_mux
@@ -12,6 +12,7 @@ XS vdd vss mux atest isf sf_buffer
 
 * estimated wire loads
 CWV vcm vss 50f
+CWF vcmf vss 30f
 CWJ inj vss 20f
 CWM mux vss 20f
 CWB tail1 vss 20f
@@ -22,6 +23,6 @@ CWD tail3 vss 20f
 * the whole channel: analog path and its test controller, the synthesised
 * netlist of sky130_fd_sc_hd cells
 .subckt channel vdd vss in out iref code0 code1 code2 clk rst_n key atest
-XA vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 channel_analog
+XA vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n channel_analog
 XL vdd vss clk rst_n key code0 code1 code2 inj test_en sel0 sel1 sel2 sel3 testctl
 .ends

@@ -28,7 +28,7 @@ CWP pre vss 20f
 .ends
 
 * the loop bench opens the loop between the ota and pre, with this same network
-.subckt preamp vdd vss vcm in x pre inj tail ib
+.subckt preamp vdd vss vcm in x pre inj tail ib vcmf
 XN vss vcm in x pre inj preamp_network
-XA vdd vss vcm x pre tail ib preamp_ota
+XA vdd vss vcmf x pre tail ib preamp_ota
 .ends
