@@ -33,7 +33,7 @@ CWM mux 0 20f
 .option gmin=1e-15
 
 * a first guess for the operating point only, as in rest.spice
-.nodeset v(vcmf)=0.75
+.nodeset v(vcm)=0.75 v(vcmf)=0.75
 
 .control
 * t = (tv ti - 1) / (tv + ti + 2)

@@ -39,6 +39,6 @@ CPAD atest 0 10p
 .option gmin=1e-15
 
 * a first guess for the operating point only: vcmf is held by its low-pass
-* stack alone, and gmin stepping can lose it at 0 C; the solution does not
-* depend on the value
-.nodeset v(xdut.vcmf)=0.75
+* stack alone, and at 0 C gmin stepping can end on a false solution with vcm
+* above the supply; the solution found does not depend on the value
+.nodeset v(xdut.vcm)=0.75 v(xdut.vcmf)=0.75

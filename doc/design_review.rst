@@ -91,9 +91,11 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - The biquad gives about 16 uV at slow instead of 10 uV, and
        floating-gate noise reaches out through OTA2's low-pass path.
      - C of about 12 pF, floating-gate poles of 0.5 Hz or below, 15 uV
-       budget.
-     - Row noise. Missed, 84.0 uV at slow, listed in signoff/pending. The
-       cause and the next steps are in the design notes.
+       budget. C is now 21 pF, with strong-inversion sinks and mirrors and
+       a low-passed vcm (design notes, noise above its limit).
+     - Row noise. Missed in the CI run, 84.0 uV at slow. After the changes,
+       17.9 uV at slow from ``signoff sim`` outside CI, not yet from a CI
+       run.
    * - R10
      - medium
      - A floating gate's ac response is a shelf from 1 to 1/8 with no -3 dB

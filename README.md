@@ -20,7 +20,7 @@ read the channel's gain on every die.
          |  (100 u)  +---||---+-pr-+--+          lp           [test_mux]---[sf_buffer]--- atest
      pseudo_res        Cf (10 u)                              (pre, out, lp, vcm)
       to vcm
- iref ---[bias]--- every tail current, vcm, code[2:0] scales the biquad legs
+ iref ---[bias]--- every tail current, vcm, vcmf (vcm low-passed), code[2:0] scales the biquad legs
  clk, rst_n, key, code ---[testctl]--- inj, tap, test_en
 ```
 
@@ -80,8 +80,11 @@ row names, all on the schematic:
 | preamplifier phase margin | 88.3 deg, unity gain at 167 kHz | loop |
 
 The rows that are not met, and every part not built yet, are listed with
-their reasons in [signoff/pending](signoff/pending). The noise figure is 2.8
-times its limit.
+their reasons in [signoff/pending](signoff/pending). The tables above predate
+the noise changes in the design notes (strong-inversion sinks and mirrors,
+larger input pairs, a low-passed vcm and 21 pF integrators). With them the
+noise bench reads 17.9 uV at slow and 18.6 uV at tt, and the idle bench
+2.57 uA at tt, from `signoff sim` outside CI.
 [doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
 next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
@@ -97,7 +100,7 @@ Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
 | iref | input | 100 nA reference current sunk from the pin, excluded from the supply current |
 | code[2:0] | input, static | f0 code, biquad bias of (code + 1) units, nominal 3'b011 |
 | clk | input | controller clock, 32.768 kHz in normal mode |
-| rst_n | input | active-low reset of the test controller, the only exit from test mode |
+| rst_n | input | active-low reset of the test controller, the only exit from test mode, and while low it joins vcmf to vcm |
 | key | input | serial key, sampled on the rising edge of clk |
 | atest | output | shared analog test pad, high impedance unless test mode is on |
 
