@@ -32,13 +32,11 @@ meas ac pole_o1d when shelf=level fall=1
 
 let shelf = mag(v(xdut.xf.xo2.g1) / v(out))
 let hinf = shelf[length(shelf) - 1]
-set hinf_o2 = $&hinf
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o2p when shelf=level fall=1
 
 let shelf = mag(v(xdut.xf.xo3.g2) / v(xdut.lp))
 let hinf = shelf[length(shelf) - 1]
-set hinf_o3 = $&hinf
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o3n when shelf=level fall=1
 
@@ -51,19 +49,19 @@ echo "pole_o2p_hz = $&pole_o2p"
 echo "pole_o3n_hz = $&pole_o3n"
 echo "attenuation = $&attenuation"
 
-* gates on vcmf carry no signal, so the supply drives them. vcmf follows the
-* supply only below its own low-pass corner, so the top of each shelf is taken
-* from the matched attenuator on the other input of the same ota
+* gates on vcm carry no signal, so the supply drives them
 alter @vsig[acmag] = 0
 alter @vdd[acmag] = 1
 ac dec 20 1m 10k
 
-let shelf = mag(v(xdut.xf.xo2.g2) / v(xdut.vcmf))
-let level = sqrt((1 + $hinf_o2^2) / 2)
+let shelf = mag(v(xdut.xf.xo2.g2) / v(xdut.vcm))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o2n when shelf=level fall=1
 
-let shelf = mag(v(xdut.xf.xo3.g1) / v(xdut.vcmf))
-let level = sqrt((1 + $hinf_o3^2) / 2)
+let shelf = mag(v(xdut.xf.xo3.g1) / v(xdut.vcm))
+let hinf = shelf[length(shelf) - 1]
+let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o3p when shelf=level fall=1
 
 echo "pole_o2n_hz = $&pole_o2n"

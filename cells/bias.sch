@@ -284,18 +284,6 @@ C {lab_pin.sym} 280 3460 0 0 {name=l192 lab=iref}
 C {lab_pin.sym} 320 3430 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 320 3460 0 1 {name=l194 lab=vdd}
 T {50 nA for the vcm sink} 370 3410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 3460 0 0 {name=MV1 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 3430 0 1 {name=l195 lab=vb}
-C {lab_pin.sym} 700 3460 0 0 {name=l196 lab=vb}
-C {lab_pin.sym} 740 3490 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 740 3460 0 1 {name=l198 lab=vss}
-T {sink diode} 790 3410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 3460 0 0 {name=MV2 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 3430 0 1 {name=l199 lab=vcm}
-C {lab_pin.sym} 1120 3460 0 0 {name=l200 lab=vb}
-C {lab_pin.sym} 1160 3490 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 1160 3460 0 1 {name=l202 lab=vss}
-T {vcm sink, 50 nA} 1210 3410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 3460 0 0 {name=MV3 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3490 0 1 {name=l203 lab=vcm}
 C {lab_pin.sym} 1540 3460 0 0 {name=l204 lab=vcm}
@@ -411,3 +399,45 @@ C {lab_pin.sym} 300 5030 0 1 {name=l290 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 5000 0 0 {name=CF3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 4970 0 1 {name=l291 lab=vcmf}
 C {lab_pin.sym} 720 5030 0 1 {name=l292 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 5220 0 0 {name=MV1A W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 5190 0 1 {name=l293 lab=vb}
+C {lab_pin.sym} 280 5220 0 0 {name=l294 lab=vb}
+C {lab_pin.sym} 320 5250 0 1 {name=l295 lab=mv1_1}
+C {lab_pin.sym} 320 5220 0 1 {name=l296 lab=vss}
+T {sink diode, strong inversion} 370 5170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 5220 0 0 {name=MV1B W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 5190 0 1 {name=l297 lab=mv1_1}
+C {lab_pin.sym} 700 5220 0 0 {name=l298 lab=vb}
+C {lab_pin.sym} 740 5250 0 1 {name=l299 lab=mv1_2}
+C {lab_pin.sym} 740 5220 0 1 {name=l300 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 5220 0 0 {name=MV1C W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 5190 0 1 {name=l301 lab=mv1_2}
+C {lab_pin.sym} 1120 5220 0 0 {name=l302 lab=vb}
+C {lab_pin.sym} 1160 5250 0 1 {name=l303 lab=mv1_3}
+C {lab_pin.sym} 1160 5220 0 1 {name=l304 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 5220 0 0 {name=MV1D W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 5190 0 1 {name=l305 lab=mv1_3}
+C {lab_pin.sym} 1540 5220 0 0 {name=l306 lab=vb}
+C {lab_pin.sym} 1580 5250 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 1580 5220 0 1 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 5440 0 0 {name=MV2A W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 5410 0 1 {name=l309 lab=vcm}
+C {lab_pin.sym} 280 5440 0 0 {name=l310 lab=vb}
+C {lab_pin.sym} 320 5470 0 1 {name=l311 lab=mv2_1}
+C {lab_pin.sym} 320 5440 0 1 {name=l312 lab=vss}
+T {vcm sink, 50 nA} 370 5390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 5440 0 0 {name=MV2B W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 5410 0 1 {name=l313 lab=mv2_1}
+C {lab_pin.sym} 700 5440 0 0 {name=l314 lab=vb}
+C {lab_pin.sym} 740 5470 0 1 {name=l315 lab=mv2_2}
+C {lab_pin.sym} 740 5440 0 1 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 5440 0 0 {name=MV2C W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 5410 0 1 {name=l317 lab=mv2_2}
+C {lab_pin.sym} 1120 5440 0 0 {name=l318 lab=vb}
+C {lab_pin.sym} 1160 5470 0 1 {name=l319 lab=mv2_3}
+C {lab_pin.sym} 1160 5440 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 5440 0 0 {name=MV2D W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 5410 0 1 {name=l321 lab=mv2_3}
+C {lab_pin.sym} 1540 5440 0 0 {name=l322 lab=vb}
+C {lab_pin.sym} 1580 5470 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 1580 5440 0 1 {name=l324 lab=vss}

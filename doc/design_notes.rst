@@ -107,10 +107,11 @@ The channel now differs in five ways:
 - The sinks of the preamp OTA are four strings of four nfet_01v8 of
   W 1.68 L 16 against one string for its 100 nA diode (400 nA each), and its
   top mirror is W 4 L 16.
-- vcm is low-passed in the bias cell (vcm low-pass below). The filtered vcmf
-  feeds only gates: the preamp OTA's reference input and the vcm-side inputs
-  of OTA2 and OTA3. The in stack and the test mux's vcm tap stay on the
-  unfiltered vcm.
+- vcm is low-passed in the bias cell (vcm low-pass below), and the filtered
+  vcmf drives the preamp OTA's reference input, a gate. The vcm-side inputs
+  of OTA2 and OTA3, the in stack and the test mux's vcm tap stay on the
+  unfiltered vcm. The replica's sink and its diode are strings of four
+  nfet_01v8 of W 0.84 L 16, in strong inversion.
 - The integrating capacitors are 21 pF (C1 is 19 plates and the 2 pF load,
   C2 is 21 plates) instead of 12 pF, and every biquad tail and ib leg of the
   bias cell has twice its fingers, so f0 is unchanged while the thermal noise
@@ -120,28 +121,30 @@ The breakdown below comes from the noise bench's deck as `signoff sim
 signoff/channel.toml noise --corner slow` left it (run.sp), run outside CI
 with its control block replaced by `noise v(out) vsig dec 40 100 10k 1`,
 `setplot noise2` and `print all`. The per-device totals of the noise2 plot
-were summed in power by instance path. The bench itself reads 17.9 uV at
-slow and 18.6 uV at tt, against 30 uV.
+were summed in power by instance path. The bench itself reads 18.3 uV at
+slow and 19.0 uV at tt, against 30 uV.
 
-========================  ==============  ==============  ==============
+========================  ==============  ==============  ===============
 source                    at out, slow    at out, tt      input referred,
                           (uV rms)        (uV rms)        slow (uV rms)
-========================  ==============  ==============  ==============
-OTA2 (out to lp)          111.0           115.9           11.0
-OTA3 (lp to out)          101.7           104.0           10.1
-OTA1 (pre to out)         85.3            86.8            8.5
-preamp OTA                50.7            53.1            5.0
-bias cell, vcm and vcmf   4.1             3.4             0.4
-total                     180.3           186.1           17.9
-========================  ==============  ==============  ==============
+========================  ==============  ==============  ===============
+OTA2 (out to lp)          111.0           115.9           11.1
+OTA3 (lp to out)          101.6           103.9           10.1
+OTA1 (pre to out)         85.2            86.7            8.5
+preamp OTA                50.6            53.0            5.0
+bias cell, vcm and vcmf   36.9            32.8            3.7
+total                     183.9           188.8           18.3
+========================  ==============  ==============  ===============
 
-Flicker noise is now 102 uV of the 180 uV at slow, so thermal noise leads.
+Flicker noise is now 106 uV of the 184 uV at slow, so thermal noise leads.
 Inside OTA2 at slow the input pair gives 76 uV (52 uV flicker), the sinks
 65 uV (56 uV thermal), the top mirrors 43 uV and the nfet cascodes 22 uV.
 The pair's thermal noise is set by its gm, which the attenuation and f0 fix
 for a given C, so the remaining levers are C against area and attenuation
-against linearity. The figure comes from the schematic. The biquad is not
-drawn yet, and the row is specified on the extracted biquad.
+against linearity. In the bias cell the replica's pfet diode gives 27 uV,
+because its gate is vcm itself and its size sets the level of vcm. The
+figure comes from the schematic. The biquad is not drawn yet, and the row is
+specified on the extracted biquad.
 
 Each step was run on the noise bench (schematic):
 
@@ -155,12 +158,13 @@ preamp OTA sinks and mirror in strong inversion, 11 shunt units    24.1       23
 sinks of six in series, pair of six units, 10 shunt units          not run    21.8
 C of 24 pF, biquad currents doubled, strings of W 0.84             not run    17.1
 C of 21 pF to bring f0 back to 0.989 kHz at tt                     18.6       17.9
+biquad's vcm inputs back on vcm, replica sink in strong inversion  19.0       18.3
 =================================================================  =========  =========
 
 f0 at tt was 1.13 kHz in the third step, with the attenuation at 6.9, and
 0.87 kHz in the sixth.
 
-The supply current rose from 2.21 to 2.57 uA (idle, tt), against 6 uA.
+The supply current rose from 2.21 to SUPPLY uA (idle, tt), against 6 uA.
 
 vcm low-pass
 ------------
@@ -170,62 +174,69 @@ back-to-back pairs of MOS-bipolar elements (pfet_01v8, gate on drain, own
 n-well on source, the two elements of a pair sharing source and well) and
 8 pF of MIM. A pfet_01v8 settle switch with its well on vdd joins vcm and
 vcmf while rst_n is low, so vcmf does not take seconds to settle at 0 C. The
-bias cell's ports are:
+new ports of the bias cell are appended after isf:
 
 =========  ===========================================================
 port       function
 =========  ===========================================================
-vcm        replica output, unfiltered: in stack, test mux tap
-vcmf       low-passed vcm: preamp reference, vcm-side inputs of OTA2
-           and OTA3 (gates only)
-rst_n      settle switch on while low, appended last
+vcmf       low-passed vcm, drives the preamp OTA's reference input
+rst_n      settle switch on while low, last port
 =========  ===========================================================
+
+vcmf was first taken to the vcm-side inputs of OTA2 and OTA3 as well. With a
+floating gate behind vcmf (the attenuator's pseudo-resistor from that gate to
+vcmf), ngspice failed to find the operating point at slow_cold in 25 of 30
+mismatch samples (ac bench): gmin and source stepping failed, and the
+transient operating point that it fell back on put vcm at 2.37 V, above the
+supply. Nodesets, gmin steps and a shunt of 1e-16 S on every node did not
+make it converge in every sample. With vcmf on the preamp alone, every
+sample that had failed converged, so the biquad's vcm-side inputs stay on
+vcm. The noise that this lets through is held down by putting the replica's
+sink in strong inversion: the bias cell gives 37 uV at out at slow, against
+66 uV with the weak-inversion sink.
 
 The elements are W 0.42 L 0.15. Elements of L 1 were tried first (four in
 series). Near zero bias such a pair is about 1e14 ohm at 27 C and 4e15 ohm
 at 0 C, so the currents that hold vcmf are at the solver's precision (about
-1e-16 A): the tt operating point left vcmf 170 mV above vcm, and at
-slow_cold ngspice failed to find an operating point at all, fell back to a
-transient one and printed vcm at 2.37 V. A pair of L 0.15 is about 4e12 ohm
-at ss and 0 C, and 3e8 ohm at ff and 70 C. The benches that tie rst_n high
-(benches/rest.spice and benches/loop.sp) carry a nodeset of 0.75 V on vcm
-and vcmf for the first Newton iterations only. Without it the operating
-point at slow_cold still failed in some runs. Where it converges, the
-solution does not depend on the value (0.55, 0.75 and 0.95 V on vcmf gave
-the same vcmf at slow_cold).
+1e-16 A): the tt operating point left vcmf 170 mV above vcm. One pair of
+L 0.2 reached the operating point at slow_cold in some runs and not in
+others. A pair of L 0.15 is about 4e12 ohm at ss and 0 C, and 3e8 ohm at ff
+and 70 C. The benches that tie rst_n high (benches/rest.spice and
+benches/loop.sp) carry a nodeset of 0.75 V on vcm and vcmf for the first
+Newton iterations only, because without it the operating point at slow_cold
+still failed in some runs. Where it converges, the solution does not depend
+on the value (0.55, 0.75 and 0.95 V on vcmf gave the same vcmf).
 
-The pole of vcmf against vcm and the offset of vcmf, from an ac run of the
-hpf deck with the supply driving (outside CI, schematic):
+The pole of vcmf against vcm, with the supply driving, and the offset of
+vcmf, from ac runs of the hpf and ac decks outside CI (schematic):
 
 =====================  ==========  ==============
 corner                 pole        vcmf - vcm
 =====================  ==========  ==============
-tt, 1.8 V, 70 C        6.0 Hz      0.2 mV
-ss, 1.62 V, 70 C       0.88 Hz     1.4 mV
-ff, 1.98 V, 70 C       32 Hz       0.04 mV
-ss, 1.62 V, 0 C        not run     6 mV (ac, op)
+tt, 1.8 V, 70 C        6.1 Hz      0.2 mV
+ss, 1.62 V, 70 C       0.82 Hz     1.4 mV
+ff, 1.98 V, 70 C       37 Hz       0.04 mV
+ss, 1.62 V, 0 C        not run     11 mV
+ff, 1.98 V, 0 C        not run     0.08 mV
 =====================  ==========  ==============
 
 The pole misses its aim of 10 Hz at ff and 70 C. The noise row is set at
-slow, where the pole is 0.88 Hz, and vcm and vcmf together give 4.1 uV at out
-there. A longer element lowers the fast pole but leaves the operating point
-at 0 C to the solver's precision again, so this stays open. The wells of the
-elements sit on the two middle nodes of the stack, which only the stack
-holds. Their leakage to the substrate is not simulated (design review L10).
+slow, where the pole is 0.82 Hz. A longer element lowers the fast pole but
+leaves the operating point at 0 C to the solver's precision again, so this
+stays open. The wells of the elements sit on the two middle nodes of the
+stack, which only the stack holds. Their leakage to the substrate is not
+simulated (design review L10).
 
-vcm-side floating gates read through vcmf
------------------------------------------
+OTA3's vcm-side floating gate
+-----------------------------
 
-The hpf bench drives the vcm-side floating gates of OTA2 and OTA3 with an
-ac source on the supply. vcmf follows the supply only below its own pole, so
-at 10 kHz the ratio of gate to vcmf no longer shows the attenuator, and the
-first run found no crossing. The bench now takes the top of those shelves
-from the matched attenuator on the other input of the same OTA. The vcm-side
-gate of OTA3 then reads 2.06 Hz at tt and 70 C and 2.81 Hz at fast and 70 C,
-against 0.41 to 0.63 Hz for every other floating gate. Both inputs of OTA3
-move together under the supply drive and couple through the pair's gate
-capacitance, so this reading is probably high, but it has not been shown.
-The row's limit is 100 Hz.
+With the larger input pair the hpf bench reads the pole of OTA3's vcm-side
+floating gate at 2.02 Hz at tt and 70 C, 1.03 Hz at slow and 2.84 Hz at
+fast, against 0.28 to 0.62 Hz for every other floating gate. That gate is
+read with the supply driving, which moves both inputs of OTA3 together, and
+the larger pair couples them through its gate capacitance, so the reading is
+probably high. This has not been shown. The row's limit is 100 Hz, and the
+plan's 0.5 Hz at fast and 70 C is not shown for that gate.
 
 Microphone data
 ---------------

@@ -94,7 +94,7 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        budget. C is now 21 pF, with strong-inversion sinks and mirrors and
        a low-passed vcm (design notes, noise above its limit).
      - Row noise. Missed in the CI run, 84.0 uV at slow. After the changes,
-       17.9 uV at slow from ``signoff sim`` outside CI, not yet from a CI
+       18.3 uV at slow from ``signoff sim`` outside CI, not yet from a CI
        run.
    * - R10
      - medium

@@ -83,7 +83,7 @@ The rows that are not met, and every part not built yet, are listed with
 their reasons in [signoff/pending](signoff/pending). The tables above predate
 the noise changes in the design notes (strong-inversion sinks and mirrors,
 larger input pairs, a low-passed vcm and 21 pF integrators). With them the
-noise bench reads 17.9 uV at slow and 18.6 uV at tt, and the idle bench
+noise bench reads 18.3 uV at slow and 19.0 uV at tt, and the idle bench
 2.57 uA at tt, from `signoff sim` outside CI.
 [doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
 next steps. The microphone model takes 18 pF and a 200 V
