@@ -138,7 +138,7 @@ total                     183.9           188.8           18.3
 
 Flicker noise is now 106 uV of the 184 uV at slow, so thermal noise leads.
 Inside OTA2 at slow the input pair gives 76 uV (52 uV flicker), the sinks
-65 uV (56 uV thermal), the top mirrors 43 uV and the nfet cascodes 22 uV.
+66 uV (56 uV thermal), the top mirrors 43 uV and the nfet cascodes 22 uV.
 The pair's thermal noise is set by its gm, which the attenuation and f0 fix
 for a given C, so the remaining levers are C against area and attenuation
 against linearity. In the bias cell the replica's pfet diode gives 27 uV,
@@ -164,7 +164,7 @@ biquad's vcm inputs back on vcm, replica sink in strong inversion  19.0       18
 f0 at tt was 1.13 kHz in the third step, with the attenuation at 6.9, and
 0.87 kHz in the sixth.
 
-The supply current rose from 2.21 to SUPPLY uA (idle, tt), against 6 uA.
+The supply current rose from 2.21 to 2.57 uA (idle, tt), against 6 uA.
 
 vcm low-pass
 ------------
