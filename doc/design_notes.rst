@@ -164,7 +164,11 @@ biquad's vcm inputs back on vcm, replica sink in strong inversion  19.0       18
 f0 at tt was 1.13 kHz in the third step, with the attenuation at 6.9, and
 0.87 kHz in the sixth.
 
-The supply current rose from 2.21 to 2.57 uA (idle, tt), against 6 uA.
+The supply current rose from 2.21 to 2.57 uA (idle, tt), against 6 uA. THD
+at tt rose from 0.10% to 0.21% at 25 mV peak and from 0.19% to 0.38% at
+40 mV peak (tran, tt), against 1%. The cause has not been traced. The input
+pair's gate capacitance, which depends on its bias, is now about a quarter of
+the attenuator's capacitance and is one candidate.
 
 vcm low-pass
 ------------
