@@ -37,3 +37,8 @@ XMIC in sound 0 mic
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
+
+* a first guess for the operating point only: vcmf is held by its low-pass
+* stack alone, and at 0 C gmin stepping can end on a false solution with vcm
+* above the supply; the solution found does not depend on the value
+.nodeset v(xdut.vcm)=0.75 v(xdut.vcmf)=0.75

@@ -2,8 +2,8 @@
 * source follower to the shared pad; the controller drives inj, test_en and sel
 .subckt channel_analog vdd vss in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n
 
-XB vdd vss iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf bias
-XP vdd vss vcm in x pre inj tailp ibp rst_n preamp
+XB vdd vss iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n bias
+XP vdd vss vcm in x pre inj tailp ibp vcmf rst_n preamp
 XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
 
 * test path
@@ -12,6 +12,7 @@ XS vdd vss mux atest isf sf_buffer
 
 * estimated wire loads
 CWV vcm vss 50f
+CWF vcmf vss 30f
 CWJ inj vss 20f
 CWM mux vss 20f
 CWB tail1 vss 20f
