@@ -168,7 +168,10 @@ The supply current rose from 2.21 to 2.57 uA (idle, tt), against 6 uA. THD
 at tt rose from 0.10% to 0.21% at 25 mV peak and from 0.19% to 0.38% at
 40 mV peak (tran, tt), against 1%. The cause has not been traced. The input
 pair's gate capacitance, which depends on its bias, is now about a quarter of
-the attenuator's capacitance and is one candidate.
+the attenuator's capacitance and is one candidate. At slow the tran bench
+reads 0.51% at 25 mV peak, from a record that still drifts as before
+(0.53% in the CI run of commit a3e5163), and 0.25% at 40 mV peak. The tran
+bench was not run at fast or slow_cold.
 
 vcm low-pass
 ------------
