@@ -32,8 +32,6 @@ VBREAK3 tick3 0 pulse(0 1 {tclk / 2 + 1.0n} 0.1n 0.1n 0.1n {tclk / 2})
 RBREAK1 tick1 0 1k
 RBREAK2 tick2 0 1k
 RBREAK3 tick3 0 1k
-* rst_n also closes the settle switches, so the operating point and the .ac
-* take it high, as in normal mode
 VRST rst_s 0 dc {vdd} pwl(0 0 {3 * tclk} 0 {3 * tclk + 1n} {vdd} {texit} {vdd} {texit + 1n} 0
 + {texit + 3 * tclk} 0 {texit + 3 * tclk + 1n} {vdd})
 RRST rst_s rst_n 1k
@@ -48,3 +46,12 @@ CPAD atest 0 10p
 * the sparse solver loses the operating point of the pseudo-resistor nodes,
 * whose conductances are ten decades below the rest of the matrix
 .option klu
+
+* rst_n also closes the settle switches, so the .op behind each .ac takes the
+* dc value of VRST (normal mode), while a transient starts in reset from the
+* pwl; the nodeset steers that .op to the controller's reset state
+.nodeset v(xdut.test_en)=0 v(xdut.sel0)=0 v(xdut.sel1)=0 v(xdut.sel2)=0 v(xdut.sel3)=0
+
+* a first guess for the analog path, as in rest.spice
+.nodeset v(xdut.xa.vcm)=0.75 v(xdut.xa.vcmf)=0.75 v(xdut.xa.pre)=0.75 v(xdut.xa.x)=0.75
++ v(in)=0.75 v(out)=0.75 v(xdut.xa.lp)=0.75

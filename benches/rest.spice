@@ -41,4 +41,4 @@ CPAD atest 0 10p
 * a first guess for the operating point only: vcmf is held by its low-pass
 * stack alone, and at 0 C gmin stepping can end on a false solution with vcm
 * above the supply; the solution found does not depend on the value
-.nodeset v(xdut.vcm)=0.75 v(xdut.vcmf)=0.75
+.nodeset v(xdut.vcm)=0.75 v(xdut.vcmf)=0.75 v(xdut.pre)=0.75 v(xdut.x)=0.75 v(in)=0.75 v(out)=0.75 v(xdut.lp)=0.75
