@@ -57,5 +57,25 @@ echo "f0_khz = $&f0_khz"
 echo "gain_db = $&gain_f0"
 echo "q = $&q"
 echo "biquad_peak_db = $&core_db"
+
+* the same dc levels at 70 C, where the wells leak most
+option temp=70
+op
+let fg70_o1p_mv = 1000 * (v(xdut.xf.xo1.g1) - v(xdut.pre))
+let fg70_o1n_mv = 1000 * (v(xdut.xf.xo1.g2) - v(out))
+let fg70_o2p_mv = 1000 * (v(xdut.xf.xo2.g1) - v(out))
+let fg70_o2n_mv = 1000 * (v(xdut.xf.xo2.g2) - v(xdut.vcm))
+let fg70_o3p_mv = 1000 * (v(xdut.xf.xo3.g1) - v(xdut.vcm))
+let fg70_o3n_mv = 1000 * (v(xdut.xf.xo3.g2) - v(xdut.lp))
+let pre70_mv = 1000 * (v(xdut.pre) - v(xdut.vcm))
+let in70_mv = 1000 * (v(in) - v(xdut.vcm))
+echo "fg70_o1p_mv = $&fg70_o1p_mv"
+echo "fg70_o1n_mv = $&fg70_o1n_mv"
+echo "fg70_o2p_mv = $&fg70_o2p_mv"
+echo "fg70_o2n_mv = $&fg70_o2n_mv"
+echo "fg70_o3p_mv = $&fg70_o3p_mv"
+echo "fg70_o3n_mv = $&fg70_o3n_mv"
+echo "pre70_mv = $&pre70_mv"
+echo "in70_mv = $&in70_mv"
 .endc
 .end

@@ -636,3 +636,55 @@ slow_cold   0.259 V       0.154 V       0.0 mV
 test_en and sel stay low through the ramp and after reset, and inj rests at
 half the supply (the rest level's two equal diodes set it, with the inj
 driver off), so the controller powers up into normal mode at every corner.
+
+Long-tone record
+----------------
+
+``make long-tone`` runs benches/long_tone.sp on the analog path with the
+controller at rest: 300 ms of 25, 40 and 60 mV peak at the pin at f0, from the
+operating point. benches/long_tone_post.py prints the DC shift of pre and out
+(mean of the last period against the first), the THD of out over the last
+four periods (steady) and over periods 4 to 7 (the tran bench's window), and
+the amplitude at which the steady THD reaches 1%, interpolated in log-log
+between the amplitudes that bracket it.
+
+With the first pseudo-resistor, at tt (``signoff sim benches/extra.toml
+long_tone --corner tt`` on commit 55aa49b), out moved 104 mV at 25 mV, 257 mV
+at 40 mV and 466 mV at 60 mV, and the 1% amplitude was 50.6 mV.
+
+With the MOS-bipolar pairs, the noise changes and the settle switches, with
+the circuit of commit 901ca40 and the deck before it gained the KLU solver
+(schematic, ``signoff sim benches/extra.toml long_tone``). That deck lost the
+operating point at slow_cold, where the record is still to be run:
+
+=========  =====  =============  =============  ==================  ============
+corner     tone   pre shift      out shift      THD steady / short  1% at
+=========  =====  =============  =============  ==================  ============
+tt         25 mV  23.7 mV        147.9 mV       0.247 / 0.169%      32.2 mV
+tt         40 mV  29.8 mV        240.1 mV       3.29 / 0.304%
+tt         60 mV  31.9 mV        259.5 mV       5.98 / 0.866%
+slow       25 mV  23.8 mV        -4.2 mV        0.053 / 0.126%      39.0 mV
+slow       40 mV  29.9 mV        50.8 mV        1.18 / 1.09%
+slow       60 mV  9.8 mV         56.4 mV        7.61 / 8.15%
+fast       25 mV  12.7 mV        162.9 mV       0.295 / 0.180%      32.4 mV
+fast       40 mV  17.3 mV        289.1 mV       2.71 / 0.351%
+fast       60 mV  20.5 mV        283.1 mV       7.85 / 0.620%
+=========  =====  =============  =============  ==================  ============
+
+The pairs hold pre within 32 mV, but out still moves by up to 290 mV, far
+beyond the 20 mV that the plan allows, and the steady THD at 40 mV is 1.2 to
+3.3%. A 100 ms record at tt and 40 mV that saved every floating gate shows
+the cause: pre, the gates of OTA2 and the vcm-side gates hold, but the charge
+on OTA2's out-side gate drifts by about 12 mV over 100 ms, and OTA2's
+integrating loop moves out by about eight times that to hold its gates
+together. Each pair's shared well sits on its middle node, whose
+capacitance to the substrate lets that node rectify the swing, because the
+junction conducts far more readily than the diode-connected channel. The
+pair is then no longer odd-symmetric in time, and the gate element behind it
+carries a net current. A stack of two pairs on each gate, which would divide
+the swing, failed its operating point at tt (KLU, gmin 1e-15).
+
+The tran bench's short window reads THD 46 to 140% apart from the steady
+state at every corner, so the tran bench does not read the steady state yet.
+That bench change, the ten mismatch samples and a gate element that does not
+pump are open and listed in signoff/pending.

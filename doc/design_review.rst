@@ -4,7 +4,8 @@ Design review
 The channel plan was reviewed against the specification before design work,
 by hand calculation of concrete failing cases at the worst corner. Each
 finding below has its fix and the run that covers it. A second review of the
-plan added A1, and the review of the first channel added L4 and L6. Figures are from the schematic with estimated wire loads,
+plan added A1, the review of the first channel added L1 to L10, and the review
+of the revised plan added V1 to V5. Figures are from the schematic with estimated wire loads,
 taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
 30 mismatch samples where a row has them) unless the entry says otherwise.
 
@@ -121,6 +122,34 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - Row testmode_gain at every corner, and the project's own row
        testmode_reads_gain, which holds the gain read through test mode to
        18.5 to 21.5 dB at every corner.
+   * - L1
+     - high
+     - The first pseudo-resistor conducted only the leakage of a pfet at VGS = 0 in
+       one polarity, so after a supply ramp pre stayed at the rail for more
+       than 20 s at tt, fast and slow_cold.
+     - MOS-bipolar elements (gate on drain, own well on source) in back-to-back
+       pairs, and settle switches on rst_n across the in stack, the Cf stack
+       and the vcm low-pass.
+     - Rows settle_s and recover_s at every corner (settle bench). Not met: no figure
+       at any corner, because the floating gates start at an eighth of their
+       inputs and travel too slowly; listed in signoff/pending with the
+       figures.
+   * - L2
+     - high
+     - The same wells forward-biased under a tone and moved the DC of pre and out by
+       up to 190 mV under 40 mV.
+     - The element of L1, whose pairs are odd-symmetric.
+     - Long-tone record (make long-tone). At tt out still moves 148 mV under 25 mV
+       and 240 mV under 40 mV in 300 ms, against 20 mV; pre moves 24 to 30 mV.
+       Listed in signoff/pending.
+   * - L3
+     - high
+     - Noise of 78.7 uV at slow against 30 uV, mostly flicker noise of weak-inversion
+       sinks and vcm noise.
+     - Sinks and mirrors in strong inversion, larger input pairs, vcm low-passed for
+       the preamp reference, 21 pF integrators.
+     - Row noise: 18.3 uV at slow and 19.0 uV at tt (noise bench outside CI), the
+       contribution table in the design notes.
    * - L4
      - high
      - The simulated controller raced at fast: ngspice stepped across the
@@ -132,6 +161,15 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        bench fails its row when inj does not swing pre or when a half period
        is not 16 clocks.
      - Rows testmode_gain and testmode_reads_gain at every corner.
+   * - L5
+     - medium
+     - The tran bench reads THD over four of seven cycles while the DC path still
+       moves.
+     - The long-tone record is compared with the short record, and the bench changes
+       where they differ by more than 10%.
+     - Long-tone record. At tt the two differ by more than 10% (0.25% against 0.17%
+       at 25 mV), and the tran bench has not been changed yet; listed in
+       signoff/pending.
    * - L6
      - medium
      - The microphone model carried placeholder figures.
@@ -139,3 +177,65 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        Microphone Products, chapter 5 (Type 4191), sections 5.7 and 5.8, in
        benches/mic.spice.
      - Every bench that includes the microphone.
+   * - L7
+     - medium
+     - CI's critical path is the clocked benches, and more long runs are still to
+       come.
+     - Breakpoint sources stopped wherever no register moves, idle averaged over 32
+       clocks, faults aimed at short benches.
+     - CI time in the README.
+   * - L8
+     - low
+     - The loop bench copied the preamp's capacitor network.
+     - preamp_network in spice/preamp.spice, used by preamp and by the loop bench.
+     - Row preamp_stability (loop bench).
+   * - L9
+     - low
+     - pseudo_res was defined twice in every run.
+     - The floating-gate elements are drawn inside bump_ota, so no leaf cell
+       instantiates another and signoff copies no child into a parent's
+       section.
+     - Every bench log: no redefinition warning in the runs of the merged channel.
+   * - L10
+     - high
+     - Wells on nodes that only a pseudo-resistor holds leak into the substrate,
+       which the kit's MOS models leave out.
+     - A kit junction diode (pd2nw) on every pair's middle well, sized from an
+       estimated well; the in switch's well on vcm; vcmf feeds gates only and
+       the mux taps vcm.
+     - ac bench, which prints every floating gate's DC level against its input at the
+       corner and at 70 C (-11.4 mV at tt, -11.7 mV at fast). gmin still sets
+       those levels at 27 C and below; listed in signoff/pending.
+   * - V1
+     - high
+     - A settle bench of 1.2 s with the controller clocked would cost hours a corner.
+     - The settle bench runs the analog path with the controller at rest and rst_n
+       driving the switches; the powerup bench runs the controller's own
+       power-up for 4 ms.
+     - settle and powerup benches; CI time in the README.
+   * - V2
+     - high
+     - A vcm low-pass below 10 Hz at 70 C takes seconds at 0 C, and in and the Cf
+       stack are short by 60 to 110 mV after 1 s.
+     - Settle switches across the vcm low-pass, the in stack and the Cf stack, closed
+       while rst_n is low.
+     - settle_s at every corner: not met, see L1.
+   * - V3
+     - high
+     - A 200 V polarization ramp pushes 3.6 nC through the in stack.
+     - The settle bench holds the polarization at 200 V from t = 0.
+     - settle bench (benches/mic.spice, ic=200).
+   * - V4
+     - medium
+     - The in stack on the filtered vcm puts its noise and the signal it carries on
+       that node.
+     - The in stack and the test mux return to the unfiltered vcm; vcmf feeds only
+       the preamp OTA's reference. The biquad's vcm-side inputs stay on vcm,
+       because with a floating gate behind vcmf the operating point failed at
+       slow_cold in 25 of 30 mismatch samples.
+     - Row noise; row testmode_gain.
+   * - V5
+     - medium
+     - Element mismatch breaks a pair's symmetry and shifts DC under a tone.
+     - Ten fixed-seed mismatch samples at tt and slow in the long-tone record.
+     - Not run yet; listed in signoff/pending.
