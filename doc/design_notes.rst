@@ -329,11 +329,13 @@ rst_n now has a dc value of vdd in the fixture, so the operating point and
 the .ac are taken in normal mode, and reset is asserted from t = 0 as before.
 At tt the tran bench then read 0.112% THD, 0.209% at 40 mV and 19.96 dB, the
 testmode bench 0.0025 dB (19.97 dB through test mode, ten half periods of
-16 clocks) and the idle bench 2.21 uA. The other corners of these three
-benches have not been run with KLU and the new fixture. The controller's
-behaviour in ngspice was seen to change with the solver (key and count
-registers above), so those corners must be run before their rows are
-trusted.
+16 clocks) and the idle bench 2.21 uA. At fast the tran bench read 0.182%,
+0.346% at 40 mV and 19.96 dB, and the testmode bench 0.0023 dB, and at
+slow_cold the testmode bench read -0.016 dB, each with ten half periods of
+16 clocks. tran at slow and slow_cold and testmode at slow have not been run
+with KLU and the new fixture. The controller's behaviour in ngspice was seen
+to change with the solver (key and count registers above), so those runs
+must be made before their rows are trusted.
 
 Settle switches
 ---------------
