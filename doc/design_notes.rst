@@ -564,13 +564,28 @@ The settled gain from .ac is 19.96 dB at tt and fast, 19.985 dB at slow and
 1 s, and gives no figure at the other corners, where out had not settled
 2 s after power-up. recover_s gives no figure at any corner.
 
+Those runs predate the noise changes. With them (larger input pairs, 21 pF
+integrators, the vcm low-pass), the settle runs of the channel as merged
+(``signoff sim signoff/channel.toml settle`` at each corner, schematic) read
+worse, and neither row has a figure at any corner:
+
+==========  ========  =====================  =====================
+corner      out .op   before the burst       0.6 s after it
+==========  ========  =====================  =====================
+tt          0.775 V   0.873 V, -8.3 dB       0.862 V, -7.2 dB
+slow        0.630 V   0.630 V, -5.3 dB       0.630 V, -4.3 dB
+fast        0.932 V   1.192 V, 14.3 dB       1.205 V, 14.5 dB
+slow_cold   0.553 V   0.430 V, -50.5 dB      0.431 V, -50.5 dB
+==========  ========  =====================  =====================
+
+The plots below come from these runs (doc/plot_settle.py on their settle.txt).
+
 .. image:: settle_tt.png
 
 .. image:: settle_slow_cold.png
 
 The plots show the mean of out, pre, x and the out-side gate of OTA2 over
-every period, from the settle record at tt and at slow_cold
-(doc/plot_settle.py). Two causes were found.
+every period. The runs before the noise changes showed two causes.
 
 A tone that is present when the switches open is trapped. in keeps its
 instantaneous value, and pre takes ten times the difference between that
