@@ -44,14 +44,14 @@ def head(times, values, stop):
 
 def one_percent_amplitude(amplitudes, thds):
     # log-log interpolation between the two amplitudes that bracket 1%,
-    # else extrapolation from the two highest
+    # else extrapolation from the two nearest to it
     pairs = sorted(zip(amplitudes, thds))
     if len(pairs) < 2:
         raise ValueError("at least two amplitudes are needed")
     for amplitude, thd in pairs:
         if amplitude <= 0 or thd <= 0 or not (math.isfinite(amplitude) and math.isfinite(thd)):
             raise ValueError(f"amplitude {amplitude!r} and THD {thd!r} must be positive numbers")
-    chosen = pairs[-2:]
+    chosen = pairs[:2] if pairs[0][1] > 1.0 else pairs[-2:]
     extrapolated = True
     for low, high in zip(pairs, pairs[1:]):
         if low[1] <= 1.0 <= high[1]:

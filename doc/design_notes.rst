@@ -672,7 +672,9 @@ at 40 mV and 466 mV at 60 mV, and the 1% amplitude was 50.6 mV.
 With the MOS-bipolar pairs, the noise changes and the settle switches, with
 the circuit of commit 901ca40 and the deck before it gained the KLU solver
 (schematic, ``signoff sim benches/extra.toml long_tone``). That deck lost the
-operating point at slow_cold, where the record is still to be run:
+operating point at slow_cold, and the slow_cold rows come from the deck with
+KLU on commit 747be0f. The 1% amplitude at slow_cold lies below 25 mV and is
+extrapolated from the 25 and 40 mV tones:
 
 =========  =====  =============  =============  ==================  ============
 corner     tone   pre shift      out shift      THD steady / short  1% at
@@ -686,11 +688,17 @@ slow       60 mV  9.8 mV         56.4 mV        7.61 / 8.15%
 fast       25 mV  12.7 mV        162.9 mV       0.295 / 0.180%      32.4 mV
 fast       40 mV  17.3 mV        289.1 mV       2.71 / 0.351%
 fast       60 mV  20.5 mV        283.1 mV       7.85 / 0.620%
+slow_cold  25 mV  0.7 mV         117.6 mV       1.86 / 0.137%       19.7 mV
+slow_cold  40 mV  1.1 mV         145.6 mV       6.31 / 2.34%
+slow_cold  60 mV  1.5 mV         160.7 mV       12.8 / 10.5%
 =========  =====  =============  =============  ==================  ============
 
 The pairs hold pre within 32 mV, but out still moves by up to 290 mV, far
 beyond the 20 mV that the plan allows, and the steady THD at 40 mV is 1.2 to
-3.3%. A 100 ms record at tt and 40 mV that saved every floating gate shows
+6.3%. At slow_cold the steady THD at 25 mV is 1.86%, above the 1% limit of
+the row thd, while the tran bench's short record there reads 0.32% (clocked
+run of the same commit), so the row is met in CI only because its record is
+not yet steady. A 100 ms record at tt and 40 mV that saved every floating gate shows
 the cause: pre, the gates of OTA2 and the vcm-side gates hold, but the charge
 on OTA2's out-side gate drifts by about 12 mV over 100 ms, and OTA2's
 integrating loop moves out by about eight times that to hold its gates
@@ -701,7 +709,7 @@ pair is then no longer odd-symmetric in time, and the gate element behind it
 carries a net current. A stack of two pairs on each gate, which would divide
 the swing, failed its operating point at tt (KLU, gmin 1e-15).
 
-The tran bench's short window reads THD 46 to 140% apart from the steady
-state at every corner, so the tran bench does not read the steady state yet.
+The tran bench's short window reads THD 46% to more than ten times apart
+from the steady state at every corner, so the tran bench does not read the steady state yet.
 That bench change, the ten mismatch samples and a gate element that does not
 pump are open and listed in signoff/pending.

@@ -96,6 +96,15 @@ def test_one_percent_extrapolated():
     assert amplitude > 60
 
 
+def test_one_percent_below_every_point():
+    # every tone above 1%: extrapolate down from the two lowest
+    amplitude, extrapolated = post.one_percent_amplitude([60, 25, 40], [8.0, 2.0, 4.0])
+    assert extrapolated
+    assert amplitude < 25
+    exact, _ = post.one_percent_amplitude([25, 40], [2.0, 2.0 * (40 / 25) ** 2])
+    assert math.isclose(exact, 25 / math.sqrt(2), rel_tol=1e-6)
+
+
 def test_one_percent_rejects_bad_input():
     with pytest.raises(ValueError):
         post.one_percent_amplitude([25, 40], [0.5, 0.5])
