@@ -24,9 +24,12 @@ read the channel's gain on every die.
  clk, rst_n, key, code ---[testctl]--- inj, tap, test_en
 ```
 
-Every floating node takes its DC from a pseudo-resistor (a stack of
-back-to-back pfet_01v8 pairs), never from the simulator's gmin, and every
-bench lowers gmin to 1e-15 S.
+Every floating node takes its DC from a pseudo-resistor built of MOS-bipolar
+elements (a pfet_01v8 with its gate on its drain and its own well on its
+source) in back-to-back pairs. While rst_n is low, settle switches short the
+input stack, the feedback stack and the vcm low-pass. Every bench lowers gmin
+to 1e-15 S, which still sets the DC level of the floating gates at 27 C and
+below (listed in signoff/pending).
 
 ## Results
 
@@ -133,6 +136,14 @@ make typical    # netlists, then the channel at the typical corner (ac and tran)
 make test       # netlists, unit tests, signoff run on every configuration, pending list
 ```
 
+Two records run outside CI from benches/extra.toml, which adds the crossing
+corners and the long-tone bench to the channel's configuration:
+
+```
+make long-tone  # 300 ms of 25, 40 and 60 mV at f0, every corner, then 10 mismatch samples at tt and slow
+make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fast_passives_high, slow_cold
+```
+
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
 40 minutes on 8 cores (2427 s for `.ci/run` on a clean clone with an empty
 HOME), over the 30 minutes that CI aims at. The tran bench is the longest
@@ -145,7 +156,7 @@ to 30 minutes a corner).
 | spice/ | hand-written levels above them: preamp, biquad, channel |
 | rtl/ | the test controller in SystemVerilog |
 | scripts/ | synthesis to sky130_fd_sc_hd and the SPICE netlister for its cells |
-| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, powerup), their fixtures and post-processing |
+| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, powerup, long_tone), their fixtures, post-processing and extra.toml |
 | tools/ | the harmonic measurement used by tran and testmode |
 | tests/ | unit tests of the measurements, with their cases in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
@@ -157,4 +168,7 @@ synthesised netlist as the kit's cell transistors. The tran bench runs its
 25 mV tone, which the function rows read, with the clock running, and its
 40 mV tone, which only the stretch row thd_40mv reads, with the clock
 stopped, because a clocked record costs seconds of cell transistors a clock
-(doc/design_notes.rst, transient benches and the controller's clock).
+(doc/design_notes.rst, transient benches and the controller's clock). The
+settle bench runs the analog path from a supply ramp with the controller at
+rest, and the powerup bench runs the whole channel with its controller for
+4 ms from a supply ramp.
