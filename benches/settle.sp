@@ -107,7 +107,7 @@ let t2 = $burst_end
 let t3 = $burst_end + 50u
 alter @venv[pwl] = [ 0 $amp25 $burst_start $amp25 $&t1 $amp100 $&t2 $amp100 $&t3 $amp25 100 $amp25 ]
 tran $tstep $tstop 0 $tmax uic
-linearize v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2.g1) v(xdut.xf.xo2.g2) v(xdut.xf.xo1.g1) v(xdut.xf.xo1.g2) v(xdut.xf.xo3.g1) v(xdut.xf.xo3.g2) v(xdut.lp) v(xdut.vcm)
-wrdata settle.txt v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2.g1) v(xdut.xf.xo2.g2) v(xdut.xf.xo1.g1) v(xdut.xf.xo1.g2) v(xdut.xf.xo3.g1) v(xdut.xf.xo3.g2) v(xdut.lp) v(xdut.vcm)
+linearize v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2.g1) v(xdut.xf.xo2.g2) v(xdut.xf.xo1.g1) v(xdut.xf.xo1.g2) v(xdut.xf.xo3.g1) v(xdut.xf.xo3.g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
+wrdata settle.txt v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2.g1) v(xdut.xf.xo2.g2) v(xdut.xf.xo1.g1) v(xdut.xf.xo1.g2) v(xdut.xf.xo3.g1) v(xdut.xf.xo3.g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
 .endc
 .end

@@ -631,6 +631,79 @@ closed by rst_n, or attenuator shunt capacitors returned to a node at the
 input level instead of vss. A soft release of the in and Cf switches over
 several periods of the tone would remove the trapped tone.
 
+Settle switch on every floating gate
+------------------------------------
+
+Attempt 10 follows the next step above. Each bump OTA has a settle switch on
+each floating gate (pfet_01v8 W 0.42 L 0.15, gate on rst_n, well on the
+input that the gate follows), so the gates sit exactly at their inputs while
+rst_n is low. The vcm low-pass switch had been W 0.42 L 0.5 with its well on
+vdd: under body effect it left vcmf at 0.49 V when rst_n rose at tt, and pre
+with it, so it became W 2 L 0.15 with its well on vcm. The biquad and
+channel_analog pass rst_n down, and the loop bench ties it high.
+
+Both changes were run at tt on the schematic (``signoff sim
+signoff/channel.toml settle --corner tt``). With the tone taken out (the
+run's deck with amp25 = 0 and a 1 s record), every node sits within
+0.3 mV of its operating level from the release at 10 ms to 1 s: power-up
+from zero without a tone is now clean. With the tone, 2 s after power-up the
+gain reads 19.85 dB against 19.96 dB settled (it read -8.3 dB), but out sits
+306 mV above its operating level, so settle_s still has no figure. The
+trapped tone remains: in keeps its value at the release, 24 mV below vcm,
+and pre takes 230 mV of it at once.
+
+The channel as committed with attempt 10 (``signoff sim signoff/channel.toml
+settle`` at each corner, schematic) reads:
+
+==========  ========  =====================  =====================  ==============
+corner      out .op   before the burst       0.6 s after it         inject_pre_mv
+==========  ========  =====================  =====================  ==============
+tt          0.775 V   1.111 V, 19.28 dB      1.026 V, -8.1 dB       -0.02
+slow        0.630 V   0.727 V, 20.09 dB      1.022 V, 27.7 dB       -0.07
+fast        0.932 V   1.230 V, -12.3 dB      1.223 V, -12.2 dB      -0.05
+slow_cold   0.554 V   0.810 V, -22.4 dB      0.807 V, -21.9 dB      14.7
+==========  ========  =====================  =====================  ==============
+
+Two more changes were tried and taken back:
+
+====  ======================================================  =================================================================
+no.   change                                                  result (schematic)
+====  ======================================================  =================================================================
+11    wells of the input pairs and bump legs on vdd           a 100 mV step of the tail moved a floating gate 23 mV instead of
+                                                              most of it, but ac at slow_cold read 11.8 dB and Q = 76: tail1
+                                                              kept 0.17 V, out of saturation
+12    x switch W 2 with its well on pre                       ac at slow_cold read 11.4 dB: the gmin floor put pre 150 mV above
+                                                              vcmf and saturated OTA1
+====  ======================================================  =================================================================
+
+The drift of out under a tone is mostly numerical. A bump OTA alone, output
+held at 0.775 V and 200 mV peak at 1 kHz on inp, with the pairs and switches
+replaced by 1e16 ohm (nothing but capacitance on the gates), still moves its
+non-inverting gate in 0.1 s by -27, -5.3, -2.0 and -0.36 mV at a largest
+time step of 25, 5, 2 and 0.5 us: ngspice does not hold the charge of a node
+that has only MOS gate capacitance, and the error shrinks with the step. A
+tighter reltol, abstol and vntol did not remove it, and gear integration
+changed it little. The settle deck of attempt 11, run 0.3 s at three largest
+steps (period/20, /100, /400), put out at 1.162, 1.051 and 0.882 V, while
+pre read 0.842, 0.847 and 0.849 V in all three. pre's drift under the tone is
+therefore the circuit's (the trapped tone and the Cf stack), while most of
+out's drift, read through the divide-by-eight attenuators, is the step of the
+run. The settle, tran and long-tone benches take a step of period/20 to
+period/32; a step fine enough to bound this error over seconds of tone costs
+more than CI holds, so their DC levels under a tone and the THD read from
+them are listed in signoff/pending until a bench bounds the error.
+
+The operating point also became harder to find. At slow_cold, where an
+element conducts about 1e-20 S against gmin's 1e-15 S on every junction, the
+.op behind the ac bench failed in 6 of 30 mismatch samples before these
+changes and in 13 of 30 after them (9 of 30 with the former vcm switch);
+more gmin and source steps, nodesets on every floating gate and the sparse
+solver did not help, and gmin of 1e-14 or an rshunt of 1e15 ohm found a
+point that gmin sets (floating gates 0.4 V from their inputs). ngspice's
+transient operating point takes the dc value of rst_n, so it cannot start
+from the reset state. f0_mismatch and gain_mismatch at slow_cold are listed
+in signoff/pending with this reason.
+
 Controller power-up
 -------------------
 
