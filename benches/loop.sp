@@ -21,7 +21,7 @@ VINJ pre drive dc 0 ac 0
 IINJ 0 pre dc 0 ac 0
 
 * real load on pre
-XF vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
+XF vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
 XM vdd 0 pre out lp vcm 0 0 0 0 0 mux test_mux
 XS vdd 0 mux atest isf sf_buffer
 CLOAD out 0 2p

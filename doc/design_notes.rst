@@ -634,13 +634,13 @@ several periods of the tone would remove the trapped tone.
 Settle switch on every floating gate
 ------------------------------------
 
-Attempt 10 follows the next step above. Each bump OTA has a settle switch on
-each floating gate (pfet_01v8 W 0.42 L 0.15, gate on rst_n, well on the
+Attempt 10 followed the next step above. It gave each bump OTA a settle
+switch on each floating gate (pfet_01v8 W 0.42 L 0.15, gate on rst_n, well on the
 input that the gate follows), so the gates sit exactly at their inputs while
 rst_n is low. The vcm low-pass switch had been W 0.42 L 0.5 with its well on
 vdd: under body effect it left vcmf at 0.49 V when rst_n rose at tt, and pre
-with it, so it became W 2 L 0.15 with its well on vcm. The biquad and
-channel_analog pass rst_n down, and the loop bench ties it high.
+with it, so it became W 2 L 0.15 with its well on vcm. rst_n reached the
+gates through the biquad and channel_analog.
 
 Both changes were run at tt on the schematic (``signoff sim
 signoff/channel.toml settle --corner tt``). With the tone taken out (the
@@ -652,8 +652,8 @@ gain reads 19.85 dB against 19.96 dB settled (it read -8.3 dB), but out sits
 trapped tone remains: in keeps its value at the release, 24 mV below vcm,
 and pre takes 230 mV of it at once.
 
-The channel as committed with attempt 10 (``signoff sim signoff/channel.toml
-settle`` at each corner, schematic) reads:
+With attempt 10 the settle runs (``signoff sim signoff/channel.toml settle``
+at each corner, schematic) read:
 
 ==========  ========  =====================  =====================  ==============
 corner      out .op   before the burst       0.6 s after it         inject_pre_mv
@@ -696,13 +696,19 @@ them are listed in signoff/pending until a bench bounds the error.
 The operating point also became harder to find. At slow_cold, where an
 element conducts about 1e-20 S against gmin's 1e-15 S on every junction, the
 .op behind the ac bench failed in 6 of 30 mismatch samples before these
-changes and in 13 of 30 after them (9 of 30 with the former vcm switch);
+changes and in 13 of 30 with attempt 10 (9 of 30 with the former vcm switch);
 more gmin and source steps, nodesets on every floating gate and the sparse
 solver did not help, and gmin of 1e-14 or an rshunt of 1e15 ohm found a
 point that gmin sets (floating gates 0.4 V from their inputs). ngspice's
 transient operating point takes the dc value of rst_n, so it cannot start
 from the reset state. f0_mismatch and gain_mismatch at slow_cold are listed
-in signoff/pending with this reason.
+in signoff/pending with this reason. In the CI run of attempt 10 the tran,
+testmode and loop benches also lost their operating point at slow_cold, and
+the loop bench still did with the gates' switches or the former vcm switch
+taken out of that run's deck, so the failure moves with small changes of
+the netlist rather than with one of them. Attempt 10 was taken back for that
+reason, and the channel is again the one of the table before it. The gates'
+switches come back once the operating point at 0 C no longer rests on gmin.
 
 Controller power-up
 -------------------

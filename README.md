@@ -27,8 +27,7 @@ read the channel's gain on every die.
 Every floating node takes its DC from a pseudo-resistor built of MOS-bipolar
 elements (a pfet_01v8 with its gate on its drain and its own well on its
 source) in back-to-back pairs. While rst_n is low, settle switches short the
-input stack, the feedback stack, the vcm low-pass and every floating gate to
-its input. Every bench lowers gmin
+input stack, the feedback stack and the vcm low-pass. Every bench lowers gmin
 to 1e-15 S, which still sets the DC level of the floating gates at 27 C and
 below (listed in signoff/pending).
 
