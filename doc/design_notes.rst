@@ -636,7 +636,7 @@ Settle switch on every floating gate
 
 Attempt 10 followed the next step above. It gave each bump OTA a settle
 switch on each floating gate (pfet_01v8 W 0.42 L 0.15, gate on rst_n, well on the
-input that the gate follows), so the gates sit exactly at their inputs while
+input that the gate follows), so the gates sat exactly at their inputs while
 rst_n is low. The vcm low-pass switch had been W 0.42 L 0.5 with its well on
 vdd: under body effect it left vcmf at 0.49 V when rst_n rose at tt, and pre
 with it, so it became W 2 L 0.15 with its well on vcm. rst_n reached the
@@ -646,7 +646,7 @@ Both changes were run at tt on the schematic (``signoff sim
 signoff/channel.toml settle --corner tt``). With the tone taken out (the
 run's deck with amp25 = 0 and a 1 s record), every node sits within
 0.3 mV of its operating level from the release at 10 ms to 1 s: power-up
-from zero without a tone is now clean. With the tone, 2 s after power-up the
+from zero without a tone was clean. With the tone, 2 s after power-up the
 gain reads 19.85 dB against 19.96 dB settled (it read -8.3 dB), but out sits
 306 mV above its operating level, so settle_s still has no figure. The
 trapped tone remains: in keeps its value at the release, 24 mV below vcm,
