@@ -792,3 +792,9 @@ The tran bench's short window reads THD 46% to more than ten times apart
 from the steady state at every corner, so the tran bench does not read the steady state yet.
 That bench change, the ten mismatch samples and a gate element that does not
 pump are open and listed in signoff/pending.
+
+The cause given above for the drift of OTA2's gate does not hold. A bump
+OTA with nothing but capacitance on its gates drifts in the same way, by an
+amount that falls with the time step (settle switch on every floating gate),
+so most of out's movement under a long tone is ngspice's charge error at the
+bench's step and not the pair. The long-tone figures above carry that error.

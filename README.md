@@ -34,60 +34,65 @@ below (listed in signoff/pending).
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit a3e5163 on 2026-12-23 (corners tt, slow, fast and slow_cold, 30 fixed-seed mismatch
-samples a corner where a row has them). Every figure comes from the schematic
-with estimated wire loads. No block is drawn yet, so no figure comes from an
-extracted layout, and the model is not built.
+`.ci/run` ran it on a clean clone of commit 7b2487c on 2026-12-24 (corners
+tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
+row has them). Every figure comes from the schematic with estimated wire
+loads. No block of the channel is simulated from a layout yet, and the model
+is not built. Margin is the distance from the worst figure to the nearer
+limit.
 
-| row | limit | figure | where | source |
-|---|---|---|---|---|
-| f0 | 0.70 to 1.35 kHz | 0.922 to 1.144 kHz | slow to fast | schematic |
-| f0_mismatch | 0.70 to 1.35 kHz | 0.895 to 1.224 kHz | every corner, 30 samples | schematic |
-| gain | 18.5 to 21.5 dB | 19.92 to 20.00 dB | slow_cold to slow | schematic |
-| gain_mismatch | 18.5 to 21.5 dB | 19.89 to 20.03 dB | every corner, 30 samples | schematic |
-| thd | at most 1% | 0.53% worst, from a record whose DC still drifts | slow | schematic |
-| thd_40mv (stretch) | at most 1% | 0.31% worst | slow_cold | schematic, clock stopped |
-| function_typical | 18.5 to 21.5 dB | 19.94 dB | tt | schematic, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.91 to 20.17 dB | every corner | schematic, logic as cell transistors |
-| noise | at most 30 uV | 84.0 uV, not met | slow, 70 C | schematic, .noise estimate |
-| supply_current | at most 6 uA | 2.21 uA | tt | schematic, logic as cell transistors |
-| testmode_gain | -0.5 to 0.5 dB | 0.002 to 0.065 dB | every corner | schematic, logic as cell transistors |
-| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 19.92 to 20.07 dB | every corner | schematic, logic as cell transistors |
-| hpf_corner | at most 100 Hz | 0.76 Hz worst | fast, 70 C | schematic |
-| preamp_stability | at least 45 deg | 88.0 deg worst | fast | schematic |
-| model_f0 | -5 to 5% | not built | | model |
-| dynamic_range (stretch) | at least 60 dB | not built | | model |
-| logic_bench | 0 failures | not built | | Icarus |
-| logic_reset | 0 unknown outputs | not built | | Icarus |
-| flow_violations | 0 | not built | | OpenROAD |
-| slack_slow | at least 0 ns | not built | | OpenROAD |
-| slack_fast | at least 0 ns | not built | | OpenROAD |
+| row | limit | worst figure | where | margin | source |
+|---|---|---|---|---|---|
+| f0 | 0.70 to 1.35 kHz | 0.905 kHz (0.905 to 1.029) | slow | 0.205 kHz | schematic |
+| f0_mismatch | 0.70 to 1.35 kHz | not measured: no operating point in 6 of 30 samples at slow_cold; 0.889 to 1.043 kHz at tt, slow and fast | slow_cold | none | schematic |
+| gain | 18.5 to 21.5 dB | 19.92 dB (19.92 to 20.01) | slow_cold | 1.42 dB | schematic |
+| gain_mismatch | 18.5 to 21.5 dB | 6.75 dB at slow_cold sample 23; 19.96 to 20.03 dB at tt, slow and fast | slow_cold | missed | schematic |
+| thd | at most 1% | 0.40%, from a record whose DC still drifts | fast | 0.60% | schematic |
+| thd_40mv (stretch) | at most 1% | 4.36%, missed | slow_cold | missed | schematic, clock stopped |
+| function_typical | 18.5 to 21.5 dB | 19.98 dB | tt | 1.48 dB | schematic, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.73 dB (19.73 to 19.98) | slow_cold | 1.23 dB | schematic, logic as cell transistors |
+| noise | at most 30 uV | 18.5 uV | slow, 70 C | 11.5 uV | schematic, .noise |
+| supply_current | at most 6 uA | 2.57 uA | tt | 3.43 uA | schematic, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | -0.009 dB (-0.009 to 0.001) | slow | 0.49 dB | schematic, logic as cell transistors |
+| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 19.92 dB (19.92 to 20.00) | slow_cold | 1.42 dB | schematic, logic as cell transistors |
+| hpf_corner | at most 100 Hz | 31.3 Hz | fast, 70 C | 68.7 Hz | schematic |
+| preamp_stability | at least 45 deg | 78.7 deg | fast | 33.7 deg | schematic |
+| settle_s (project row) | at most 1 s | no figure: not settled 2 s after power-up | every corner | missed | schematic |
+| recover_s (project row) | at most 0.5 s | no figure: not settled before the burst | every corner | missed | schematic |
+| model_f0 | -5 to 5% | not built | | | model |
+| dynamic_range (stretch) | at least 60 dB | not built | | | model |
+| logic_bench | 0 failures | not built | | | Icarus |
+| logic_reset | 0 unknown outputs | not built | | | Icarus |
+| flow_violations | 0 | not built | | | OpenROAD |
+| slack_slow | at least 0 ns | not built | | | OpenROAD |
+| slack_fast | at least 0 ns | not built | | | OpenROAD |
 
-Figures at the typical corner (tt, 1.8 V, 27 C), from the same run and from
-`signoff sim signoff/channel.toml BENCH --corner tt` for the figures that no
-row names, all on the schematic:
+At slow_cold the floating nodes' DC levels are set by gmin rather than by
+their elements, which conduct about 1e-20 S at 0 C: six mismatch samples find
+no operating point and four more (3, 13, 22 and 23) read 6.8 to 10.1 dB with
+a Q of 41 to 51. The planted fault (an attenuator unit returned to vss) is
+caught by the gain row.
+
+Figures at the typical corner (tt, 1.8 V, 27 C), from the same run, all on
+the schematic:
 
 | figure | value | bench |
 |---|---|---|
-| f0 | 1.026 kHz (0.99 kHz is the target on the extracted biquad) | ac |
-| gain at f0, out over the input pin | 19.93 dB | ac |
-| Q | 1.42 | ac |
-| biquad peak gain | -0.02 dB | ac |
-| THD at 25 mV peak, at f0 | 0.10% | tran |
-| THD at 40 mV peak, at f0, clock stopped | 0.19% | tran |
-| noise, 100 Hz to 10 kHz, over the gain at f0 | 86.2 uV (855 uV rms at out) | noise |
-| supply current, reference excluded | 2.21 uA | idle |
-| test-mode gain error | 0.004 dB (19.94 dB read through test mode) | testmode |
-| DC step of pre on test-mode entry, and after the reset exit | 0.07 mV, 0.05 mV | testmode |
-| highest pseudo-resistor pole at 70 C | 0.64 Hz (across Cf), floating gates 0.41 to 0.46 Hz | hpf |
-| preamplifier phase margin | 88.3 deg, unity gain at 167 kHz | loop |
+| f0 | 0.978 kHz (0.99 kHz is the target on the extracted biquad) | ac |
+| gain at f0, out over the input pin | 19.99 dB | ac |
+| Q | 1.39 | ac |
+| biquad peak gain | -0.01 dB | ac |
+| THD at 25 mV peak, at f0 | 0.31% | tran |
+| THD at 40 mV peak, at f0, clock stopped | 0.30% | tran |
+| supply current, reference excluded | 2.57 uA | idle |
+| test-mode gain error | 0.0009 dB (19.99 dB read through test mode) | testmode |
+| highest pseudo-resistor pole at 70 C | 7.6 Hz (the Cf stack's high-pass corner), floating gates 0.17 to 0.23 Hz | hpf |
+| floating gates against their inputs | -30 mV at 27 C, -11 mV at 70 C | ac |
+| preamplifier phase margin | 79.5 deg, unity gain at 164 kHz | loop |
 
+Noise is specified at slow and 70 C only, where it reads 18.5 uV (above).
 The rows that are not met, and every part not built yet, are listed with
-their reasons in [signoff/pending](signoff/pending). The tables above predate
-the noise changes in the design notes (strong-inversion sinks and mirrors,
-larger input pairs, a low-passed vcm and 21 pF integrators). With them the
-noise bench reads 18.3 uV at slow and 19.0 uV at tt, and the idle bench
-2.57 uA at tt, from `signoff sim` outside CI.
+their reasons in [signoff/pending](signoff/pending), and
 [doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
 next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
@@ -145,10 +150,10 @@ make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fa
 ```
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-40 minutes on 8 cores (2427 s for `.ci/run` on a clean clone with an empty
-HOME), over the 30 minutes that CI aims at. The tran bench is the longest
-(about 30 minutes a corner, 11 of them for the 40 mV tone), then testmode (22
-to 30 minutes a corner).
+24 minutes on 8 cores (1436 s for `.ci/run` on a clean clone of commit
+7b2487c with an empty HOME). The longest benches are testmode (about 20
+minutes a corner), tran (8 to 10 minutes a corner) and settle (3 to 4
+minutes a corner).
 
 | folder | content |
 |---|---|
