@@ -1,11 +1,29 @@
 * dapple-band hpf: pseudo-resistor corners of in and pre, and the pole of every floating-gate shelf
 .include $ROOT/benches/rest.spice
-* the sparse solver loses the operating point of the pseudo-resistor nodes,
-* whose conductances are ten decades below the rest of the matrix
-.option klu
 VSIG sound 0 dc 0 ac 1
 
 .control
+* the bench runs at 70 C, where the elements conduct far more than gmin, so
+* the holds come out and every node takes its level from its own element
+alter vhold dc = 0
+op
+let fg_o1p_mv = 1000 * (v(xdut.xf.xo1.g1) - v(xdut.pre))
+let fg_o1n_mv = 1000 * (v(xdut.xf.xo1.g2) - v(out))
+let fg_o2p_mv = 1000 * (v(xdut.xf.xo2.g1) - v(out))
+let fg_o2n_mv = 1000 * (v(xdut.xf.xo2.g2) - v(xdut.vcm))
+let fg_o3p_mv = 1000 * (v(xdut.xf.xo3.g1) - v(xdut.vcm))
+let fg_o3n_mv = 1000 * (v(xdut.xf.xo3.g2) - v(xdut.lp))
+let pre_mv = 1000 * (v(xdut.pre) - v(xdut.vcm))
+let in_mv = 1000 * (v(in) - v(xdut.vcm))
+echo "fg_o1p_mv = $&fg_o1p_mv"
+echo "fg_o1n_mv = $&fg_o1n_mv"
+echo "fg_o2p_mv = $&fg_o2p_mv"
+echo "fg_o2n_mv = $&fg_o2n_mv"
+echo "fg_o3p_mv = $&fg_o3p_mv"
+echo "fg_o3n_mv = $&fg_o3n_mv"
+echo "pre_mv = $&pre_mv"
+echo "in_mv = $&in_mv"
+
 * signal path, driven from the microphone
 ac dec 20 1m 10k
 

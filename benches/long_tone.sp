@@ -2,8 +2,6 @@
 .include $ROOT/benches/rest.spice
 VSIG sound 0 dc 0 ac 1 sin(0 0 1k)
 
-* the sparse solver loses the operating point of the pseudo-resistor nodes
-.option klu
 
 .control
 set wr_singlescale

@@ -38,7 +38,46 @@ CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
 
-* a first guess for the operating point only: vcmf is held by its low-pass
-* stack alone, and at 0 C gmin stepping can end on a false solution with vcm
-* above the supply; the solution found does not depend on the value
-.nodeset v(xdut.vcm)=0.75 v(xdut.vcmf)=0.75 v(xdut.pre)=0.75 v(xdut.x)=0.75 v(in)=0.75 v(out)=0.75 v(xdut.lp)=0.75
+* dc holds: at 27 C and below a pseudo-resistor element conducts less than
+* gmin, so ngspice either loses the operating point of a floating node or
+* lets gmin set it. Each such node is held at the level of the net that its
+* pseudo-resistor returns it to, through a switch and 1e15 H, which is open at
+* every frequency that the benches read. vhold low takes the holds out.
+VHOLD hold 0 1
+.model reset_hold sw vt=0.5 vh=0.1 ron=1 roff=1e21
+SH1 xdut.xf.xo1.g1 h1 hold 0 reset_hold
+LH1 h1 xdut.pre 1e15
+SH2 xdut.xf.xo1.g2 h2 hold 0 reset_hold
+LH2 h2 out 1e15
+SH3 xdut.xf.xo2.g1 h3 hold 0 reset_hold
+LH3 h3 out 1e15
+SH4 xdut.xf.xo2.g2 h4 hold 0 reset_hold
+LH4 h4 xdut.vcm 1e15
+SH5 xdut.xf.xo3.g1 h5 hold 0 reset_hold
+LH5 h5 xdut.vcm 1e15
+SH6 xdut.xf.xo3.g2 h6 hold 0 reset_hold
+LH6 h6 xdut.lp 1e15
+SH7 in h7 hold 0 reset_hold
+LH7 h7 xdut.vcm 1e15
+SH8 xdut.x h8 hold 0 reset_hold
+LH8 h8 xdut.pre 1e15
+SH9 xdut.vcmf h9 hold 0 reset_hold
+LH9 h9 xdut.vcm 1e15
+
+* a first guess for the operating point: near mid-supply for every node that
+* pseudo-resistors hold, tails a quarter volt below the supply
+.nodeset v(xdut.vcm)={0.38*vdd} v(xdut.vcmf)={0.38*vdd} v(xdut.pre)={0.38*vdd} v(xdut.x)={0.38*vdd} v(in)={0.38*vdd}
+.nodeset v(out)={0.38*vdd} v(xdut.lp)={0.38*vdd} v(xdut.xb.vf_m1)={0.38*vdd} v(xdut.xb.vf_n1)={0.38*vdd} v(xdut.xb.vf_m2)={0.38*vdd}
+.nodeset v(xdut.xp.xn.cin1)={0.38*vdd} v(xdut.xp.xn.cf1)={0.38*vdd} v(xdut.xp.xn.cf2)={0.38*vdd} v(xdut.xp.xn.cf3)={0.38*vdd} v(xdut.xp.xn.xri1.m)={0.38*vdd}
+.nodeset v(xdut.xp.xn.xri2.m)={0.38*vdd} v(xdut.xp.xn.xrf1.m)={0.38*vdd} v(xdut.xp.xn.xrf2.m)={0.38*vdd} v(xdut.xp.xn.xrf3.m)={0.38*vdd} v(xdut.xp.xn.xrf4.m)={0.38*vdd}
+.nodeset v(xdut.xf.xo1.g1)={0.38*vdd} v(xdut.xf.xo1.g2)={0.38*vdd} v(xdut.xf.xo1.w1)={0.38*vdd} v(xdut.xf.xo1.w2)={0.38*vdd} v(xdut.xf.xo2.g1)={0.38*vdd}
+.nodeset v(xdut.xf.xo2.g2)={0.38*vdd} v(xdut.xf.xo2.w1)={0.38*vdd} v(xdut.xf.xo2.w2)={0.38*vdd} v(xdut.xf.xo3.g1)={0.38*vdd} v(xdut.xf.xo3.g2)={0.38*vdd}
+.nodeset v(xdut.xf.xo3.w1)={0.38*vdd} v(xdut.xf.xo3.w2)={0.38*vdd} v(xdut.tail1)={vdd-0.25} v(xdut.tail2)={vdd-0.25} v(xdut.tail3)={vdd-0.25}
+
+* and for the bias: the reference diode, the vcm replica's string and the
+* mid-supply divider
+.nodeset v(iref)={vdd-0.9} v(xdut.xb.vb)={0.45*vdd} v(xdut.xb.mid)={vdd/2} v(inj)={vdd/2} v(xdut.tailp)={vdd-0.2}
+.nodeset v(xdut.xb.mv2_1)=0.09 v(xdut.xb.mv2_2)=0.05 v(xdut.xb.mv2_3)=0.02 v(xdut.xb.mv1_1)=0.09 v(xdut.xb.mv1_2)=0.05 v(xdut.xb.mv1_3)=0.02
+
+* with the holds and this guess the sparse solver finds every operating point
+.option sparse
