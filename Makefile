@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/testctl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typical test unit signoff long-tone crossings clean
+.PHONY: all netlists layout typical test unit signoff long-tone crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -20,6 +20,24 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o build/netlist --netlist_filename $*.spice $< > build/netlist/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# the biquad drawn; the LVS schematic drops the n-well leakage diodes XDR1 and
+# XDR2, which model the junction under each gate pair's well and are no drawn
+# device, and the estimated wire loads, which the extraction replaces
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/biquad.gds build/netlist/biquad_lvs.spice
+
+build/layout/biquad.gds: layout/biquad.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
+
+build/netlist/biquad_lvs.spice: build/netlist/bump_ota.spice spice/biquad.spice
+	grep -v '^XDR' build/netlist/bump_ota.spice > $@
+	grep -v '^CW' spice/biquad.spice >> $@
 
 # test controller
 build/testctl/testctl.json: rtl/testctl.sv scripts/synth_testctl.ys
@@ -55,7 +73,7 @@ crossings: netlists
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(RUNS); do signoff run $$config; done
 
 test: netlists unit signoff

@@ -1,0 +1,82 @@
+* dapple-band biquad_ac: centre frequency of the biquad alone, out over pre
+VDD vdd 0 {vdd}
+
+* vcm at the replica's tt ratio of the supply; pre sits on it
+VCM vcm 0 {0.43 * vdd}
+VPRE pre vcm dc 0 ac 1
+
+* the bias cell's outputs at the nominal code, which move by under 0.5% over the corners
+ITAIL1 vdd tail1 132n
+ITAIL2 vdd tail2 198n
+ITAIL3 vdd tail3 198n
+IB1 vdd ib1 66.7n
+IB2 vdd ib2 100n
+IB3 vdd ib3 100n
+
+XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
+CLOAD out 0 2p
+
+* the n-well leakage of each gate pair's middle node, as in the OTA's
+* schematic; LVS leaves these diodes out, so they stand beside the cell
+XDR11 0 xdut.xo1.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR12 0 xdut.xo1.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR21 0 xdut.xo2.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR22 0 xdut.xo2.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR31 0 xdut.xo3.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR32 0 xdut.xo3.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+.option gmin=1e-15
+
+* the sparse solver loses the operating point of the pseudo-resistor nodes,
+* whose conductances are ten decades below the rest of the matrix
+.option klu
+
+* the floating gates start at vcm, where their inputs rest; without this the
+* .op falls back to a transient at fast and slow_cold and ends on a false point
+.nodeset v(out)={0.43 * vdd} v(lp)={0.43 * vdd}
++ v(xdut.xo1.g1)={0.43 * vdd} v(xdut.xo1.g2)={0.43 * vdd}
++ v(xdut.xo2.g1)={0.43 * vdd} v(xdut.xo2.g2)={0.43 * vdd}
++ v(xdut.xo3.g1)={0.43 * vdd} v(xdut.xo3.g2)={0.43 * vdd}
+
+.control
+op
+let vsd_tail1_v = v(vdd) - v(tail1)
+let vsd_tail2_v = v(vdd) - v(tail2)
+let vsd_tail3_v = v(vdd) - v(tail3)
+echo "vsd_tail1_v = $&vsd_tail1_v"
+echo "vsd_tail2_v = $&vsd_tail2_v"
+echo "vsd_tail3_v = $&vsd_tail3_v"
+
+* dc level of every floating gate against its own input
+let fg_o1p_mv = 1000 * (v(xdut.xo1.g1) - v(pre))
+let fg_o1n_mv = 1000 * (v(xdut.xo1.g2) - v(out))
+let fg_o2p_mv = 1000 * (v(xdut.xo2.g1) - v(out))
+let fg_o2n_mv = 1000 * (v(xdut.xo2.g2) - v(vcm))
+let fg_o3p_mv = 1000 * (v(xdut.xo3.g1) - v(vcm))
+let fg_o3n_mv = 1000 * (v(xdut.xo3.g2) - v(lp))
+let out_mv = 1000 * (v(out) - v(vcm))
+let lp_mv = 1000 * (v(lp) - v(vcm))
+echo "fg_o1p_mv = $&fg_o1p_mv"
+echo "fg_o1n_mv = $&fg_o1n_mv"
+echo "fg_o2p_mv = $&fg_o2p_mv"
+echo "fg_o2n_mv = $&fg_o2n_mv"
+echo "fg_o3p_mv = $&fg_o3p_mv"
+echo "fg_o3n_mv = $&fg_o3n_mv"
+echo "out_mv = $&out_mv"
+echo "lp_mv = $&lp_mv"
+
+ac dec 400 200 5k
+let core = mag(v(out))
+let peak = vecmax(core)
+let slope = deriv(core)
+meas ac fpeak when slope=0
+let core_norm = core / peak
+meas ac flow when core_norm=0.70711 rise=1
+meas ac fhigh when core_norm=0.70711 fall=1
+let q = fpeak / (fhigh - flow)
+let peak_db = 20 * log10(peak)
+let f0_khz = fpeak / 1000
+echo "f0_khz = $&f0_khz"
+echo "q = $&q"
+echo "peak_db = $&peak_db"
+.endc
+.end
