@@ -786,3 +786,83 @@ The tran bench's short window reads THD 46% to more than ten times apart
 from the steady state at every corner, so the tran bench does not read the steady state yet.
 That bench change, the ten mismatch samples and a gate element that does not
 pump are open and listed in signoff/pending.
+
+Biquad layout
+-------------
+
+The biquad is drawn by layout/biquad.tcl in Magic, with the kit's device
+generators for every transistor and MIM unit and hand-placed wires. ``make
+layout`` writes build/layout/biquad.gds and the LVS schematic, and
+signoff/biquad.toml checks the cell alone. Each bump OTA is one cell of
+116.7 by 104.9 um. From the bottom up it holds the nfet strings in a
+substrate ring, with their source ends on the ring and their drains on buses
+at the right; the vdd well with MB3, MB4, M9, M10, M11 and M12; beside it the
+tail well with the input pair over the bump legs; the four small wells of MS1,
+MS2 and the two gate pairs; and the attenuators on top. The pair's twelve W 8
+units alternate ABBAABBAABBA, so both sides share one centroid. The
+attenuators are 8 by 3 units in columns ABBAABBA, with the four series units
+in the middle row and 26 dummies around them. The three OTAs sit side by side
+over a band of metal4 lines, one a net, which carries every port to the
+block's left edge. C1 and C2 are 14 by 3 units of 22.4 um below the band, C2
+on the top row and the right half of the middle row, with two dummies.
+
+XDR1 and XDR2 model the junction under each gate pair's n-well, which is no
+drawn device and which Magic does not extract, so the LVS schematic
+(build/netlist/biquad_lvs.spice) is the OTA's netlist without them. The
+leakage comes back beside the cell: benches/biquad_ac.sp adds the six diodes
+on xdut.xo1.w1 to xdut.xo3.w2, which signoff maps onto the extracted nets,
+and the channel's benches need the same six lines once they simulate the
+drawn biquad. Without them the floating gates sit at -0.4 mV instead of
+-14 mV against their inputs at tt.
+
+==========  =====================  =====================
+corner      f0, schematic          f0, extracted
+==========  =====================  =====================
+tt          0.982 kHz, Q 1.39      0.875 kHz, Q 1.40
+slow        0.904 kHz, Q 1.41      0.812 kHz, Q 1.42
+fast        1.031 kHz, Q 1.39      0.913 kHz, Q 1.40
+slow_cold   0.919 kHz, Q 1.37      0.822 kHz, Q 1.38
+==========  =====================  =====================
+
+The bench drives the biquad from ideal sources of the bias cell's currents
+at the nominal code (132 and 198 nA of tail, 66.7 and 100 nA of ib), with vcm
+at 0.43 of the supply. On the schematic it reads within 1% of the channel's
+ac bench, 2% at slow_cold, where the channel's vcm is lower. The extracted biquad is 11% lower at every corner, so f0 at tt
+would be 0.88 kHz in the channel against the 0.99 kHz planned.
+
+=================  ==========  ======================
+cell               area        size
+=================  ==========  ======================
+bump_ota           12,246 um2  116.7 by 104.9 um
+biquad             79,344 um2  380.0 by 208.8 um
+=================  ==========  ======================
+
+Failures met on the way:
+
+- Magic's DRC flagged the first OTA under five rules. M11 and M12 sat
+  0.16 um from the gate contacts of MB4 (licon.14, licon.9, li.3) and moved
+  up by 0.6 um. The rest were a notch in first metal at each settle switch's
+  well tap (met1.2) and a 0.01 um gap in metal2 between the pair's gate strap
+  and a via (met2.2).
+- The first extraction read f0 at 0.774 kHz at tt. out and lp each carried
+  1.4 pF of wiring, most of it the metal4 contact over each 22.4 um unit,
+  which Magic counts against the metal3 plate although the top plate lies
+  between them, and 270 fF between out and lp from straps crossing plates of
+  the other net. The top-plate contacts now cover 10% of each integrating
+  unit and 25% of each attenuator unit, and C1 and C2 sit in blocks: 390 and
+  360 fF remain, and f0 rose to 0.877 kHz.
+- Each floating gate then carried 113 fF of wiring, 62 fF of it to vss. The
+  gate tracks of the attenuator ran under the plates; they now run in the
+  channels between rows, which leaves 95 fF. About 26 fF of the rest lies at
+  the pair's and legs' own gates, and 12 fF couples g1 to g2 in the shared
+  channels. f0 did not move, because the gates also lost 2 fF of coupling to
+  their inputs, which acts in series with the 2 units. Each 10 fF on every
+  gate lowers f0 by about 1%, and this, not C1 or C2, is the 11%.
+- At fast and slow_cold the bench's .op fell back to a transient and ended
+  on a false point, with no peak in the response. Nodesets of the six
+  floating gates at vcm fixed it on the schematic; the extracted cell also
+  needed the well diodes beside it.
+
+Bringing f0 back to 0.99 kHz is a change of the schematic and is not made
+here. The 95 fF on each gate is worth about two shunt units: with two fewer,
+the attenuation would go from about 9.2 back to about 8.2.

@@ -386,14 +386,16 @@ proc bump_ota {} {
         vwire m3 $x 0.0 [expr {$x == 131.0 ? 63.2 : ($x == 131.9 ? 64.1 : 62.3)}]
     }
 
-    # attenuators: 8 by 3 units in common centroid inside a ring of dummies
+    # attenuators: 8 by 3 units in common centroid inside a ring of dummies.
+    # The floating gates run in the channels between rows, not under the
+    # plates, where their tracks picked up 18 fF a gate from the vss plates.
     set xa 36.6
     set ya 70.5
-    set track {inn -1.8 g2 -0.9 vss 0.0 g1 0.9 inp 1.8}
+    set track {inn -1.2 vss 0.0 inp 1.2 g1 3.3 g2 -3.3}
     set conn {g1 116.0 g2 116.9 vss 117.8 inp 118.7 inn 119.6}
     set top_y {}
     for {set r 0} {$r < 5} {incr r} {
-        set y [expr {$ya + 6.4 * $r}]
+        set y [expr {$ya + 8.0 * $r}]
         set start {}
         for {set c 0} {$c < 10} {incr c} {
             set x [expr {$xa + 8.4 * $c}]
@@ -412,21 +414,35 @@ proc bump_ota {} {
                     lassign [expr {$series ? {inn g2} : {g2 vss}}] top bottom
                 }
             }
+
+            # top plate: metal4 out to a metal3 landing left of the unit
             set ty [expr {$y + [dict get $track $top]}]
-            set step [expr {$ty > $y ? -0.5 : 0.5}]
-            rect m4 [expr {$x - 4.77}] [expr {$ty + $step - 0.22}] [expr {$x - 1.0}] [expr {$ty + $step + 0.22}]
-            stack [expr {$x - 4.55}] [expr {$ty + $step}] m3 m4
-            vwire m3 [expr {$x - 4.55}] $ty [expr {$ty + $step}] 0.44
+            if {abs($ty - $y) > 2.0} {
+                set yv [expr {$ty > $y ? $y + 1.3 : $y - 1.3}]
+            } else {
+                set yv [expr {$ty > $y ? $ty - 0.5 : $ty + 0.5}]
+            }
+            rect m4 [expr {$x - 4.77}] [expr {$yv - 0.22}] [expr {$x - 1.0}] [expr {$yv + 0.22}]
+            stack [expr {$x - 4.55}] $yv m3 m4
+            vwire m3 [expr {$x - 4.55}] $ty $yv 0.44
             stack [expr {$x - 4.55}] $ty m2 m3
+
+            # bottom plate: straight down, or out to a channel
             set by [expr {$y + [dict get $track $bottom]}]
-            stack [expr {$x + 1.9}] $by m2 m3
+            if {abs($by - $y) > 2.0} {
+                set yp [expr {$by > $y ? $y + 2.0 : $y - 2.0}]
+                stack [expr {$x + 1.9}] $yp m2 m3
+                vwire m2 [expr {$x + 1.9}] $yp $by
+            } else {
+                stack [expr {$x + 1.9}] $by m2 m3
+            }
             foreach {net xs} [list $top [expr {$x - 4.77}] $bottom [expr {$x + 1.68}]] {
                 if {![dict exists $start $net] || $xs < [dict get $start $net]} { dict set start $net $xs }
             }
         }
         dict for {net xs} $start {
             set ty [expr {$y + [dict get $track $net]}]
-            hwire m2 $xs [dict get $conn $net] $ty
+            hwire m2 $xs [dict get $conn $net] $ty [expr {$net in {g1 g2} ? 0.3 : 0.4}]
             stack [dict get $conn $net] $ty m2 m3
             dict set top_y $net $ty
         }
