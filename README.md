@@ -155,6 +155,7 @@ to 30 minutes a corner).
 |---|---|
 | cells/ | xschem leaf cells: pseudo_res, preamp_ota, bump_ota, bias, test_mux, sf_buffer |
 | spice/ | hand-written levels above them: preamp, biquad, channel |
+| layout/ | the biquad drawn in Magic from the kit's device generators (`make layout`, checked by signoff/biquad.toml) |
 | rtl/ | the test controller in SystemVerilog |
 | scripts/ | synthesis to sky130_fd_sc_hd and the SPICE netlister for its cells |
 | benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, powerup, long_tone), their fixtures, post-processing and extra.toml |
