@@ -17,7 +17,8 @@ XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
 CLOAD out 0 2p
 
 * the n-well leakage of each gate pair's middle node, as in the OTA's
-* schematic; LVS leaves these diodes out, so they stand beside the cell
+* schematic; LVS leaves these diodes out, so they stand beside the cell.
+* Without them the extracted cell's .op also fails at fast and slow_cold.
 XDR11 0 xdut.xo1.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR12 0 xdut.xo1.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR21 0 xdut.xo2.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6

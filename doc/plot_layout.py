@@ -4,7 +4,7 @@ import os
 
 import klayout.lay as lay
 
-# metal and cap layers only, so the wiring reads at this scale
+# drawn layers only: implants and cuts would hide the wiring at this scale
 SHOWN = {
     (64, 20): "nwell",
     (65, 20): "diff",
