@@ -35,9 +35,12 @@ build/layout/biquad.gds: layout/biquad.tcl
 	  < /dev/null > build/layout/magic.log 2>&1
 	test -s $@
 
+# the port lists as drawn
 build/netlist/biquad_lvs.spice: build/netlist/bump_ota.spice spice/biquad.spice
 	grep -v '^XDR' build/netlist/bump_ota.spice > $@
 	grep -v '^CW' spice/biquad.spice >> $@
+	grep -q '^\.subckt bump_ota vdd vss inp inn out tail ib *$$' $@
+	grep -q '^\.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 *$$' $@
 
 # test controller
 build/testctl/testctl.json: rtl/testctl.sv scripts/synth_testctl.ys
