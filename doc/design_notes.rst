@@ -806,17 +806,25 @@ The biquad is drawn by layout/biquad.tcl in Magic, with the kit's device
 generators for every transistor and MIM unit and hand-placed wires. ``make
 layout`` writes build/layout/biquad.gds and the LVS schematic, and
 signoff/biquad.toml checks the cell alone. Each bump OTA is one cell of
-116.7 by 104.9 um. From the bottom up it holds the nfet strings in a
+115.8 by 104.0 um. From the bottom up it holds the nfet strings in a
 substrate ring, with their source ends on the ring and their drains on buses
 at the right; the vdd well with MB3, MB4, M9, M10, M11 and M12; beside it the
-tail well with the input pair over the bump legs; the four small wells of MS1,
-MS2 and the two gate pairs; and the attenuators on top. The pair's twelve W 8
-units alternate ABBAABBAABBA, so both sides share one centroid. The
+tail well with the input pair over the bump legs; the two small wells of the
+gate pairs; and the attenuators on top. The pair's twelve W 8 units
+alternate ABBAABBAABBA, so both sides share one centroid. The
 attenuators are 8 by 3 units in columns ABBAABBA, with the four series units
 in the middle row and 26 dummies around them. The three OTAs sit side by side
 over a band of metal4 lines, one a net, which carries every port to the
 block's left edge. C1 and C2 are 14 by 3 units of 22.4 um below the band, C2
 on the top row and the right half of the middle row, with two dummies.
+
+The layout was first drawn with the settle switches MS1 and MS2 of attempt
+10, each in a well of its own beside the gate pairs, and with rst_n as a
+port on its own metal4 line. Both went when attempt 10 was taken back. The
+lines above the small wells and the attenuators moved down by the freed
+track, and C1 and C2 moved up by the freed line of the band, so the OTA is
+0.9 um lower and 0.9 um narrower and the biquad 2.5 um lower. The space of
+the two switch wells beside the gate pairs is left empty.
 
 XDR1 and XDR2 model the junction under each gate pair's n-well, which is no
 drawn device and which Magic does not extract, so the LVS schematic
@@ -824,29 +832,37 @@ drawn device and which Magic does not extract, so the LVS schematic
 leakage comes back beside the cell: benches/biquad_ac.sp adds the six diodes
 on xdut.xo1.w1 to xdut.xo3.w2, which signoff maps onto the extracted nets,
 and the channel's benches need the same six lines once they simulate the
-drawn biquad. Without them the floating gates sit at -0.4 mV instead of
--14 mV against their inputs at tt.
+drawn biquad. Without them the floating gates sit within 0.6 mV of their
+inputs at tt instead of 30 mV below them, and the .op fails at fast and
+slow_cold.
 
 ==========  =====================  =====================
 corner      f0, schematic          f0, extracted
 ==========  =====================  =====================
-tt          0.982 kHz, Q 1.39      0.875 kHz, Q 1.40
-slow        0.904 kHz, Q 1.41      0.812 kHz, Q 1.42
-fast        1.031 kHz, Q 1.39      0.913 kHz, Q 1.40
-slow_cold   0.919 kHz, Q 1.37      0.822 kHz, Q 1.38
+tt          0.978 kHz, Q 1.39      0.866 kHz, Q 1.40
+slow        0.902 kHz, Q 1.40      0.805 kHz, Q 1.41
+fast        1.027 kHz, Q 1.39      0.902 kHz, Q 1.40
+slow_cold   0.915 kHz, Q 1.37      0.815 kHz, Q 1.38
 ==========  =====================  =====================
 
 The bench drives the biquad from ideal sources of the bias cell's currents
 at the nominal code (132 and 198 nA of tail, 66.7 and 100 nA of ib), with vcm
-at 0.43 of the supply. On the schematic it reads within 1% of the channel's
-ac bench, 2% at slow_cold, where the channel's vcm is lower. The extracted biquad is 11% lower at every corner, so f0 at tt
-would be 0.88 kHz in the channel against the 0.99 kHz planned.
+at 0.43 of the supply. On the schematic it reads within 0.3% of the
+channel's ac bench, 1.2% at slow_cold, where the channel's vcm is lower. The
+extracted biquad is 11 to 12% lower at every corner, so f0 at tt would be
+0.87 kHz in the channel against the 0.99 kHz planned.
+
+Taking out the switches lowered f0 by 0.2 to 0.4% on the schematic, where
+the floating gates now sit 30 mV below their inputs at tt instead of 14 mV,
+and by about 1% extracted. With the switches' wiring each gate also lost up
+to 1 fF of coupling to its input, which acts like part of an input unit.
+The gates' wiring fell from 95 to 93 fF on g1 and from 90 to 88 fF on g2.
 
 =================  ==========  ======================
 cell               area        size
 =================  ==========  ======================
-bump_ota           12,246 um2  116.7 by 104.9 um
-biquad             79,344 um2  380.0 by 208.8 um
+bump_ota           12,047 um2  115.8 by 104.0 um
+biquad             78,394 um2  380.0 by 206.3 um
 =================  ==========  ======================
 
 Failures met on the way:
@@ -854,8 +870,8 @@ Failures met on the way:
 - Magic's DRC flagged the first OTA under five rules. M11 and M12 sat
   0.16 um from the gate contacts of MB4 (licon.14, licon.9, li.3) and moved
   up by 0.6 um. The rest were a notch in first metal at each settle switch's
-  well tap (met1.2) and a 0.01 um gap in metal2 between the pair's gate strap
-  and a via (met2.2).
+  well tap (met1.2), since taken out with the switches, and a 0.01 um gap in
+  metal2 between the pair's gate strap and a via (met2.2).
 - The first extraction read f0 at 0.774 kHz at tt. out and lp each carried
   1.4 pF of wiring, most of it the metal4 contact over each 22.4 um unit,
   which Magic counts against the metal3 plate although the top plate lies
@@ -876,5 +892,5 @@ Failures met on the way:
   needed the well diodes beside it.
 
 Bringing f0 back to 0.99 kHz is a change of the schematic and is not made
-here. The 95 fF on each gate is worth about two shunt units: with two fewer,
-the attenuation would go from about 9.2 back to about 8.2.
+here. The 88 to 93 fF on each gate is worth about two shunt units: with two
+fewer, the attenuation would go from about 9.2 back to about 8.2.
