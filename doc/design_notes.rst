@@ -710,6 +710,46 @@ the netlist rather than with one of them. Attempt 10 was taken back for that
 reason, and the channel is again the one of the table before it. The gates'
 switches come back once the operating point at 0 C no longer rests on gmin.
 
+Operating point at 0 C
+----------------------
+
+At slow_cold a pseudo-resistor element conducts about 1e-20 S, five decades
+below gmin's 1e-15 S on every junction, so the .op of the small-signal
+benches either failed or let gmin place the floating nodes. In the CI run of
+commit 7b2487c (KLU, one first guess of 0.75 V on seven nodes) 6 of the 30
+slow_cold mismatch samples of the ac bench found no operating point, and
+samples 3, 13, 22 and 23 converged with OTA1's gates so far apart that the
+gain read 6.8 to 10.1 dB and Q 41 to 51. Each attempt below ran the ac bench
+at slow_cold on the schematic, with 30 samples from attempt 2 on.
+
+====  ===========================================================  ==============================
+no.   change                                                       slow_cold samples without .op
+====  ===========================================================  ==============================
+1     more gmin and source steps, itl1 of 1000                     no change on the sample tried
+2     sparse solver in place of KLU                                15 of 30
+3     1e15 H holds from every floating gate, in, x and vcmf to     8 of 30, and every sample that
+      the net its element returns it to, sparse solver             converges reads 19.90 to 19.95 dB
+4     as 3, with a first guess near 0.38 vdd on every node that    6 of 30
+      pseudo-resistors hold and on the stack middles
+5     as 4, with first guesses for the bias (reference diode,     3 of 30 (samples 4, 23 and 30)
+      vcm replica string, mid-supply divider)
+====  ===========================================================  ==============================
+
+The holds stay in benches/rest.spice, which the ac, hpf, noise and long-tone
+benches include. Each is a voltage-controlled switch in series with 1e15 H,
+which is open at every frequency that the benches read (6e15 ohm at 1 Hz
+against about 1e12 ohm for a gate's pair at 70 C), and it stands for the level
+that the node keeps over any test at 27 C and below. With them the gates sit
+on their inputs at every corner, where gmin had put them 30 mV low at tt and
+105 mV low at slow_cold. The hpf bench runs at 70 C, where the elements
+conduct far more than gmin, so it takes the holds out (vhold low) and prints
+the floating gates' levels against their inputs there: -11.5 to -11.7 mV at
+every corner, with pre 1 to 13 mV and in 0.1 to 1.1 mV below vcm. In the three
+samples left, vcm itself ends above the supply after gmin and source stepping
+fail, so those runs still give no figure, and the rows f0_mismatch and
+gain_mismatch stay in signoff/pending. The loop bench and the transient
+benches keep their own decks and gmin levels.
+
 Controller power-up
 -------------------
 

@@ -87,8 +87,16 @@ the schematic:
 | supply current, reference excluded | 2.57 uA | idle |
 | test-mode gain error | 0.0009 dB (19.99 dB read through test mode) | testmode |
 | highest pseudo-resistor pole at 70 C | 7.6 Hz (the Cf stack's high-pass corner), floating gates 0.17 to 0.23 Hz | hpf |
-| floating gates against their inputs | -30 mV at 27 C, -11 mV at 70 C | ac |
+| floating gates against their inputs at 70 C | -11.6 mV (held on their inputs below 70 C in the small-signal benches) | hpf |
 | preamplifier phase margin | 79.5 deg, unity gain at 164 kHz | loop |
+
+The biquad is drawn (layout/biquad.tcl, [doc/layout_biquad.png](doc/layout_biquad.png)):
+380.0 by 206.3 um, 78,394 um2. signoff/biquad.toml signs it off on its own
+with zero DRC errors in both decks, an LVS match, and f0 of out over pre on
+the extracted netlist of 0.805 to 0.902 kHz (0.866 kHz at tt, 11% below the
+schematic because of about 90 fF of wiring on each floating gate). The
+channel's rows still run on the schematic biquad, which is listed in
+signoff/pending.
 
 Noise is specified at slow and 70 C only, where it reads 18.5 uV (above).
 The rows that are not met, and every part not built yet, are listed with
