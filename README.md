@@ -70,8 +70,9 @@ limit.
 At slow_cold the floating nodes' DC levels are set by gmin rather than by
 their elements, which conduct about 1e-20 S at 0 C: six mismatch samples find
 no operating point and four more (3, 13, 22 and 23) read 6.8 to 10.1 dB with
-a Q of 41 to 51. The planted fault (an attenuator unit returned to vss) is
-caught by the gain row.
+a Q of 41 to 51. The planted faults are caught: an attenuator unit returned
+to vss by the gain row, and OTA2's bias drawn onto the ib1 line by the
+biquad's LVS.
 
 Figures at the typical corner (tt, 1.8 V, 27 C), from the same run, all on
 the schematic:
