@@ -934,3 +934,14 @@ Failures met on the way:
 Bringing f0 back to 0.99 kHz is a change of the schematic and is not made
 here. The 88 to 93 fF on each gate is worth about two shunt units: with two
 fewer, the attenuation would go from about 9.2 back to about 8.2.
+
+The channel does not simulate the drawn biquad yet. With the biquad listed
+in signoff/channel.toml with its layout, the ac bench read 0.869 kHz and
+20.11 dB at tt (``signoff sim signoff/channel.toml ac``, extracted), but the
+.op failed at slow_cold: signoff renames inner nets only one level below the
+deck's top instance, and the channel's decks reach the biquad two levels down
+(xdut.xf.xo1.w1 for the well diodes, xdut.xf.xo1.g1 for the holds and the
+probes), while the extracted cell names those nets xo1_w1 and xo1_g1. The
+diodes and holds then hang on nets of their own. Those nets must reach the
+decks under one name in both views before the channel's extracted rows can
+run on the layout.
