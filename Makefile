@@ -35,11 +35,11 @@ build/layout/biquad.gds: layout/biquad.tcl
 	  < /dev/null > build/layout/magic.log 2>&1
 	test -s $@
 
-# the port lists as drawn
-build/netlist/biquad_lvs.spice: build/netlist/bump_ota.spice spice/biquad.spice
-	grep -v '^XDR' build/netlist/bump_ota.spice > $@
-	grep -v '^CW' spice/biquad.spice >> $@
-	grep -q '^\.subckt bump_ota vdd vss inp inn out tail ib *$$' $@
+# the biquad with its OTAs expanded, so that its inner nets carry the names
+# of the extracted cell (xo1_g1); the port lists as drawn
+build/netlist/biquad_lvs.spice: build/netlist/bump_ota.spice spice/biquad.spice scripts/flatten_biquad.py
+	grep -q '^\.subckt bump_ota vdd vss inp inn out tail ib *$$' build/netlist/bump_ota.spice
+	python3 scripts/flatten_biquad.py build/netlist/bump_ota.spice spice/biquad.spice $@
 	grep -q '^\.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 *$$' $@
 
 # test controller
@@ -52,13 +52,13 @@ build/netlist/testctl.spice: build/testctl/testctl.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $@
 
 # the channel at the typical corner
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/channel.toml ac --corner tt --samples 0
 	signoff sim signoff/channel.toml tran --corner tt --samples 0
 
 # records outside CI; slow and cold is the corner slow_cold of every CI run
 CROSSINGS := fast_hot_low,slow_passives_low,fast_passives_high,slow_cold
-long-tone: netlists
+long-tone: netlists layout
 	@mkdir -p build/records
 	signoff sim benches/extra.toml long_tone --corner tt,slow,fast,slow_cold --samples 0 \
 	  --out build/records/long_tone > build/records/long_tone.log 2>&1; \
@@ -67,7 +67,7 @@ long-tone: netlists
 	  --out build/records/long_tone_mismatch > build/records/long_tone_mismatch.log 2>&1; \
 	  status=$$?; cat build/records/long_tone_mismatch.log; exit $$status
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/records
 	signoff sim benches/extra.toml ac hpf loop noise --corner $(CROSSINGS) --samples 0 \
 	  --out build/records/crossings > build/records/crossings.log 2>&1; \

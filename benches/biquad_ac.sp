@@ -17,14 +17,14 @@ XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
 CLOAD out 0 2p
 
 * the n-well leakage of each gate pair's middle node, as in the OTA's
-* schematic; LVS leaves these diodes out, so they stand beside the cell.
+* schematic; the biquad's netlists leave these diodes out, so they stand beside the cell.
 * Without them the extracted cell's .op also fails at fast and slow_cold.
-XDR11 0 xdut.xo1.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDR12 0 xdut.xo1.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDR21 0 xdut.xo2.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDR22 0 xdut.xo2.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDR31 0 xdut.xo3.w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDR32 0 xdut.xo3.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR11 0 xdut.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR12 0 xdut.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR21 0 xdut.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR22 0 xdut.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR31 0 xdut.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDR32 0 xdut.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 .option gmin=1e-15
 
 * the sparse solver loses the operating point of the pseudo-resistor nodes,
@@ -34,9 +34,9 @@ XDR32 0 xdut.xo3.w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9
 * the floating gates start at vcm, where their inputs rest; without this the
 * .op falls back to a transient at fast and slow_cold and ends on a false point
 .nodeset v(out)={0.43 * vdd} v(lp)={0.43 * vdd}
-+ v(xdut.xo1.g1)={0.43 * vdd} v(xdut.xo1.g2)={0.43 * vdd}
-+ v(xdut.xo2.g1)={0.43 * vdd} v(xdut.xo2.g2)={0.43 * vdd}
-+ v(xdut.xo3.g1)={0.43 * vdd} v(xdut.xo3.g2)={0.43 * vdd}
++ v(xdut.xo1_g1)={0.43 * vdd} v(xdut.xo1_g2)={0.43 * vdd}
++ v(xdut.xo2_g1)={0.43 * vdd} v(xdut.xo2_g2)={0.43 * vdd}
++ v(xdut.xo3_g1)={0.43 * vdd} v(xdut.xo3_g2)={0.43 * vdd}
 
 .control
 op
@@ -48,12 +48,12 @@ echo "vsd_tail2_v = $&vsd_tail2_v"
 echo "vsd_tail3_v = $&vsd_tail3_v"
 
 * dc level of every floating gate against its own input
-let fg_o1p_mv = 1000 * (v(xdut.xo1.g1) - v(pre))
-let fg_o1n_mv = 1000 * (v(xdut.xo1.g2) - v(out))
-let fg_o2p_mv = 1000 * (v(xdut.xo2.g1) - v(out))
-let fg_o2n_mv = 1000 * (v(xdut.xo2.g2) - v(vcm))
-let fg_o3p_mv = 1000 * (v(xdut.xo3.g1) - v(vcm))
-let fg_o3n_mv = 1000 * (v(xdut.xo3.g2) - v(lp))
+let fg_o1p_mv = 1000 * (v(xdut.xo1_g1) - v(pre))
+let fg_o1n_mv = 1000 * (v(xdut.xo1_g2) - v(out))
+let fg_o2p_mv = 1000 * (v(xdut.xo2_g1) - v(out))
+let fg_o2n_mv = 1000 * (v(xdut.xo2_g2) - v(vcm))
+let fg_o3p_mv = 1000 * (v(xdut.xo3_g1) - v(vcm))
+let fg_o3n_mv = 1000 * (v(xdut.xo3_g2) - v(lp))
 let out_mv = 1000 * (v(out) - v(vcm))
 let lp_mv = 1000 * (v(lp) - v(vcm))
 echo "fg_o1p_mv = $&fg_o1p_mv"

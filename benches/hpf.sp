@@ -7,12 +7,12 @@ VSIG sound 0 dc 0 ac 1
 * the holds come out and every node takes its level from its own element
 alter vhold dc = 0
 op
-let fg_o1p_mv = 1000 * (v(xdut.xf.xo1.g1) - v(xdut.pre))
-let fg_o1n_mv = 1000 * (v(xdut.xf.xo1.g2) - v(out))
-let fg_o2p_mv = 1000 * (v(xdut.xf.xo2.g1) - v(out))
-let fg_o2n_mv = 1000 * (v(xdut.xf.xo2.g2) - v(xdut.vcm))
-let fg_o3p_mv = 1000 * (v(xdut.xf.xo3.g1) - v(xdut.vcm))
-let fg_o3n_mv = 1000 * (v(xdut.xf.xo3.g2) - v(xdut.lp))
+let fg_o1p_mv = 1000 * (v(xdut.xf.xo1_g1) - v(xdut.pre))
+let fg_o1n_mv = 1000 * (v(xdut.xf.xo1_g2) - v(out))
+let fg_o2p_mv = 1000 * (v(xdut.xf.xo2_g1) - v(out))
+let fg_o2n_mv = 1000 * (v(xdut.xf.xo2_g2) - v(xdut.vcm))
+let fg_o3p_mv = 1000 * (v(xdut.xf.xo3_g1) - v(xdut.vcm))
+let fg_o3n_mv = 1000 * (v(xdut.xf.xo3_g2) - v(xdut.lp))
 let pre_mv = 1000 * (v(xdut.pre) - v(xdut.vcm))
 let in_mv = 1000 * (v(in) - v(xdut.vcm))
 echo "fg_o1p_mv = $&fg_o1p_mv"
@@ -38,7 +38,7 @@ let pre_norm = front_pre / pre_mid
 meas ac corner_pre when pre_norm=0.70711 rise=1
 
 * a shelf from 1 to hinf has its pole where the ratio is sqrt((1 + hinf^2) / 2)
-let shelf = mag(v(xdut.xf.xo1.g1) / v(xdut.pre))
+let shelf = mag(v(xdut.xf.xo1_g1) / v(xdut.pre))
 let hinf = shelf[length(shelf) - 1]
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o1p when shelf=level fall=1
@@ -46,17 +46,17 @@ let attenuation = 1 / hinf
 
 * out carries almost no signal far below f0, where the tail's coupling swamps the
 * out-side gate, so that gate is read through the pair's differential input
-let shelf = mag((v(xdut.xf.xo1.g1) - v(xdut.xf.xo1.g2)) / (v(xdut.pre) - v(out)))
+let shelf = mag((v(xdut.xf.xo1_g1) - v(xdut.xf.xo1_g2)) / (v(xdut.pre) - v(out)))
 let hinf = shelf[length(shelf) - 1]
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o1d when shelf=level fall=1
 
-let shelf = mag(v(xdut.xf.xo2.g1) / v(out))
+let shelf = mag(v(xdut.xf.xo2_g1) / v(out))
 let hinf = shelf[length(shelf) - 1]
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o2p when shelf=level fall=1
 
-let shelf = mag(v(xdut.xf.xo3.g2) / v(xdut.lp))
+let shelf = mag(v(xdut.xf.xo3_g2) / v(xdut.lp))
 let hinf = shelf[length(shelf) - 1]
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o3n when shelf=level fall=1
@@ -75,12 +75,12 @@ alter @vsig[acmag] = 0
 alter @vdd[acmag] = 1
 ac dec 20 1m 10k
 
-let shelf = mag(v(xdut.xf.xo2.g2) / v(xdut.vcm))
+let shelf = mag(v(xdut.xf.xo2_g2) / v(xdut.vcm))
 let hinf = shelf[length(shelf) - 1]
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o2n when shelf=level fall=1
 
-let shelf = mag(v(xdut.xf.xo3.g1) / v(xdut.vcm))
+let shelf = mag(v(xdut.xf.xo3_g1) / v(xdut.vcm))
 let hinf = shelf[length(shelf) - 1]
 let level = sqrt((1 + hinf^2) / 2)
 meas ac pole_o3p when shelf=level fall=1

@@ -22,6 +22,14 @@ IINJ 0 pre dc 0 ac 0
 
 * real load on pre
 XF vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+* n-well leakage of each floating-gate pair's middle node, an estimate for a
+* 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
+XDW11 0 xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW12 0 xf.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW21 0 xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW22 0 xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW31 0 xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW32 0 xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XM vdd 0 pre out lp vcm 0 0 0 0 0 mux test_mux
 XS vdd 0 mux atest isf sf_buffer
 CLOAD out 0 2p

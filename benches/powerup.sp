@@ -25,6 +25,14 @@ VSIG sound 0 0
 
 XDUT vdd 0 in out iref code0 code1 code2 clk rst_n key atest channel
 XMIC in sound 0 mic
+* n-well leakage of each floating-gate pair's middle node, an estimate for a
+* 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
+XDW11 0 xdut.xa.xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW12 0 xdut.xa.xf.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW21 0 xdut.xa.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW22 0 xdut.xa.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW31 0 xdut.xa.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW32 0 xdut.xa.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15 chgtol=1e-16

@@ -34,6 +34,14 @@ CJD inj 0 3f
 
 XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 vdd channel_analog
 XMIC in sound 0 mic
+* n-well leakage of each floating-gate pair's middle node, an estimate for a
+* 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
+XDW11 0 xdut.xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW12 0 xdut.xf.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW21 0 xdut.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW22 0 xdut.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW31 0 xdut.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW32 0 xdut.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
@@ -45,17 +53,17 @@ CPAD atest 0 10p
 * every frequency that the benches read. vhold low takes the holds out.
 VHOLD hold 0 1
 .model reset_hold sw vt=0.5 vh=0.1 ron=1 roff=1e21
-SH1 xdut.xf.xo1.g1 h1 hold 0 reset_hold
+SH1 xdut.xf.xo1_g1 h1 hold 0 reset_hold
 LH1 h1 xdut.pre 1e15
-SH2 xdut.xf.xo1.g2 h2 hold 0 reset_hold
+SH2 xdut.xf.xo1_g2 h2 hold 0 reset_hold
 LH2 h2 out 1e15
-SH3 xdut.xf.xo2.g1 h3 hold 0 reset_hold
+SH3 xdut.xf.xo2_g1 h3 hold 0 reset_hold
 LH3 h3 out 1e15
-SH4 xdut.xf.xo2.g2 h4 hold 0 reset_hold
+SH4 xdut.xf.xo2_g2 h4 hold 0 reset_hold
 LH4 h4 xdut.vcm 1e15
-SH5 xdut.xf.xo3.g1 h5 hold 0 reset_hold
+SH5 xdut.xf.xo3_g1 h5 hold 0 reset_hold
 LH5 h5 xdut.vcm 1e15
-SH6 xdut.xf.xo3.g2 h6 hold 0 reset_hold
+SH6 xdut.xf.xo3_g2 h6 hold 0 reset_hold
 LH6 h6 xdut.lp 1e15
 SH7 in h7 hold 0 reset_hold
 LH7 h7 xdut.vcm 1e15
@@ -70,9 +78,9 @@ LH9 h9 xdut.vcm 1e15
 .nodeset v(out)={0.38*vdd} v(xdut.lp)={0.38*vdd} v(xdut.xb.vf_m1)={0.38*vdd} v(xdut.xb.vf_n1)={0.38*vdd} v(xdut.xb.vf_m2)={0.38*vdd}
 .nodeset v(xdut.xp.xn.cin1)={0.38*vdd} v(xdut.xp.xn.cf1)={0.38*vdd} v(xdut.xp.xn.cf2)={0.38*vdd} v(xdut.xp.xn.cf3)={0.38*vdd} v(xdut.xp.xn.xri1.m)={0.38*vdd}
 .nodeset v(xdut.xp.xn.xri2.m)={0.38*vdd} v(xdut.xp.xn.xrf1.m)={0.38*vdd} v(xdut.xp.xn.xrf2.m)={0.38*vdd} v(xdut.xp.xn.xrf3.m)={0.38*vdd} v(xdut.xp.xn.xrf4.m)={0.38*vdd}
-.nodeset v(xdut.xf.xo1.g1)={0.38*vdd} v(xdut.xf.xo1.g2)={0.38*vdd} v(xdut.xf.xo1.w1)={0.38*vdd} v(xdut.xf.xo1.w2)={0.38*vdd} v(xdut.xf.xo2.g1)={0.38*vdd}
-.nodeset v(xdut.xf.xo2.g2)={0.38*vdd} v(xdut.xf.xo2.w1)={0.38*vdd} v(xdut.xf.xo2.w2)={0.38*vdd} v(xdut.xf.xo3.g1)={0.38*vdd} v(xdut.xf.xo3.g2)={0.38*vdd}
-.nodeset v(xdut.xf.xo3.w1)={0.38*vdd} v(xdut.xf.xo3.w2)={0.38*vdd} v(xdut.tail1)={vdd-0.25} v(xdut.tail2)={vdd-0.25} v(xdut.tail3)={vdd-0.25}
+.nodeset v(xdut.xf.xo1_g1)={0.38*vdd} v(xdut.xf.xo1_g2)={0.38*vdd} v(xdut.xf.xo1_w1)={0.38*vdd} v(xdut.xf.xo1_w2)={0.38*vdd} v(xdut.xf.xo2_g1)={0.38*vdd}
+.nodeset v(xdut.xf.xo2_g2)={0.38*vdd} v(xdut.xf.xo2_w1)={0.38*vdd} v(xdut.xf.xo2_w2)={0.38*vdd} v(xdut.xf.xo3_g1)={0.38*vdd} v(xdut.xf.xo3_g2)={0.38*vdd}
+.nodeset v(xdut.xf.xo3_w1)={0.38*vdd} v(xdut.xf.xo3_w2)={0.38*vdd} v(xdut.tail1)={vdd-0.25} v(xdut.tail2)={vdd-0.25} v(xdut.tail3)={vdd-0.25}
 
 * and for the bias: the reference diode, the vcm replica's string and the
 * mid-supply divider

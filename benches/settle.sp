@@ -36,6 +36,14 @@ VENV envelope 0 dc 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)
 
 XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n channel_analog
 XMIC in sound 0 mic
+* n-well leakage of each floating-gate pair's middle node, an estimate for a
+* 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
+XDW11 0 xdut.xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW12 0 xdut.xf.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW21 0 xdut.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW22 0 xdut.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW31 0 xdut.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+XDW32 0 xdut.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
@@ -107,7 +115,7 @@ let t2 = $burst_end
 let t3 = $burst_end + 50u
 alter @venv[pwl] = [ 0 $amp25 $burst_start $amp25 $&t1 $amp100 $&t2 $amp100 $&t3 $amp25 100 $amp25 ]
 tran $tstep $tstop 0 $tmax uic
-linearize v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2.g1) v(xdut.xf.xo2.g2) v(xdut.xf.xo1.g1) v(xdut.xf.xo1.g2) v(xdut.xf.xo3.g1) v(xdut.xf.xo3.g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
-wrdata settle.txt v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2.g1) v(xdut.xf.xo2.g2) v(xdut.xf.xo1.g1) v(xdut.xf.xo1.g2) v(xdut.xf.xo3.g1) v(xdut.xf.xo3.g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
+linearize v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
+wrdata settle.txt v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
 .endc
 .end

@@ -935,13 +935,16 @@ Bringing f0 back to 0.99 kHz is a change of the schematic and is not made
 here. The 88 to 93 fF on each gate is worth about two shunt units: with two
 fewer, the attenuation would go from about 9.2 back to about 8.2.
 
-The channel does not simulate the drawn biquad yet. With the biquad listed
-in signoff/channel.toml with its layout, the ac bench read 0.869 kHz and
-20.11 dB at tt (``signoff sim signoff/channel.toml ac``, extracted), but the
-.op failed at slow_cold: signoff renames inner nets only one level below the
-deck's top instance, and the channel's decks reach the biquad two levels down
-(xdut.xf.xo1.w1 for the well diodes, xdut.xf.xo1.g1 for the holds and the
-probes), while the extracted cell names those nets xo1_w1 and xo1_g1. The
-diodes and holds then hang on nets of their own. Those nets must reach the
-decks under one name in both views before the channel's extracted rows can
-run on the layout.
+The channel simulates the drawn biquad. signoff/channel.toml lists it with
+its layout in place of bump_ota, so every channel bench runs the extracted
+cell. A first try reached the biquad's inner nets two levels down by their
+schematic names (xdut.xf.xo1.w1), which the extracted cell calls xo1_w1, so
+the well diodes and holds hung on nets of their own and the .op failed at
+slow_cold. The biquad's schematic is therefore written flat
+(scripts/flatten_biquad.py expands the three OTAs with the extracted names),
+and the benches name those nets xdut.xf.xo1_w1 and xdut.xf.xo1_g1 in both
+views. With the extracted biquad (``signoff sim signoff/channel.toml ac hpf
+loop noise``) f0 reads 0.867 kHz at tt and 0.806 to 0.904 kHz over the
+corners, the gain 20.02 to 20.12 dB, noise 18.0 to 21.0 uV, the highest
+high-pass corner 31.3 Hz and the phase margin 80.4 to 81.8 deg. At slow_cold
+one of 30 mismatch samples (7) finds no operating point.

@@ -96,8 +96,7 @@ The biquad is drawn (layout/biquad.tcl, [doc/layout_biquad.png](doc/layout_biqua
 with zero DRC errors in both decks, an LVS match, and f0 of out over pre on
 the extracted netlist of 0.805 to 0.902 kHz (0.866 kHz at tt, 11% below the
 schematic because of about 90 fF of wiring on each floating gate). The
-channel's rows still run on the schematic biquad, which is listed in
-signoff/pending.
+channel's benches run the extracted biquad.
 
 Noise is specified at slow and 70 C only, where it reads 18.5 uV (above).
 The rows that are not met, and every part not built yet, are listed with
