@@ -51,15 +51,44 @@ CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
 
-* the sparse solver loses the operating point of the pseudo-resistor nodes,
-* whose conductances are ten decades below the rest of the matrix
-.option klu
-
 * rst_n also closes the settle switches, so the .op behind each .ac takes the
 * dc value of VRST (normal mode), while a transient starts in reset from the
 * pwl; the nodeset steers that .op to the controller's reset state
 .nodeset v(xdut.test_en)=0 v(xdut.sel0)=0 v(xdut.sel1)=0 v(xdut.sel2)=0 v(xdut.sel3)=0
 
-* a first guess for the analog path, as in rest.spice
-.nodeset v(xdut.xa.vcm)=0.75 v(xdut.xa.vcmf)=0.75 v(xdut.xa.pre)=0.75 v(xdut.xa.x)=0.75
-+ v(in)=0.75 v(out)=0.75 v(xdut.xa.lp)=0.75
+* dc holds and a first guess for the analog path, as in rest.spice; in a
+* transient each hold carries the current of its operating point
+VHOLD hold 0 1
+.model reset_hold sw vt=0.5 vh=0.1 ron=1 roff=1e21
+SH1 xdut.xa.xf.xo1_g1 h1 hold 0 reset_hold
+LH1 h1 xdut.xa.pre 1e15
+SH2 xdut.xa.xf.xo1_g2 h2 hold 0 reset_hold
+LH2 h2 out 1e15
+SH3 xdut.xa.xf.xo2_g1 h3 hold 0 reset_hold
+LH3 h3 out 1e15
+SH4 xdut.xa.xf.xo2_g2 h4 hold 0 reset_hold
+LH4 h4 xdut.xa.vcm 1e15
+SH5 xdut.xa.xf.xo3_g1 h5 hold 0 reset_hold
+LH5 h5 xdut.xa.vcm 1e15
+SH6 xdut.xa.xf.xo3_g2 h6 hold 0 reset_hold
+LH6 h6 xdut.xa.lp 1e15
+SH7 in h7 hold 0 reset_hold
+LH7 h7 xdut.xa.vcm 1e15
+SH8 xdut.xa.x h8 hold 0 reset_hold
+LH8 h8 xdut.xa.pre 1e15
+SH9 xdut.xa.vcmf h9 hold 0 reset_hold
+LH9 h9 xdut.xa.vcm 1e15
+.nodeset v(xdut.xa.vcm)={0.38*vdd} v(xdut.xa.vcmf)={0.38*vdd} v(xdut.xa.pre)={0.38*vdd} v(xdut.xa.x)={0.38*vdd}
+.nodeset v(in)={0.38*vdd} v(out)={0.38*vdd} v(xdut.xa.lp)={0.38*vdd} v(xdut.xa.xb.vf_m1)={0.38*vdd}
+.nodeset v(xdut.xa.xb.vf_n1)={0.38*vdd} v(xdut.xa.xb.vf_m2)={0.38*vdd} v(xdut.xa.xp.xn.cin1)={0.38*vdd} v(xdut.xa.xp.xn.cf1)={0.38*vdd}
+.nodeset v(xdut.xa.xp.xn.cf2)={0.38*vdd} v(xdut.xa.xp.xn.cf3)={0.38*vdd} v(xdut.xa.xp.xn.xri1.m)={0.38*vdd} v(xdut.xa.xp.xn.xri2.m)={0.38*vdd}
+.nodeset v(xdut.xa.xp.xn.xrf1.m)={0.38*vdd} v(xdut.xa.xp.xn.xrf2.m)={0.38*vdd} v(xdut.xa.xp.xn.xrf3.m)={0.38*vdd} v(xdut.xa.xp.xn.xrf4.m)={0.38*vdd}
+.nodeset v(xdut.xa.xf.xo1_g1)={0.38*vdd} v(xdut.xa.xf.xo1_g2)={0.38*vdd} v(xdut.xa.xf.xo1_w1)={0.38*vdd} v(xdut.xa.xf.xo1_w2)={0.38*vdd}
+.nodeset v(xdut.xa.xf.xo2_g1)={0.38*vdd} v(xdut.xa.xf.xo2_g2)={0.38*vdd} v(xdut.xa.xf.xo2_w1)={0.38*vdd} v(xdut.xa.xf.xo2_w2)={0.38*vdd}
+.nodeset v(xdut.xa.xf.xo3_g1)={0.38*vdd} v(xdut.xa.xf.xo3_g2)={0.38*vdd} v(xdut.xa.xf.xo3_w1)={0.38*vdd} v(xdut.xa.xf.xo3_w2)={0.38*vdd}
+.nodeset v(xdut.xa.tail1)={vdd-0.25} v(xdut.xa.tail2)={vdd-0.25} v(xdut.xa.tail3)={vdd-0.25}
+.nodeset v(iref)={vdd-0.9} v(xdut.xa.xb.vb)={0.45*vdd} v(xdut.xa.xb.mid)={vdd/2} v(xdut.inj)={vdd/2}
+.nodeset v(xdut.xa.tailp)={vdd-0.2} v(xdut.xa.xb.mv2_1)=0.09 v(xdut.xa.xb.mv2_2)=0.05 v(xdut.xa.xb.mv2_3)=0.02
+.nodeset v(xdut.xa.xb.mv1_1)=0.09 v(xdut.xa.xb.mv1_2)=0.05 v(xdut.xa.xb.mv1_3)=0.02
+
+.option sparse
