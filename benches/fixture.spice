@@ -58,25 +58,23 @@ CPAD atest 0 10p
 
 * dc holds and a first guess for the analog path, as in rest.spice; in a
 * transient each hold carries the current of its operating point
-VHOLD hold 0 1
-.model reset_hold sw vt=0.5 vh=0.1 ron=1 roff=1e21
-SH1 xdut.xa.xf.xo1_g1 h1 hold 0 reset_hold
+RH1 xdut.xa.xf.xo1_g1 h1 1
 LH1 h1 xdut.xa.pre 1e15
-SH2 xdut.xa.xf.xo1_g2 h2 hold 0 reset_hold
+RH2 xdut.xa.xf.xo1_g2 h2 1
 LH2 h2 out 1e15
-SH3 xdut.xa.xf.xo2_g1 h3 hold 0 reset_hold
+RH3 xdut.xa.xf.xo2_g1 h3 1
 LH3 h3 out 1e15
-SH4 xdut.xa.xf.xo2_g2 h4 hold 0 reset_hold
+RH4 xdut.xa.xf.xo2_g2 h4 1
 LH4 h4 xdut.xa.vcm 1e15
-SH5 xdut.xa.xf.xo3_g1 h5 hold 0 reset_hold
+RH5 xdut.xa.xf.xo3_g1 h5 1
 LH5 h5 xdut.xa.vcm 1e15
-SH6 xdut.xa.xf.xo3_g2 h6 hold 0 reset_hold
+RH6 xdut.xa.xf.xo3_g2 h6 1
 LH6 h6 xdut.xa.lp 1e15
-SH7 in h7 hold 0 reset_hold
+RH7 in h7 1
 LH7 h7 xdut.xa.vcm 1e15
-SH8 xdut.xa.x h8 hold 0 reset_hold
+RH8 xdut.xa.x h8 1
 LH8 h8 xdut.xa.pre 1e15
-SH9 xdut.xa.vcmf h9 hold 0 reset_hold
+RH9 xdut.xa.vcmf h9 1
 LH9 h9 xdut.xa.vcm 1e15
 .nodeset v(xdut.xa.vcm)={0.38*vdd} v(xdut.xa.vcmf)={0.38*vdd} v(xdut.xa.pre)={0.38*vdd} v(xdut.xa.x)={0.38*vdd}
 .nodeset v(in)={0.38*vdd} v(out)={0.38*vdd} v(xdut.xa.lp)={0.38*vdd} v(xdut.xa.xb.vf_m1)={0.38*vdd}

@@ -5,7 +5,15 @@ VSIG sound 0 dc 0 ac 1
 .control
 * the bench runs at 70 C, where the elements conduct far more than gmin, so
 * the holds come out and every node takes its level from its own element
-alter vhold dc = 0
+alter rh1 = 1e21
+alter rh2 = 1e21
+alter rh3 = 1e21
+alter rh4 = 1e21
+alter rh5 = 1e21
+alter rh6 = 1e21
+alter rh7 = 1e21
+alter rh8 = 1e21
+alter rh9 = 1e21
 op
 let fg_o1p_mv = 1000 * (v(xdut.xf.xo1_g1) - v(xdut.pre))
 let fg_o1n_mv = 1000 * (v(xdut.xf.xo1_g2) - v(out))

@@ -49,27 +49,26 @@ CPAD atest 0 10p
 * dc holds: at 27 C and below a pseudo-resistor element conducts less than
 * gmin, so ngspice either loses the operating point of a floating node or
 * lets gmin set it. Each such node is held at the level of the net that its
-* pseudo-resistor returns it to, through a switch and 1e15 H, which is open at
-* every frequency that the benches read. vhold low takes the holds out.
-VHOLD hold 0 1
-.model reset_hold sw vt=0.5 vh=0.1 ron=1 roff=1e21
-SH1 xdut.xf.xo1_g1 h1 hold 0 reset_hold
+* pseudo-resistor returns it to, through 1 ohm and 1e15 H, which is open at
+* every frequency that the benches read. A bench takes a hold out by raising
+* its resistor to 1e21 ohm.
+RH1 xdut.xf.xo1_g1 h1 1
 LH1 h1 xdut.pre 1e15
-SH2 xdut.xf.xo1_g2 h2 hold 0 reset_hold
+RH2 xdut.xf.xo1_g2 h2 1
 LH2 h2 out 1e15
-SH3 xdut.xf.xo2_g1 h3 hold 0 reset_hold
+RH3 xdut.xf.xo2_g1 h3 1
 LH3 h3 out 1e15
-SH4 xdut.xf.xo2_g2 h4 hold 0 reset_hold
+RH4 xdut.xf.xo2_g2 h4 1
 LH4 h4 xdut.vcm 1e15
-SH5 xdut.xf.xo3_g1 h5 hold 0 reset_hold
+RH5 xdut.xf.xo3_g1 h5 1
 LH5 h5 xdut.vcm 1e15
-SH6 xdut.xf.xo3_g2 h6 hold 0 reset_hold
+RH6 xdut.xf.xo3_g2 h6 1
 LH6 h6 xdut.lp 1e15
-SH7 in h7 hold 0 reset_hold
+RH7 in h7 1
 LH7 h7 xdut.vcm 1e15
-SH8 xdut.x h8 hold 0 reset_hold
+RH8 xdut.x h8 1
 LH8 h8 xdut.pre 1e15
-SH9 xdut.vcmf h9 hold 0 reset_hold
+RH9 xdut.vcmf h9 1
 LH9 h9 xdut.vcm 1e15
 
 * a first guess for the operating point: near mid-supply for every node that

@@ -736,19 +736,32 @@ no.   change                                                       slow_cold sam
 ====  ===========================================================  ==============================
 
 The holds stay in benches/rest.spice, which the ac, hpf, noise and long-tone
-benches include. Each is a voltage-controlled switch in series with 1e15 H,
+benches include. Each is 1 ohm in series with 1e15 H,
 which is open at every frequency that the benches read (6e15 ohm at 1 Hz
 against about 1e12 ohm for a gate's pair at 70 C), and it stands for the level
 that the node keeps over any test at 27 C and below. With them the gates sit
 on their inputs at every corner, where gmin had put them 30 mV low at tt and
 105 mV low at slow_cold. The hpf bench runs at 70 C, where the elements
-conduct far more than gmin, so it takes the holds out (vhold low) and prints
+conduct far more than gmin, so it takes the holds out (their resistors raised
+to 1e21 ohm) and prints
 the floating gates' levels against their inputs there: -11.5 to -11.7 mV at
 every corner, with pre 1 to 13 mV and in 0.1 to 1.1 mV below vcm. In the three
 samples left, vcm itself ends above the supply after gmin and source stepping
 fail, so those runs still give no figure, and the rows f0_mismatch and
 gain_mismatch stay in signoff/pending. The loop bench and the transient
 benches keep their own decks and gmin levels.
+
+With the extracted biquad in the channel, the fixture of the tran, testmode
+and idle benches (KLU, seven first guesses) lost the .op at slow_cold too,
+and its .ac read a peak at 1.001 kHz with the first guesses alone, against
+0.814 kHz. benches/fixture.spice now carries the same holds, first guesses
+and sparse solver as benches/rest.spice, which found the peak at 0.814 kHz.
+In a transient each hold carries the current of the operating point, so it
+neither pulls a node back nor sets a new level. The first holds were
+voltage-controlled switches in series with the inductors; in the transients
+ngspice stopped at the first time point on the node between switch and
+inductor (timestep too small, every corner), and 1 ohm in place of each
+switch ran the idle bench at tt to 2.58 uA.
 
 Controller power-up
 -------------------
