@@ -960,4 +960,5 @@ views. With the extracted biquad (``signoff sim signoff/channel.toml ac hpf
 loop noise``) f0 reads 0.867 kHz at tt and 0.806 to 0.904 kHz over the
 corners, the gain 20.02 to 20.12 dB, noise 18.0 to 21.0 uV, the highest
 high-pass corner 31.3 Hz and the phase margin 80.4 to 81.8 deg. At slow_cold
-one of 30 mismatch samples (7) finds no operating point.
+one of 30 mismatch samples finds no operating point (7 with the first holds,
+23 with the holds as committed, in the CI run of 02f41bb).

@@ -34,31 +34,31 @@ below (listed in signoff/pending).
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit 7b2487c on 2026-12-24 (corners
+`.ci/run` ran it on a clean clone of commit 02f41bb on 2026-12-24 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
-row has them). Every figure comes from the schematic with estimated wire
-loads. No block of the channel is simulated from a layout yet, and the model
-is not built. Margin is the distance from the worst figure to the nearer
-limit.
+row has them). The biquad is simulated from its extracted layout and every
+other block from its schematic (signoff's table labels the rows schematic,
+because most blocks are). The model is not built. Margin is the distance from
+the worst figure to the nearer limit.
 
 | row | limit | worst figure | where | margin | source |
 |---|---|---|---|---|---|
-| f0 | 0.70 to 1.35 kHz | 0.905 kHz (0.905 to 1.029) | slow | 0.205 kHz | schematic |
-| f0_mismatch | 0.70 to 1.35 kHz | not measured: no operating point in 6 of 30 samples at slow_cold; 0.889 to 1.043 kHz at tt, slow and fast | slow_cold | none | schematic |
-| gain | 18.5 to 21.5 dB | 19.92 dB (19.92 to 20.01) | slow_cold | 1.42 dB | schematic |
-| gain_mismatch | 18.5 to 21.5 dB | 6.75 dB at slow_cold sample 23; 19.96 to 20.03 dB at tt, slow and fast | slow_cold | missed | schematic |
-| thd | at most 1% | 0.40%, from a record whose DC still drifts | fast | 0.60% | schematic |
-| thd_40mv (stretch) | at most 1% | 4.36%, missed | slow_cold | missed | schematic, clock stopped |
-| function_typical | 18.5 to 21.5 dB | 19.98 dB | tt | 1.48 dB | schematic, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.73 dB (19.73 to 19.98) | slow_cold | 1.23 dB | schematic, logic as cell transistors |
-| noise | at most 30 uV | 18.5 uV | slow, 70 C | 11.5 uV | schematic, .noise |
-| supply_current | at most 6 uA | 2.57 uA | tt | 3.43 uA | schematic, logic as cell transistors |
-| testmode_gain | -0.5 to 0.5 dB | -0.009 dB (-0.009 to 0.001) | slow | 0.49 dB | schematic, logic as cell transistors |
-| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 19.92 dB (19.92 to 20.00) | slow_cold | 1.42 dB | schematic, logic as cell transistors |
-| hpf_corner | at most 100 Hz | 31.3 Hz | fast, 70 C | 68.7 Hz | schematic |
-| preamp_stability | at least 45 deg | 78.7 deg | fast | 33.7 deg | schematic |
-| settle_s (project row) | at most 1 s | no figure: not settled 2 s after power-up | every corner | missed | schematic |
-| recover_s (project row) | at most 0.5 s | no figure: not settled before the burst | every corner | missed | schematic |
+| f0 | 0.70 to 1.35 kHz | 0.806 kHz (0.806 to 0.904) | slow | 0.106 kHz | extracted biquad |
+| f0_mismatch | 0.70 to 1.35 kHz | not measured: no operating point in slow_cold sample 23; 0.794 to 0.918 kHz in the other 119 runs | slow_cold | none | extracted biquad |
+| gain | 18.5 to 21.5 dB | 20.12 dB (20.02 to 20.12) | fast | 1.38 dB | extracted biquad |
+| gain_mismatch | 18.5 to 21.5 dB | not measured in the same sample; 20.00 to 20.13 dB in the other 119 runs | slow_cold | none | extracted biquad |
+| thd | at most 1% | 0.36%, from a record whose DC still drifts | fast | 0.64% | extracted biquad |
+| thd_40mv (stretch) | at most 1% | 4.41%, missed | slow_cold | missed | extracted biquad, clock stopped |
+| function_typical | 18.5 to 21.5 dB | 20.10 dB | tt | 1.40 dB | extracted biquad, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.83 dB (19.83 to 20.11) | slow_cold | 1.33 dB | extracted biquad, logic as cell transistors |
+| noise | at most 30 uV | 19.0 uV | slow, 70 C | 11.0 uV | extracted biquad, .noise |
+| supply_current | at most 6 uA | 2.58 uA | tt | 3.42 uA | extracted biquad, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | -0.010 dB (-0.010 to 0.001) | slow | 0.49 dB | extracted biquad, logic as cell transistors |
+| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 20.12 dB (20.01 to 20.12) | fast | 1.38 dB | extracted biquad, logic as cell transistors |
+| hpf_corner | at most 100 Hz | 31.3 Hz | fast, 70 C | 68.7 Hz | extracted biquad |
+| preamp_stability | at least 45 deg | 80.4 deg | fast | 35.4 deg | extracted biquad |
+| settle_s (project row) | at most 1 s | no figure: not settled 2 s after power-up | every corner | missed | extracted biquad |
+| recover_s (project row) | at most 0.5 s | no figure: not settled before the burst | every corner | missed | extracted biquad |
 | model_f0 | -5 to 5% | not built | | | model |
 | dynamic_range (stretch) | at least 60 dB | not built | | | model |
 | logic_bench | 0 failures | not built | | | Icarus |
@@ -67,40 +67,35 @@ limit.
 | slack_slow | at least 0 ns | not built | | | OpenROAD |
 | slack_fast | at least 0 ns | not built | | | OpenROAD |
 
-At slow_cold the floating nodes' DC levels are set by gmin rather than by
-their elements, which conduct about 1e-20 S at 0 C: six mismatch samples find
-no operating point and four more (3, 13, 22 and 23) read 6.8 to 10.1 dB with
-a Q of 41 to 51. The planted faults are caught: an attenuator unit returned
-to vss by the gain row, and OTA2's bias drawn onto the ib1 line by the
+The planted faults are caught: the preamplifier's feedback given twice its
+units by the gain row, and OTA2's bias drawn onto the ib1 line by the
 biquad's LVS.
 
-Figures at the typical corner (tt, 1.8 V, 27 C), from the same run, all on
-the schematic:
+Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 
 | figure | value | bench |
 |---|---|---|
-| f0 | 0.978 kHz (0.99 kHz is the target on the extracted biquad) | ac |
-| gain at f0, out over the input pin | 19.99 dB | ac |
-| Q | 1.39 | ac |
-| biquad peak gain | -0.01 dB | ac |
-| THD at 25 mV peak, at f0 | 0.31% | tran |
-| THD at 40 mV peak, at f0, clock stopped | 0.30% | tran |
-| supply current, reference excluded | 2.57 uA | idle |
-| test-mode gain error | 0.0009 dB (19.99 dB read through test mode) | testmode |
-| highest pseudo-resistor pole at 70 C | 7.6 Hz (the Cf stack's high-pass corner), floating gates 0.17 to 0.23 Hz | hpf |
-| floating gates against their inputs at 70 C | -11.6 mV (held on their inputs below 70 C in the small-signal benches) | hpf |
-| preamplifier phase margin | 79.5 deg, unity gain at 164 kHz | loop |
+| f0 | 0.867 kHz (0.99 kHz is the target; the extracted biquad reads 11% below its schematic) | ac |
+| gain at f0, out over the input pin | 20.11 dB | ac |
+| Q | 1.40 | ac |
+| biquad peak gain | 0.11 dB | ac |
+| THD at 25 mV peak, at f0 | 0.28% | tran |
+| THD at 40 mV peak, at f0, clock stopped | 0.18% | tran |
+| supply current, reference excluded | 2.58 uA | idle |
+| test-mode gain error | 0.0008 dB (20.11 dB read through test mode) | testmode |
+| highest pseudo-resistor pole at 70 C | 7.59 Hz (the Cf stack's high-pass corner), floating gates 0.16 to 0.27 Hz | hpf |
+| floating gates against their inputs at 70 C | -11.6 mV (held on their inputs below 70 C in the benches that take an operating point) | hpf |
+| preamplifier phase margin | 80.9 deg, unity gain at 141 kHz | loop |
 
 The biquad is drawn (layout/biquad.tcl, [doc/layout_biquad.png](doc/layout_biquad.png)):
 380.0 by 206.3 um, 78,394 um2. signoff/biquad.toml signs it off on its own
 with zero DRC errors in both decks, an LVS match, and f0 of out over pre on
-the extracted netlist of 0.805 to 0.902 kHz (0.866 kHz at tt, 11% below the
-schematic because of about 90 fF of wiring on each floating gate). The
-channel's benches run the extracted biquad.
+the extracted netlist of 0.805 to 0.902 kHz (0.866 kHz at tt), about 90 fF of
+wiring on each floating gate lowering it.
 
-Noise is specified at slow and 70 C only, where it reads 18.5 uV (above).
-The rows that are not met, and every part not built yet, are listed with
-their reasons in [signoff/pending](signoff/pending), and
+Noise is specified at slow and 70 C only. The rows that are not met, and
+every part not built yet, are listed with their reasons in
+[signoff/pending](signoff/pending), and
 [doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
 next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
@@ -158,10 +153,11 @@ make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fa
 ```
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-24 minutes on 8 cores (1436 s for `.ci/run` on a clean clone of commit
-7b2487c with an empty HOME). The longest benches are testmode (about 20
-minutes a corner), tran (8 to 10 minutes a corner) and settle (3 to 4
-minutes a corner).
+34 minutes on 8 cores (2058 s for `.ci/run` on a clean clone of commit
+02f41bb with an empty HOME), over the 30 minutes that CI aims at, since the
+extracted biquad and the sparse solver doubled the transient benches. The
+longest benches are testmode (26 to 27 minutes a corner), tran (16 to 18) and
+settle (4).
 
 | folder | content |
 |---|---|
