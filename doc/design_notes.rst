@@ -763,6 +763,28 @@ ngspice stopped at the first time point on the node between switch and
 inductor (timestep too small, every corner), and 1 ohm in place of each
 switch ran the idle bench at tt to 2.58 uA.
 
+Crossings
+---------
+
+``make crossings`` runs the ac, hpf, loop and noise benches of the channel
+(extracted biquad, every other block from its schematic) at the crossing
+corners of benches/extra.toml and at slow_cold, on commit 82a3399. Every row
+holds:
+
+===================  ===========================  =======  ========  ==========  =========  =======
+corner               process, supply, temp, R C   f0       gain      noise       hpf 70 C   PM
+===================  ===========================  =======  ========  ==========  =========  =======
+fast_hot_low         ff, 1.62 V, 70 C, low        0.883    20.20 dB  22.6 uV     31.3 Hz    79.7
+slow_passives_low    ss, 1.62 V, 70 C, low        0.883    20.17 dB  22.1 uV     2.40 Hz    79.7
+fast_passives_high   ff, 1.98 V, 0 C, high        0.824    20.07 dB  18.1 uV     23.0 Hz    81.9
+slow_cold            ss, 1.62 V, 0 C, high        0.814    20.02 dB  18.0 uV     1.77 Hz    81.8
+===================  ===========================  =======  ========  ==========  =========  =======
+
+f0 is in kHz and PM in degrees. Noise runs at each corner's own temperature
+here, so the 22.6 uV at fast_hot_low is not the row's corner (slow, 70 C),
+but it stays below the 30 uV limit. The floating gates sit 11.4 to 11.7 mV
+below their inputs at 70 C at every crossing.
+
 Controller power-up
 -------------------
 
