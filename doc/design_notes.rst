@@ -763,6 +763,18 @@ ngspice stopped at the first time point on the node between switch and
 inductor (timestep too small, every corner), and 1 ohm in place of each
 switch ran the idle bench at tt to 2.58 uA.
 
+Planted circuit fault lost to the layout
+----------------------------------------
+
+The first planted circuit fault returned one series unit of the bump OTA's
+attenuator to vss in cells/bump_ota.sch, and the gain row caught it. Once the
+channel simulated the drawn biquad, no bench read that schematic any more,
+and the fault check failed (no item of spec:gain went from pass to fail, CI
+run of e2218da). The fault now gives the preamplifier's feedback capacitor 20
+units instead of 10, in spice/preamp.spice, which the channel still
+simulates from its schematic, and the gain row catches it. A slip in the
+biquad is planted in its layout and caught by its LVS.
+
 Crossings
 ---------
 
