@@ -38,9 +38,9 @@ build/layout/biquad.gds: layout/biquad.tcl
 # the biquad with its OTAs expanded, so that its inner nets carry the names
 # of the extracted cell (xo1_g1); the port lists as drawn
 build/netlist/biquad_lvs.spice: build/netlist/bump_ota.spice spice/biquad.spice scripts/flatten_biquad.py
-	grep -q '^\.subckt bump_ota vdd vss inp inn out tail ib *$$' build/netlist/bump_ota.spice
+	grep -q '^\.subckt bump_ota vdd vss inp inn out tail ib rst_n *$$' build/netlist/bump_ota.spice
 	python3 scripts/flatten_biquad.py build/netlist/bump_ota.spice spice/biquad.spice $@
-	grep -q '^\.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 *$$' $@
+	grep -q '^\.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 rst_n *$$' $@
 
 # test controller
 build/testctl/testctl.json: rtl/testctl.sv scripts/synth_testctl.ys

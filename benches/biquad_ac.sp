@@ -13,7 +13,7 @@ IB1 vdd ib1 66.7n
 IB2 vdd ib2 100n
 IB3 vdd ib3 100n
 
-XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
 CLOAD out 0 2p
 
 * the n-well leakage of each gate pair's middle node, as in the OTA's

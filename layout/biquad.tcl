@@ -110,6 +110,7 @@ device bump_diode_narrow sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 4 guard 0 topc 
 device bump_mirror_p sky130_fd_pr__pfet_01v8 {w 0.84 l 16 nf 2 guard 0 topc 1 botc 0}
 device bump_bias_p sky130_fd_pr__pfet_01v8 {w 0.42 l 16 nf 3 guard 0 topc 1 botc 0}
 device bump_gate_pair sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 2 guard 0 topc 1 botc 0}
+device bump_settle sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
 
 # The top-plate contacts cover a strip of each plate, not all of it. Magic
 # counts metal4 over metal3 as wiring capacitance even where the cap's own top
@@ -315,11 +316,11 @@ proc bump_ota {} {
     # g1 from M3's bar and the pair's top bar, g2 from M4's bar and the bottom bar
     stack 86.5 [expr {$ybump + 4.215}] m1 m3
     stack 86.5 [expr {$ypair + 4.395}] m2 m3
-    vwire m3 86.5 [expr {$ybump + 4.215}] 64.1
+    vwire m3 86.5 [expr {$ybump + 4.215}] 65.0
     stack 100.0 [expr {$ybump + 4.215}] m1 m2
     vwire m2 100.0 [expr {$ybump + 4.215}] [expr {$ypair - 4.395}]
     stack 104.0 [expr {$ypair - 4.395}] m2 m3
-    vwire m3 104.0 [expr {$ypair - 4.395}] 65.0
+    vwire m3 104.0 [expr {$ypair - 4.395}] 65.9
 
     # tail: both rows and the ring, out on a vertical to the cell's edge
     ring_n 79.0 34.6 114.0 56.0
@@ -329,8 +330,21 @@ proc bump_ota {} {
     }
     vwire m3 78.3 0.0 [expr {$ypair - 2.4}]
 
-    # small wells: gate pairs MR1 MR2 on w1 and MR3 MR4 on w2
+    # small wells: MS1 and MS2 on inp and inn, gate pairs MR1 MR2 on w1 and MR3 MR4 on w2
     set yw 60.0
+    foreach xc {84.0 107.0} {
+        place bump_settle $xc $yw
+        ring_n [expr {$xc - 1.3}] [expr {$yw - 1.2}] [expr {$xc + 1.3}] [expr {$yw + 1.3}] 0
+        rect m1 [expr {$xc - 0.335}] [expr {$yw - 0.94}] [expr {$xc - 0.105}] [expr {$yw + 0.03}]
+        rect m1 [expr {$xc - 1.2}] [expr {$yw - 0.94}] [expr {$xc - 0.105}] [expr {$yw - 0.56}]
+        stack [expr {$xc - 1.0}] [expr {$yw - 0.75}] m1 m3
+        rect m1 [expr {$xc + 0.105}] [expr {$yw - 0.6}] [expr {$xc + 0.335}] [expr {$yw + 0.03}]
+        tap [expr {$xc + 0.4}] [expr {$yw - 1.2}]
+        rect m1 [expr {$xc + 0.105}] [expr {$yw - 1.39}] [expr {$xc + 1.2}] [expr {$yw - 0.56}]
+        stack [expr {$xc + 1.0}] [expr {$yw - 0.75}] m1 m3
+        rect m1 [expr {$xc - 0.19}] [expr {$yw + 0.235}] [expr {$xc + 0.19}] [expr {$yw + 0.94}]
+        stack $xc [expr {$yw + 0.75}] m1 m3
+    }
     foreach xc {91.0 100.0} {
         place bump_gate_pair $xc $yw
         ring_n [expr {$xc - 2.4}] [expr {$yw - 1.2}] [expr {$xc + 2.4}] [expr {$yw + 1.3}] 0
@@ -345,33 +359,38 @@ proc bump_ota {} {
     }
 
     # lines above the small wells
-    set lines {inp 62.3 inn 63.2 g1 64.1 g2 65.0}
+    set lines {rst_n 62.3 inp 63.2 inn 64.1 g1 65.0 g2 65.9}
     set taps {
-        inp 92.75 59.82    inn 101.75 59.82
-        g1 89.25 59.82     g2 98.25 59.82
+        rst_n 84.0 60.75   rst_n 107.0 60.75
+        inp 85.0 59.25     inp 92.75 59.82
+        inn 101.75 59.82   inn 108.0 59.25
+        g1 83.0 59.25      g1 89.25 59.82
+        g2 98.25 59.82     g2 106.0 59.25
     }
     foreach {net x y} $taps {
         set yl [dict get $lines $net]
         vwire m3 $x $y $yl
         stack $x $yl m2 m3
     }
-    set x_end {inp 131.0 inn 131.9 g1 116.0 g2 116.9}
-    foreach {net x_start} {inp 92.75 inn 101.75 g1 86.5 g2 98.25} {
-        set yl [dict get $lines $net]
-        hwire m2 $x_start [dict get $x_end $net] $yl
-        stack [dict get $x_end $net] $yl m2 m3
+    stack 86.5 65.0 m2 m3
+    stack 104.0 65.9 m2 m3
+    hwire m2 83.5 132.8 62.3
+    hwire m2 85.0 131.0 63.2
+    hwire m2 101.75 131.9 64.1
+    hwire m2 83.0 116.0 65.0
+    hwire m2 98.25 116.9 65.9
+    foreach {x y} {132.8 62.3 131.0 63.2 131.9 64.1 116.0 65.0 116.9 65.9} {
+        stack $x $y m2 m3
     }
-    stack 86.5 [dict get $lines g1] m2 m3
-    stack 104.0 [dict get $lines g2] m2 m3
-    foreach net {inp inn} {
-        vwire m3 [dict get $x_end $net] 0.0 [dict get $lines $net]
+    foreach x {131.0 131.9 132.8} {
+        vwire m3 $x 0.0 [expr {$x == 131.0 ? 63.2 : ($x == 131.9 ? 64.1 : 62.3)}]
     }
 
     # attenuators: 8 by 3 units in common centroid inside a ring of dummies.
     # The floating gates run in the channels between rows, not under the
     # plates, where their tracks picked up 18 fF a gate from the vss plates.
     set xa 36.6
-    set ya 69.6
+    set ya 70.5
     set track {inn -1.2 vss 0.0 inp 1.2 g1 3.3 g2 -3.3}
     set conn {g1 116.0 g2 116.9 vss 117.8 inp 118.7 inn 119.6}
     set top_y {}
@@ -428,13 +447,14 @@ proc bump_ota {} {
             dict set top_y $net $ty
         }
     }
-    foreach net {g1 g2 inp inn} {
-        vwire m3 [dict get $conn $net] [dict get $lines $net] [dict get $top_y $net]
-    }
+    vwire m3 116.0 65.0 [dict get $top_y g1]
+    vwire m3 116.9 65.9 [dict get $top_y g2]
     vwire m3 117.8 28.0 [dict get $top_y vss]
+    vwire m3 118.7 63.2 [dict get $top_y inp]
+    vwire m3 119.6 64.1 [dict get $top_y inn]
     stack 117.8 28.0 m1 m3
-    stack 118.7 [dict get $lines inp] m2 m3
-    stack 119.6 [dict get $lines inn] m2 m3
+    stack 118.7 63.2 m2 m3
+    stack 119.6 64.1 m2 m3
 
     # ports on the bottom edge
     stack 60.0 1.2 m1 m3
@@ -442,7 +462,7 @@ proc bump_ota {} {
     stack 16.5 40.0 m1 m3
     hwire m1 16.5 18.5 40.0 0.4
     vwire m3 16.5 0.0 40.0
-    foreach {net x} {vss 60.0 vdd 16.5 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9} {
+    foreach {net x} {vss 60.0 vdd 16.5 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9 rst_n 132.8} {
         label_at $net m3 $x 0.2
     }
 }
@@ -451,7 +471,7 @@ proc biquad {} {
     load biquad -silent
 
     # three OTAs on a 120 um pitch, ports on m3 stubs at their bottom edge
-    set ota_ports {vdd 16.5 vss 60.0 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9}
+    set ota_ports {vdd 16.5 vss 60.0 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9 rst_n 132.8}
     set otas {
         xo1 {inp pre inn out out out tail tail1 ib ib1}
         xo2 {inp out inn vcm out lp tail tail2 ib ib2}
@@ -461,7 +481,7 @@ proc biquad {} {
     # routing band under the OTAs, one m4 line a net
     set band {}
     set y -2.0
-    foreach net {vdd pre vcm tail1 tail2 tail3 ib1 ib2 ib3} {
+    foreach net {vdd rst_n pre vcm tail1 tail2 tail3 ib1 ib2 ib3} {
         dict set band $net $y
         set y [expr {$y - 1.6}]
     }
@@ -495,7 +515,7 @@ proc biquad {} {
     # C2 (lp) on the top row and the right of the middle one, C1 (out) on the
     # rest, so that no top-plate strap crosses a plate of the other net
     set xc0 34.0
-    set yc0 -39.4
+    set yc0 -41.0
     set units {}
     for {set r 0} {$r < 3} {incr r} {
         for {set c 0} {$c < 14} {incr c} {
