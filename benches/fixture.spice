@@ -89,4 +89,6 @@ LH9 h9 xdut.xa.vcm 1e15
 .nodeset v(xdut.xa.tailp)={vdd-0.2} v(xdut.xa.xb.mv2_1)=0.09 v(xdut.xa.xb.mv2_2)=0.05 v(xdut.xa.xb.mv2_3)=0.02
 .nodeset v(xdut.xa.xb.mv1_1)=0.09 v(xdut.xa.xb.mv1_2)=0.05 v(xdut.xa.xb.mv1_3)=0.02
 
-.option sparse
+* KLU runs the clocked transients two to three times faster than the sparse
+* solver, and with the holds it finds the same operating point
+.option klu

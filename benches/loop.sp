@@ -21,7 +21,7 @@ VINJ pre drive dc 0 ac 0
 IINJ 0 pre dc 0 ac 0
 
 * real load on pre
-XF vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+XF vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
 * n-well leakage of each floating-gate pair's middle node, an estimate for a
 * 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
 XDW11 0 xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
@@ -39,12 +39,39 @@ CWF vcmf 0 30f
 CWJ inj 0 20f
 CWM mux 0 20f
 .option gmin=1e-15
-* the sparse solver loses the operating point of the pseudo-resistor nodes,
-* whose conductances are ten decades below the rest of the matrix
-.option klu
 
-* a first guess for the operating point only, as in rest.spice
-.nodeset v(vcm)=0.75 v(vcmf)=0.75
+* dc holds as in rest.spice: each node that a pseudo-resistor holds is tied
+* to that element's return net through 1 ohm and 1e15 H
+RH1 xf.xo1_g1 h1 1
+LH1 h1 pre 1e15
+RH2 xf.xo1_g2 h2 1
+LH2 h2 out 1e15
+RH3 xf.xo2_g1 h3 1
+LH3 h3 out 1e15
+RH4 xf.xo2_g2 h4 1
+LH4 h4 vcm 1e15
+RH5 xf.xo3_g1 h5 1
+LH5 h5 vcm 1e15
+RH6 xf.xo3_g2 h6 1
+LH6 h6 lp 1e15
+RH7 in h7 1
+LH7 h7 vcm 1e15
+RH8 x h8 1
+LH8 h8 pre 1e15
+RH9 vcmf h9 1
+LH9 h9 vcm 1e15
+
+* first guesses as in rest.spice
+.nodeset v(vcm)={0.38*vdd} v(vcmf)={0.38*vdd} v(pre)={0.38*vdd} v(x)={0.38*vdd} v(in)={0.38*vdd}
+.nodeset v(out)={0.38*vdd} v(lp)={0.38*vdd} v(xb.vf_m1)={0.38*vdd} v(xb.vf_n1)={0.38*vdd} v(xb.vf_m2)={0.38*vdd}
+.nodeset v(xn.cin1)={0.38*vdd} v(xn.cf1)={0.38*vdd} v(xn.cf2)={0.38*vdd} v(xn.cf3)={0.38*vdd} v(xn.xri1.m)={0.38*vdd}
+.nodeset v(xn.xri2.m)={0.38*vdd} v(xn.xrf1.m)={0.38*vdd} v(xn.xrf2.m)={0.38*vdd} v(xn.xrf3.m)={0.38*vdd} v(xn.xrf4.m)={0.38*vdd}
+.nodeset v(xf.xo1_g1)={0.38*vdd} v(xf.xo1_g2)={0.38*vdd} v(xf.xo1_w1)={0.38*vdd} v(xf.xo1_w2)={0.38*vdd} v(xf.xo2_g1)={0.38*vdd}
+.nodeset v(xf.xo2_g2)={0.38*vdd} v(xf.xo2_w1)={0.38*vdd} v(xf.xo2_w2)={0.38*vdd} v(xf.xo3_g1)={0.38*vdd} v(xf.xo3_g2)={0.38*vdd}
+.nodeset v(xf.xo3_w1)={0.38*vdd} v(xf.xo3_w2)={0.38*vdd} v(tail1)={vdd-0.25} v(tail2)={vdd-0.25} v(tail3)={vdd-0.25}
+.nodeset v(iref)={vdd-0.9} v(xb.vb)={0.45*vdd} v(xb.mid)={vdd/2} v(inj)={vdd/2} v(tailp)={vdd-0.2}
+.nodeset v(xb.mv2_1)=0.09 v(xb.mv2_2)=0.05 v(xb.mv2_3)=0.02 v(xb.mv1_1)=0.09 v(xb.mv1_2)=0.05 v(xb.mv1_3)=0.02
+.option sparse
 
 .control
 * t = (tv ti - 1) / (tv + ti + 2)

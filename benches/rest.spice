@@ -12,8 +12,11 @@
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/mic.spice
 
-VDD vdd 0 {vdd}
-IREF iref 0 100n
+* the settle bench ramps the supply, the reference and rst_n through these pwl
+VDD vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+IREF iref 0 dc 100n pwl(0 100n 1 100n)
+VRST rst_s 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+RRST rst_s rst_n 1k
 
 * static code 3'b011
 VC0 code0_s 0 {vdd}
@@ -32,7 +35,7 @@ RS2 sel2 0 3k
 RS3 sel3 0 3k
 CJD inj 0 3f
 
-XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 vdd channel_analog
+XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n channel_analog
 XMIC in sound 0 mic
 * n-well leakage of each floating-gate pair's middle node, an estimate for a
 * 1.3 x 3.5 um well; the biquad's netlists leave these diodes out

@@ -1,56 +1,56 @@
 * dapple-band settle: power-up from zero and recovery from a 100 mV burst, analog path with the controller at rest
-.include $ROOT/spice/preamp.spice
-.include $ROOT/spice/biquad.spice
-.include $ROOT/spice/channel.spice
-.include $ROOT/benches/mic.spice
+.include $ROOT/benches/rest.spice
 
-.param tramp = 1m
-.param treset = 10m
-
-* supply and reference ramp from zero, the dc values serve the operating point
-VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-IREF iref 0 dc 100n pwl(0 0 {tramp} 100n)
-
-* static code 3'b011
-RC0 vdd code0 1k
-RC1 vdd code1 1k
-RC2 0 code2 1k
-
-* controller at rest, as in rest.spice
-RTE test_en 0 3k
-RS0 sel0 0 3k
-RS1 sel1 0 3k
-RS2 sel2 0 3k
-RS3 sel3 0 3k
-CJD inj 0 3f
-
-* rst_n held low for the first 10 ms, with a 1 ns edge through 1 kohm
-VRST rst_s 0 dc {vdd} pwl(0 0 {treset} 0 {treset + 1n} {vdd} 100 {vdd} 101 {vdd})
-RRST rst_s rst_n 1k
-
-* tone at the pin: the control section sets its frequency and its envelope
+* tone at the pin: the carrier takes f0 and 25 mV at the pin from the control
+* section, the envelope is 1 in each probe and 4 in the burst
 VAC sound tone dc 0 ac 1
 BSIG tone 0 v = v(envelope) * v(carrier)
 VCAR carrier 0 dc 0 sin(0 1 1k)
-VENV envelope 0 dc 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)
 
-XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n channel_analog
-XMIC in sound 0 mic
-* n-well leakage of each floating-gate pair's middle node, an estimate for a
-* 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
-XDW11 0 xdut.xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW12 0 xdut.xf.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW21 0 xdut.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW22 0 xdut.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW31 0 xdut.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW32 0 xdut.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-CLOAD out 0 2p
-CPAD atest 0 10p
-.option gmin=1e-15
+* probes of 10 ms from 50 ms to 1.3 s after the supply ramp starts, the burst
+* from 1.5 s to 1.52 s, and probes from 50 ms to 1 s after it
+VENV envelope 0 dc 0 pwl(0 0
++ 0.05 0 0.05005 1 0.06 1 0.06005 0
++ 0.10 0 0.10005 1 0.11 1 0.11005 0
++ 0.20 0 0.20005 1 0.21 1 0.21005 0
++ 0.30 0 0.30005 1 0.31 1 0.31005 0
++ 0.50 0 0.50005 1 0.51 1 0.51005 0
++ 0.70 0 0.70005 1 0.71 1 0.71005 0
++ 1.00 0 1.00005 1 1.01 1 1.01005 0
++ 1.30 0 1.30005 1 1.31 1 1.31005 0
++ 1.50 0 1.50005 4 1.52 4 1.52005 0
++ 1.57 0 1.57005 1 1.58 1 1.58005 0
++ 1.62 0 1.62005 1 1.63 1 1.63005 0
++ 1.72 0 1.72005 1 1.73 1 1.73005 0
++ 1.82 0 1.82005 1 1.83 1 1.83005 0
++ 2.02 0 2.02005 1 2.03 1 2.03005 0
++ 2.22 0 2.22005 1 2.23 1 2.23005 0
++ 2.52 0 2.52005 1 2.53 1 2.53005 0)
 
-* the sparse solver loses the operating point of the pseudo-resistor nodes,
-* whose conductances are ten decades below the rest of the matrix
-.option klu
+* simulation aid, no part of the channel: a breakpoint every 10 us while the
+* tone is on, and every 5 us in the burst. The floating gates carry only
+* capacitance, and ngspice loses charge on MOS gate capacitance in
+* proportion to its step, so a step of period/32 through seconds of tone
+* moves out by hundreds of millivolts. Between the probes the channel is
+* quiet and the step may grow to 1 ms.
+.param tick = 40u
+.param ticks = 250
+VT1 t1 0 pulse(0 1 0.05 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT2 t2 0 pulse(0 1 0.10 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT3 t3 0 pulse(0 1 0.20 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT4 t4 0 pulse(0 1 0.30 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT5 t5 0 pulse(0 1 0.50 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT6 t6 0 pulse(0 1 0.70 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT7 t7 0 pulse(0 1 1.00 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT8 t8 0 pulse(0 1 1.30 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT9 t9 0 pulse(0 1 1.50 {tick / 8} {tick / 8} {tick / 8} {tick / 2} {4 * ticks})
+VT10 t10 0 pulse(0 1 1.57 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT11 t11 0 pulse(0 1 1.62 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT12 t12 0 pulse(0 1 1.72 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT13 t13 0 pulse(0 1 1.82 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT14 t14 0 pulse(0 1 2.02 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT15 t15 0 pulse(0 1 2.22 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT16 t16 0 pulse(0 1 2.52 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 
 .control
 set wr_singlescale
@@ -71,51 +71,38 @@ let divider = mag(v(in) / v(sound))
 meas ac kin find divider at=fpeak
 let gain_ac = 20 * log10(gain_peak)
 let fsig = fpeak
-let period = 1 / fsig
 let amp25 = 0.025 / kin
-let amp100 = 0.100 / kin
-let burst_start = floor(2.0 * fsig) * period
-let burst_end = burst_start + floor(0.02 * fsig) * period
-let tstop = burst_end + 0.6
-let tstep = period / 32
-let tmax = period / 20
+let tsample = 1 / (32 * fsig)
 echo "fsig_hz = $&fsig"
 echo "gain_ac_db = $&gain_ac"
-echo "burst_start_s = $&burst_start"
-echo "burst_end_s = $&burst_end"
 set fsig = $&fsig
 set amp25 = $&amp25
-set amp100 = $&amp100
-set burst_start = $&burst_start
-set burst_end = $&burst_end
-set tstop = $&tstop
-set tstep = $&tstep
-set tmax = $&tmax
+set tsample = $&tsample
 
-* charge injection of the settle switches onto pre: from the operating
-* point, with the supply settled and no tone, rst_n is low from 0.2 to 1.2 ms
-alter @vdd[pwl] = [ 0 $supply 1m $supply ]
-alter @iref[pwl] = [ 0 100n 1m 100n ]
-alter @vrst[pwl] = [ 0 $supply 0.2m $supply 0.200001m 0 1.2m 0 1.200001m $supply ]
+* charge injection of the settle switches onto pre and out: from the
+* operating point, with the supply settled and no tone, rst_n is low from
+* 0.2 to 1.2 ms
+alter @vrst[pwl] = [ 0 $supply 0.2m $supply 0.200001m 0 1.2m 0 1.200001m $supply 10 $supply ]
+save v(xdut.pre) v(out)
 tran 2u 1.8m
 meas tran pre_reset avg v(xdut.pre) from=1m to=1.2m
 meas tran pre_released avg v(xdut.pre) from=1.4m to=1.8m
+meas tran out_reset avg v(out) from=1m to=1.2m
+meas tran out_released avg v(out) from=1.4m to=1.8m
 let inject_pre_mv = 1000 * (pre_released - pre_reset)
+let inject_out_mv = 1000 * (out_released - out_reset)
 echo "inject_pre_mv = $&inject_pre_mv"
+echo "inject_out_mv = $&inject_out_mv"
 
-* power-up from zero with uic, 25 mV peak at the pin throughout, and a burst
-* of 100 mV peak for 20 ms from about 2 s
-alter @vdd[pwl] = [ 0 0 1m $supply ]
-alter @iref[pwl] = [ 0 0 1m 100n ]
-alter @vrst[pwl] = [ 0 0 10m 0 10.000001m $supply 100 $supply 101 $supply ]
-alter @vcar[sin] = [ 0 1 $fsig ]
-* variables keep six digits, so the envelope steps take 50 us
-let t1 = $burst_start + 50u
-let t2 = $burst_end
-let t3 = $burst_end + 50u
-alter @venv[pwl] = [ 0 $amp25 $burst_start $amp25 $&t1 $amp100 $&t2 $amp100 $&t3 $amp25 100 $amp25 ]
-tran $tstep $tstop 0 $tmax uic
-linearize v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
-wrdata settle.txt v(in) v(out) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf) v(xdut.tail1) v(xdut.tail2) v(xdut.tail3)
+* power-up from zero with uic: supply and reference ramp in 1 ms, rst_n low
+* for 10 ms, then the probes and the burst
+alter @vdd[pwl] = [ 0 0 1m $supply 10 $supply ]
+alter @iref[pwl] = [ 0 0 1m 100n 10 100n ]
+alter @vrst[pwl] = [ 0 0 10m 0 10.000001m $supply 10 $supply ]
+alter @vcar[sin] = [ 0 $amp25 $fsig ]
+save v(in) v(out) v(envelope) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf)
+tran $tsample 2.54 0 1m uic
+linearize v(in) v(out) v(envelope) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf)
+wrdata settle.txt v(in) v(out) v(envelope) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf)
 .endc
 .end

@@ -8,8 +8,14 @@ import harmonics
 
 LEVEL_TOLERANCE = 0.050
 GAIN_TOLERANCE_DB = 1.0
-PASSING_CYCLES = 10
 SAMPLES_PER_CYCLE = 16
+PROBE_LEVEL = 1.0
+BURST_LEVEL = 4.0
+ENVELOPE_TOLERANCE = 0.01
+# the band-pass rings for a few periods after the tone starts
+READ_CYCLES = 4
+PASSING_PROBES = 2
+PASSING_CYCLES = 10
 
 
 def figures(log_path, names):
@@ -24,97 +30,143 @@ def figures(log_path, names):
     return found
 
 
-def cycles(times, pin, out, frequency):
-    # one row per whole period from t = 0: end time, mean of out, gain in dB
-    if not (len(times) == len(pin) == len(out)):
-        raise ValueError("columns differ in length")
+def check_record(times, columns):
+    for column in columns:
+        if len(column) != len(times):
+            raise ValueError("columns differ in length")
     if len(times) < 2:
         raise ValueError("record has fewer than 2 points")
-    period = 1.0 / frequency
     step = (times[-1] - times[0]) / (len(times) - 1)
+    if not step > 0:
+        raise ValueError("record does not advance in time")
     for index in range(1, len(times)):
         if abs(times[index] - times[index - 1] - step) > 0.01 * step:
             raise ValueError(f"sample spacing is not uniform at point {index} (write the record with linearize)")
-    per_cycle = period / step
-    if per_cycle < SAMPLES_PER_CYCLE:
-        raise ValueError(f"record has {per_cycle:.1f} samples a period, at least {SAMPLES_PER_CYCLE} are needed")
     if abs(times[0]) > 0.01 * step:
         raise ValueError(f"record starts at {times[0]!r}, not at 0")
+    for column in columns:
+        for index, value in enumerate(column):
+            if not math.isfinite(value):
+                raise ValueError(f"point {index} is not finite")
+    return step
 
-    rows = []
+
+def windows(times, envelope, level):
+    # (start, end) of every stretch where the envelope sits at level
+    found = []
+    start = None
+    for time, value in zip(times, envelope):
+        inside = abs(value - level) <= ENVELOPE_TOLERANCE * level
+        if inside and start is None:
+            start = time
+        elif not inside and start is not None:
+            found.append((start, time))
+            start = None
+    if start is not None:
+        found.append((start, times[-1]))
+    return found
+
+
+def means(times, out, frequency, step):
+    # one row per whole period from t = 0: end time and mean of out
+    per_cycle = 1.0 / (frequency * step)
+    if per_cycle < SAMPLES_PER_CYCLE:
+        raise ValueError(f"record has {per_cycle:.1f} samples a period, at least {SAMPLES_PER_CYCLE} are needed")
     count = round(per_cycle)
+    rows = []
     cycle = 0
     while True:
         first = round(cycle * per_cycle)
         last = first + count
         if last > len(times):
             break
-        pin_sum = [0.0, 0.0]
-        out_sum = [0.0, 0.0]
-        mean = 0.0
-        for index in range(first, last):
-            phase = 2 * math.pi * frequency * times[index]
-            pin_sum[0] += pin[index] * math.cos(phase)
-            pin_sum[1] += pin[index] * math.sin(phase)
-            out_sum[0] += out[index] * math.cos(phase)
-            out_sum[1] += out[index] * math.sin(phase)
-            mean += out[index]
-        pin_peak = 2 * math.hypot(*pin_sum) / count
-        out_peak = 2 * math.hypot(*out_sum) / count
-        if pin_peak > 0 and out_peak > 0:
-            gain_db = 20 * math.log10(out_peak / pin_peak)
-        else:
-            gain_db = -math.inf
-        rows.append((times[first] + count * step, mean / count, gain_db))
+        rows.append((times[first] + count * step, sum(out[first:last]) / count))
         cycle += 1
     if not rows:
         raise ValueError("record is shorter than one period")
     return rows
 
 
-def settled_after(rows, start, end, level, gain_db):
-    # end of the last failing cycle inside [start, end], or None when the window
-    # does not close with enough passing cycles
-    period = rows[1][0] - rows[0][0] if len(rows) > 1 else None
-    window = [row for row in rows if row[0] - period >= start - 1e-9 * period and row[0] <= end + 1e-9 * period]
-    if len(window) < PASSING_CYCLES:
+def probe_gain(times, pin, out, frequency, step, end):
+    # gain in dB over the last READ_CYCLES whole periods before end
+    count = round(1.0 / (frequency * step))
+    last = round(end / step)
+    first = last - READ_CYCLES * count
+    if first < 0:
+        raise ValueError(f"probe ending at {end:.4f} s is shorter than {READ_CYCLES} periods")
+    pin_sum = [0.0, 0.0]
+    out_sum = [0.0, 0.0]
+    for index in range(first, last):
+        phase = 2 * math.pi * frequency * times[index]
+        pin_sum[0] += pin[index] * math.cos(phase)
+        pin_sum[1] += pin[index] * math.sin(phase)
+        out_sum[0] += out[index] * math.cos(phase)
+        out_sum[1] += out[index] * math.sin(phase)
+    pin_peak = math.hypot(*pin_sum)
+    out_peak = math.hypot(*out_sum)
+    if pin_peak == 0:
+        raise ValueError(f"no tone at the pin in the probe ending at {end:.4f} s")
+    if out_peak == 0:
+        return -math.inf
+    return 20 * math.log10(out_peak / pin_peak)
+
+
+def settled_after(rows, probes, start, end, level, gain_db):
+    # time after start by which out stays within its band and every later
+    # probe reads the gain, or None when the window does not close settled
+    window = [row for row in rows if row[0] > start and row[0] <= end]
+    inside = [probe for probe in probes if probe[0] >= start and probe[1] <= end]
+    if len(inside) < PASSING_PROBES or not window:
         return None
-    failing = [row[0] for row in window
-               if abs(row[1] - level) > LEVEL_TOLERANCE or abs(row[2] - gain_db) > GAIN_TOLERANCE_DB]
-    if not failing:
-        return start
-    last = failing[-1]
-    passing = sum(1 for row in window if row[0] > last)
-    if passing < PASSING_CYCLES:
+    failing = [row[0] for row in window if abs(row[1] - level) > LEVEL_TOLERANCE]
+    level_time = failing[-1] if failing else start
+    if sum(1 for row in window if row[0] > level_time) < PASSING_CYCLES:
         return None
-    return last
+    passing = [abs(probe[2] - gain_db) <= GAIN_TOLERANCE_DB for probe in inside]
+    if not all(passing[-PASSING_PROBES:]):
+        return None
+    first = len(passing)
+    while first > 0 and passing[first - 1]:
+        first -= 1
+    gain_time = inside[first][1]
+    return max(level_time, gain_time)
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    log = figures(os.path.join(folder, "run.log"),
-                  ["fsig_hz", "out_op_v", "gain_ac_db", "burst_start_s", "burst_end_s"])
-    times, pin = harmonics.read_wrdata(os.path.join(folder, "settle.txt"), 2)
-    _, out = harmonics.read_wrdata(os.path.join(folder, "settle.txt"), 3)
-    rows = cycles(times, pin, out, log["fsig_hz"])
+    log = figures(os.path.join(folder, "run.log"), ["fsig_hz", "out_op_v", "gain_ac_db"])
+    record = os.path.join(folder, "settle.txt")
+    times, pin = harmonics.read_wrdata(record, 2)
+    _, out = harmonics.read_wrdata(record, 3)
+    _, envelope = harmonics.read_wrdata(record, 4)
+    step = check_record(times, [pin, out, envelope])
+    frequency = log["fsig_hz"]
 
-    end_of_power_up = settled_after(rows, 0.0, log["burst_start_s"], log["out_op_v"], log["gain_ac_db"])
-    end_of_burst = settled_after(rows, log["burst_end_s"], rows[-1][0], log["out_op_v"], log["gain_ac_db"])
-    final = rows[-1]
-    print(f"out_end_v = {final[1]:.4f}")
-    print(f"gain_end_db = {final[2]:.4f}")
-    before = [row for row in rows if row[0] <= log["burst_start_s"]][-1]
+    bursts = windows(times, envelope, BURST_LEVEL)
+    if len(bursts) != 1:
+        raise ValueError(f"record holds {len(bursts)} bursts, one is needed")
+    burst_start, burst_end = bursts[0]
+    probes = [(start, end, probe_gain(times, pin, out, frequency, step, end))
+              for start, end in windows(times, envelope, PROBE_LEVEL)]
+    rows = means(times, out, frequency, step)
+
+    for start, end, gain in probes:
+        print(f"probe_{round(1000 * start)}ms_db = {gain:.4f}")
+    before = [row for row in rows if row[0] <= burst_start][-1]
     print(f"out_before_burst_v = {before[1]:.4f}")
-    print(f"gain_before_burst_db = {before[2]:.4f}")
-    if end_of_power_up is None:
+    print(f"out_end_v = {rows[-1][1]:.4f}")
+
+    settle = settled_after(rows, probes, 0.0, burst_start, log["out_op_v"], log["gain_ac_db"])
+    recover = settled_after(rows, probes, burst_end, times[-1], log["out_op_v"], log["gain_ac_db"])
+    if settle is None:
         print("settle_post: out did not settle before the burst, settle_s not measured", file=sys.stderr)
     else:
-        print(f"settle_s = {end_of_power_up:.4f}")
-    if end_of_burst is None:
+        print(f"settle_s = {settle:.4f}")
+    if recover is None:
         print("settle_post: out did not recover before the end of the record, recover_s not measured",
               file=sys.stderr)
     else:
-        print(f"recover_s = {end_of_burst - log['burst_end_s']:.4f}")
+        print(f"recover_s = {recover - burst_end:.4f}")
 
 
 if __name__ == "__main__":

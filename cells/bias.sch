@@ -374,12 +374,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 4780 0 0 {name=CF0 model=cap_mim_m3_1 W=31
 C {lab_pin.sym} 720 4750 0 1 {name=l273 lab=vcmf}
 C {lab_pin.sym} 720 4810 0 1 {name=l274 lab=vss}
 T {filter capacitor, 8 pf} 790 4730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 4780 0 0 {name=MFS W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 4780 0 0 {name=MFS W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 4810 0 1 {name=l275 lab=vcmf}
 C {lab_pin.sym} 1120 4780 0 0 {name=l276 lab=rst_n}
 C {lab_pin.sym} 1160 4750 0 1 {name=l277 lab=vcm}
-C {lab_pin.sym} 1160 4780 0 1 {name=l278 lab=vdd}
-T {settle switch, on while rst_n is low} 1210 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 4780 0 1 {name=l278 lab=vcm}
+T {settle switch, on while rst_n is low: W 2 L 0.15 with its well on vcm, free of body effect, charges the 8 pF to vcm within the 10 ms of reset at slow_cold; its junction on vcmf sees no bias in normal mode} 1210 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4780 0 0 {name=CF1 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 4750 0 1 {name=l279 lab=vcmf}
 C {lab_pin.sym} 1560 4810 0 1 {name=l280 lab=vss}

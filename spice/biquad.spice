@@ -1,9 +1,9 @@
-.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3
+.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 rst_n
 
-* band-pass core: G1 = G2 / 1.5, G2 = G3
-XO1 vdd vss pre out out tail1 ib1 bump_ota
-XO2 vdd vss out vcm lp tail2 ib2 bump_ota
-XO3 vdd vss vcm lp out tail3 ib3 bump_ota
+* band-pass core: G1 = G2 / 1.5, G2 = G3; rst_n closes the floating-gate settle switches
+XO1 vdd vss pre out out tail1 ib1 rst_n bump_ota
+XO2 vdd vss out vcm lp tail2 ib2 rst_n bump_ota
+XO3 vdd vss vcm lp out tail3 ib3 rst_n bump_ota
 
 * integrating capacitors, 1 pF plates: C1 plus the 2 pF load equals C2, 21 pF
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=19 m=19

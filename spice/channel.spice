@@ -4,7 +4,7 @@
 
 XB vdd vss iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n bias
 XP vdd vss vcm in x pre inj tailp ibp vcmf rst_n preamp
-XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 biquad
+XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 rst_n biquad
 
 * test path
 XM vdd vss pre out lp vcm sel0 sel1 sel2 sel3 test_en mux test_mux
