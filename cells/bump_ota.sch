@@ -567,14 +567,14 @@ C {lab_pin.sym} 740 7310 0 1 {name=l417 lab=f2}
 C {lab_pin.sym} 700 7280 0 0 {name=l418 lab=g2}
 C {lab_pin.sym} 740 7250 0 1 {name=l419 lab=tail}
 C {lab_pin.sym} 740 7280 0 1 {name=l420 lab=tail}
-T {settle switches: each floating gate shorted to its own input while rst_n is low, so that the gates start at their operating level; L 0.15 and W 0.42 keep the channel charge near 0.2 fC on about 1.7 pF of gate (0.1 mV); the well sits on the driven input, so off leakage and well junction see no bias in normal mode} 3200 320 0 0 0.2 0.2 {}
+T {settle switches: each floating gate shorted to its own input while rst_n is low, so that the gates start at their operating level; L 0.15 and W 0.42 keep the channel charge near 0.2 fC on about 1.7 pF of gate (0.1 mV); the well sits on vdd, because a well on the input forward-biases the drain junction on the gate when the input swings 0.6 V below it and pumps the gate in an overload} 3200 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 440 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 410 0 1 {name=l501 lab=inp}
 C {lab_pin.sym} 3180 440 0 0 {name=l502 lab=rst_n}
-C {lab_pin.sym} 3220 440 0 1 {name=l503 lab=inp}
+C {lab_pin.sym} 3220 440 0 1 {name=l503 lab=vdd}
 C {lab_pin.sym} 3220 470 0 1 {name=l504 lab=g1}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 660 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 630 0 1 {name=l505 lab=inn}
 C {lab_pin.sym} 3180 660 0 0 {name=l506 lab=rst_n}
-C {lab_pin.sym} 3220 660 0 1 {name=l507 lab=inn}
+C {lab_pin.sym} 3220 660 0 1 {name=l507 lab=vdd}
 C {lab_pin.sym} 3220 690 0 1 {name=l508 lab=g2}
