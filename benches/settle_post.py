@@ -14,6 +14,7 @@ BURST_LEVEL = 4.0
 ENVELOPE_TOLERANCE = 0.01
 # the band-pass rings for a few periods after the tone starts
 READ_CYCLES = 4
+RINGING_CYCLES = 3
 PASSING_PROBES = 2
 PASSING_CYCLES = 10
 
@@ -67,8 +68,10 @@ def windows(times, envelope, level):
     return found
 
 
-def means(times, out, frequency, step):
-    # one row per whole period from t = 0: end time and mean of out
+def means(times, out, envelope, frequency, step):
+    # one row per whole period from t = 0 without tone: end time and mean of out.
+    # A period that holds part of a probe, or the band-pass ringing after it,
+    # carries a share of the tone in its mean.
     per_cycle = 1.0 / (frequency * step)
     if per_cycle < SAMPLES_PER_CYCLE:
         raise ValueError(f"record has {per_cycle:.1f} samples a period, at least {SAMPLES_PER_CYCLE} are needed")
@@ -80,10 +83,12 @@ def means(times, out, frequency, step):
         last = first + count
         if last > len(times):
             break
-        rows.append((times[first] + count * step, sum(out[first:last]) / count))
+        quiet_from = max(first - RINGING_CYCLES * count, 0)
+        if max(abs(value) for value in envelope[quiet_from:last]) <= ENVELOPE_TOLERANCE:
+            rows.append((times[first] + count * step, sum(out[first:last]) / count))
         cycle += 1
     if not rows:
-        raise ValueError("record is shorter than one period")
+        raise ValueError("record holds no whole period without tone")
     return rows
 
 
@@ -148,7 +153,7 @@ def main():
     burst_start, burst_end = bursts[0]
     probes = [(start, end, probe_gain(times, pin, out, frequency, step, end))
               for start, end in windows(times, envelope, PROBE_LEVEL)]
-    rows = means(times, out, frequency, step)
+    rows = means(times, out, envelope, frequency, step)
 
     for start, end, gain in probes:
         print(f"probe_{round(1000 * start)}ms_db = {gain:.4f}")

@@ -118,18 +118,33 @@ def test_level_takes_longer_than_gain(tmp_path):
 
 
 def test_recovery_from_burst_end(tmp_path):
-    # 0.4 V low after the burst, tau 30 ms: 62.4 ms from the end of the burst,
-    # which the probe from 50 ms already reads settled in gain
+    # 0.4 V low after the burst, tau 40 ms: 83.2 ms from the end of the burst,
+    # between the probes at 50 and 100 ms, the first of which reads the gain
     def level(t):
         if t < BURST[0]:
             return 0.0
         if t < BURST[1]:
             return -0.4
-        return -0.4 * math.exp(-(t - BURST[1]) / 0.03)
+        return -0.4 * math.exp(-(t - BURST[1]) / 0.04)
     code, figures = run(folder(tmp_path, *record(level)))
     assert code == 0
     assert figures["settle_s"] == pytest.approx(0.06, abs=1.01e-3)
-    assert figures["recover_s"] == pytest.approx(0.03 * math.log(8), abs=1.01e-3)
+    assert figures["recover_s"] == pytest.approx(0.04 * math.log(8), abs=1.01e-3)
+
+
+def test_ringing_after_probe_is_not_a_level(tmp_path):
+    # the level is not read for three periods after each probe, where the
+    # band-pass rings: ringing and a 60 mV offset there leave both figures
+    def level(t):
+        for start in PROBES + RECOVERY_PROBES:
+            end = start + PROBE_LENGTH
+            if end <= t < end + 0.002:
+                return 0.2 * math.exp(-(t - end) / 0.0005) * math.sin(2 * math.pi * FREQUENCY * t) + 0.06
+        return 0.0
+    code, figures = run(folder(tmp_path, *record(level)))
+    assert code == 0
+    assert figures["settle_s"] == pytest.approx(0.06, abs=1.01e-3)
+    assert figures["recover_s"] == pytest.approx(0.06, abs=1.01e-3)
 
 
 def test_recovery_gain(tmp_path):
