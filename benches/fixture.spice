@@ -37,16 +37,9 @@ VRST rst_s 0 dc {vdd} pwl(0 0 {3 * tclk} 0 {3 * tclk + 1n} {vdd} {texit} {vdd} {
 RRST rst_s rst_n 1k
 RKEY key_s key 1k
 
-XDUT vdd 0 in out iref code0 code1 code2 clk rst_n key atest channel
+XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n channel_analog
+XCTL vdd 0 clk rst_n key code0 code1 code2 inj test_en sel0 sel1 sel2 sel3 testctl
 XMIC in sound 0 mic
-* n-well leakage of each floating-gate pair's middle node, an estimate for a
-* 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
-XDW11 0 xdut.xa.xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW12 0 xdut.xa.xf.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW21 0 xdut.xa.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW22 0 xdut.xa.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW31 0 xdut.xa.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW32 0 xdut.xa.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
@@ -54,40 +47,11 @@ CPAD atest 0 10p
 * rst_n also closes the settle switches, so the .op behind each .ac takes the
 * dc value of VRST (normal mode), while a transient starts in reset from the
 * pwl; the nodeset steers that .op to the controller's reset state
-.nodeset v(xdut.test_en)=0 v(xdut.sel0)=0 v(xdut.sel1)=0 v(xdut.sel2)=0 v(xdut.sel3)=0
+.nodeset v(test_en)=0 v(sel0)=0 v(sel1)=0 v(sel2)=0 v(sel3)=0
 
-* dc holds and a first guess for the analog path, as in rest.spice; in a
-* transient each hold carries the current of its operating point
-RH1 xdut.xa.xf.xo1_g1 h1 1
-LH1 h1 xdut.xa.pre 1e15
-RH2 xdut.xa.xf.xo1_g2 h2 1
-LH2 h2 out 1e15
-RH3 xdut.xa.xf.xo2_g1 h3 1
-LH3 h3 out 1e15
-RH4 xdut.xa.xf.xo2_g2 h4 1
-LH4 h4 xdut.xa.vcm 1e15
-RH5 xdut.xa.xf.xo3_g1 h5 1
-LH5 h5 xdut.xa.vcm 1e15
-RH6 xdut.xa.xf.xo3_g2 h6 1
-LH6 h6 xdut.xa.lp 1e15
-RH7 in h7 1
-LH7 h7 xdut.xa.vcm 1e15
-RH8 xdut.xa.x h8 1
-LH8 h8 xdut.xa.pre 1e15
-RH9 xdut.xa.vcmf h9 1
-LH9 h9 xdut.xa.vcm 1e15
-.nodeset v(xdut.xa.vcm)={0.38*vdd} v(xdut.xa.vcmf)={0.38*vdd} v(xdut.xa.pre)={0.38*vdd} v(xdut.xa.x)={0.38*vdd}
-.nodeset v(in)={0.38*vdd} v(out)={0.38*vdd} v(xdut.xa.lp)={0.38*vdd} v(xdut.xa.xb.vf_m1)={0.38*vdd}
-.nodeset v(xdut.xa.xb.vf_n1)={0.38*vdd} v(xdut.xa.xb.vf_m2)={0.38*vdd} v(xdut.xa.xp.xn.cin1)={0.38*vdd} v(xdut.xa.xp.xn.cf1)={0.38*vdd}
-.nodeset v(xdut.xa.xp.xn.cf2)={0.38*vdd} v(xdut.xa.xp.xn.cf3)={0.38*vdd} v(xdut.xa.xp.xn.xri1.m)={0.38*vdd} v(xdut.xa.xp.xn.xri2.m)={0.38*vdd}
-.nodeset v(xdut.xa.xp.xn.xrf1.m)={0.38*vdd} v(xdut.xa.xp.xn.xrf2.m)={0.38*vdd} v(xdut.xa.xp.xn.xrf3.m)={0.38*vdd} v(xdut.xa.xp.xn.xrf4.m)={0.38*vdd}
-.nodeset v(xdut.xa.xf.xo1_g1)={0.38*vdd} v(xdut.xa.xf.xo1_g2)={0.38*vdd} v(xdut.xa.xf.xo1_w1)={0.38*vdd} v(xdut.xa.xf.xo1_w2)={0.38*vdd}
-.nodeset v(xdut.xa.xf.xo2_g1)={0.38*vdd} v(xdut.xa.xf.xo2_g2)={0.38*vdd} v(xdut.xa.xf.xo2_w1)={0.38*vdd} v(xdut.xa.xf.xo2_w2)={0.38*vdd}
-.nodeset v(xdut.xa.xf.xo3_g1)={0.38*vdd} v(xdut.xa.xf.xo3_g2)={0.38*vdd} v(xdut.xa.xf.xo3_w1)={0.38*vdd} v(xdut.xa.xf.xo3_w2)={0.38*vdd}
-.nodeset v(xdut.xa.tail1)={vdd-0.25} v(xdut.xa.tail2)={vdd-0.25} v(xdut.xa.tail3)={vdd-0.25}
-.nodeset v(iref)={vdd-0.9} v(xdut.xa.xb.vb)={0.45*vdd} v(xdut.xa.xb.mid)={vdd/2} v(xdut.inj)={vdd/2}
-.nodeset v(xdut.xa.tailp)={vdd-0.2} v(xdut.xa.xb.mv2_1)=0.09 v(xdut.xa.xb.mv2_2)=0.05 v(xdut.xa.xb.mv2_3)=0.02
-.nodeset v(xdut.xa.xb.mv1_1)=0.09 v(xdut.xa.xb.mv1_2)=0.05 v(xdut.xa.xb.mv1_3)=0.02
+* dc holds and a first guess for the analog path; in a transient each hold
+* carries the current of its operating point
+.include $ROOT/benches/holds.spice
 
 * KLU runs the clocked transients two to three times faster than the sparse
 * solver, and with the holds it finds the same operating point

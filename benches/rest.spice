@@ -37,57 +37,11 @@ CJD inj 0 3f
 
 XDUT vdd 0 in out iref code0 code1 code2 atest inj test_en sel0 sel1 sel2 sel3 rst_n channel_analog
 XMIC in sound 0 mic
-* n-well leakage of each floating-gate pair's middle node, an estimate for a
-* 1.3 x 3.5 um well; the biquad's netlists leave these diodes out
-XDW11 0 xdut.xf.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW12 0 xdut.xf.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW21 0 xdut.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW22 0 xdut.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW31 0 xdut.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDW32 0 xdut.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15
 
-* dc holds: at 27 C and below a pseudo-resistor element conducts less than
-* gmin, so ngspice either loses the operating point of a floating node or
-* lets gmin set it. Each such node is held at the level of the net that its
-* pseudo-resistor returns it to, through 1 ohm and 1e15 H, which is open at
-* every frequency that the benches read. A bench takes a hold out by raising
-* its resistor to 1e21 ohm.
-RH1 xdut.xf.xo1_g1 h1 1
-LH1 h1 xdut.pre 1e15
-RH2 xdut.xf.xo1_g2 h2 1
-LH2 h2 out 1e15
-RH3 xdut.xf.xo2_g1 h3 1
-LH3 h3 out 1e15
-RH4 xdut.xf.xo2_g2 h4 1
-LH4 h4 xdut.vcm 1e15
-RH5 xdut.xf.xo3_g1 h5 1
-LH5 h5 xdut.vcm 1e15
-RH6 xdut.xf.xo3_g2 h6 1
-LH6 h6 xdut.lp 1e15
-RH7 in h7 1
-LH7 h7 xdut.vcm 1e15
-RH8 xdut.x h8 1
-LH8 h8 xdut.pre 1e15
-RH9 xdut.vcmf h9 1
-LH9 h9 xdut.vcm 1e15
+.include $ROOT/benches/holds.spice
 
-* a first guess for the operating point: near mid-supply for every node that
-* pseudo-resistors hold, tails a quarter volt below the supply
-.nodeset v(xdut.vcm)={0.38*vdd} v(xdut.vcmf)={0.38*vdd} v(xdut.pre)={0.38*vdd} v(xdut.x)={0.38*vdd} v(in)={0.38*vdd}
-.nodeset v(out)={0.38*vdd} v(xdut.lp)={0.38*vdd} v(xdut.xb.vf_m1)={0.38*vdd} v(xdut.xb.vf_n1)={0.38*vdd} v(xdut.xb.vf_m2)={0.38*vdd}
-.nodeset v(xdut.xp.xn.cin1)={0.38*vdd} v(xdut.xp.xn.cf1)={0.38*vdd} v(xdut.xp.xn.cf2)={0.38*vdd} v(xdut.xp.xn.cf3)={0.38*vdd} v(xdut.xp.xn.xri1.m)={0.38*vdd}
-.nodeset v(xdut.xp.xn.xri2.m)={0.38*vdd} v(xdut.xp.xn.xrf1.m)={0.38*vdd} v(xdut.xp.xn.xrf2.m)={0.38*vdd} v(xdut.xp.xn.xrf3.m)={0.38*vdd} v(xdut.xp.xn.xrf4.m)={0.38*vdd}
-.nodeset v(xdut.xf.xo1_g1)={0.38*vdd} v(xdut.xf.xo1_g2)={0.38*vdd} v(xdut.xf.xo1_w1)={0.38*vdd} v(xdut.xf.xo1_w2)={0.38*vdd} v(xdut.xf.xo2_g1)={0.38*vdd}
-.nodeset v(xdut.xf.xo2_g2)={0.38*vdd} v(xdut.xf.xo2_w1)={0.38*vdd} v(xdut.xf.xo2_w2)={0.38*vdd} v(xdut.xf.xo3_g1)={0.38*vdd} v(xdut.xf.xo3_g2)={0.38*vdd}
-.nodeset v(xdut.xf.xo3_w1)={0.38*vdd} v(xdut.xf.xo3_w2)={0.38*vdd} v(xdut.tail1)={vdd-0.25} v(xdut.tail2)={vdd-0.25} v(xdut.tail3)={vdd-0.25}
-
-* and for the bias: the reference diode, the vcm replica's string and the
-* mid-supply divider
-.nodeset v(iref)={vdd-0.9} v(xdut.xb.vb)={0.45*vdd} v(xdut.xb.mid)={vdd/2} v(inj)={vdd/2} v(xdut.tailp)={vdd-0.2}
-.nodeset v(xdut.xb.mv2_1)=0.09 v(xdut.xb.mv2_2)=0.05 v(xdut.xb.mv2_3)=0.02 v(xdut.xb.mv1_1)=0.09 v(xdut.xb.mv1_2)=0.05 v(xdut.xb.mv1_3)=0.02
-
-* with the holds and this guess the sparse solver finds every operating point
+* with the holds and first guesses the sparse solver finds every operating point
 .option sparse

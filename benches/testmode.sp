@@ -51,7 +51,7 @@ alterparam tclk = $tclk
 alterparam texit = $texit
 reset
 tran $tsample $tstop 0 $tsample
-linearize v(out) v(xdut.xa.pre) v(atest)
-wrdata testmode.txt v(out) v(xdut.xa.pre) v(atest)
+linearize v(out) v(xdut.pre) v(atest)
+wrdata testmode.txt v(out) v(xdut.pre) v(atest)
 .endc
 .end

@@ -35,8 +35,8 @@ alter @vbreak2[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vbreak3[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsig[sin] = [ 0 $amp25 $fsig ]
 tran $tstep $tstop 0 $tstep
-linearize v(in) v(out) v(xdut.test_en)
-wrdata tran25.txt v(in) v(out) v(xdut.test_en)
+linearize v(in) v(out) v(test_en)
+wrdata tran25.txt v(in) v(out) v(test_en)
 
 * 40 mV peak at the pin, with the clock stopped: in normal mode the
 * controller reaches the analog path only through its static outputs, and
@@ -48,7 +48,7 @@ alter @vbreak2[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vbreak3[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsig[sin] = [ 0 $amp40 $fsig ]
 tran $tstep $tstop 0 $tstep
-linearize v(in) v(out) v(xdut.test_en)
-wrdata tran40.txt v(in) v(out) v(xdut.test_en)
+linearize v(in) v(out) v(test_en)
+wrdata tran40.txt v(in) v(out) v(test_en)
 .endc
 .end
