@@ -330,7 +330,7 @@ proc bump_ota {} {
     }
     vwire m3 78.3 0.0 [expr {$ypair - 2.4}]
 
-    # small wells: MS1 and MS2 on inp and inn, gate pairs MR1 MR2 on w1 and MR3 MR4 on w2
+    # small wells: MS1 and MS2 on vdd, gate pairs MR1 MR2 on w1 and MR3 MR4 on w2
     set yw 60.0
     foreach xc {84.0 107.0} {
         place bump_settle $xc $yw
@@ -340,7 +340,8 @@ proc bump_ota {} {
         stack [expr {$xc - 1.0}] [expr {$yw - 0.75}] m1 m3
         rect m1 [expr {$xc + 0.105}] [expr {$yw - 0.6}] [expr {$xc + 0.335}] [expr {$yw + 0.03}]
         tap [expr {$xc + 0.4}] [expr {$yw - 1.2}]
-        rect m1 [expr {$xc + 0.105}] [expr {$yw - 1.39}] [expr {$xc + 1.2}] [expr {$yw - 0.56}]
+        vwire m1 [expr {$xc + 0.4}] 57.4 [expr {$yw - 1.2}] 0.38
+        rect m1 [expr {$xc + 0.105}] [expr {$yw - 0.75}] [expr {$xc + 1.19}] [expr {$yw - 0.56}]
         stack [expr {$xc + 1.0}] [expr {$yw - 0.75}] m1 m3
         rect m1 [expr {$xc - 0.19}] [expr {$yw + 0.235}] [expr {$xc + 0.19}] [expr {$yw + 0.94}]
         stack $xc [expr {$yw + 0.75}] m1 m3
@@ -357,6 +358,10 @@ proc bump_ota {} {
         rect m1 [expr {$xc - 0.115}] [expr {$yw - 1.2}] [expr {$xc + 0.115}] [expr {$yw + 0.03}]
         tap $xc [expr {$yw - 1.2}]
     }
+
+    # well taps round the tail ring to the pfet block
+    hwire m1 70.1 107.59 57.4
+    vwire m1 70.3 49.6 57.6
 
     # lines above the small wells
     set lines {rst_n 62.3 inp 63.2 inn 64.1 g1 65.0 g2 65.9}
