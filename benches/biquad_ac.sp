@@ -27,16 +27,27 @@ XDR31 0 xdut.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9
 XDR32 0 xdut.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 .option gmin=1e-15
 
-* the sparse solver loses the operating point of the pseudo-resistor nodes,
-* whose conductances are ten decades below the rest of the matrix
-.option klu
-
-* the floating gates start at vcm, where their inputs rest; without this the
-* .op falls back to a transient at fast and slow_cold and ends on a false point
+* dc holds, as in the channel's benches: below 70 C an element conducts less
+* than gmin, which ngspice places across every junction, so gmin on the
+* settle switches' reverse-biased junctions would set the gates. Each gate is
+* held at its input through 1 ohm and 1e15 H, open at every frequency read.
+RH1 xdut.xo1_g1 h1 1
+LH1 h1 pre 1e15
+RH2 xdut.xo1_g2 h2 1
+LH2 h2 out 1e15
+RH3 xdut.xo2_g1 h3 1
+LH3 h3 out 1e15
+RH4 xdut.xo2_g2 h4 1
+LH4 h4 vcm 1e15
+RH5 xdut.xo3_g1 h5 1
+LH5 h5 vcm 1e15
+RH6 xdut.xo3_g2 h6 1
+LH6 h6 lp 1e15
 .nodeset v(out)={0.43 * vdd} v(lp)={0.43 * vdd}
 + v(xdut.xo1_g1)={0.43 * vdd} v(xdut.xo1_g2)={0.43 * vdd}
 + v(xdut.xo2_g1)={0.43 * vdd} v(xdut.xo2_g2)={0.43 * vdd}
 + v(xdut.xo3_g1)={0.43 * vdd} v(xdut.xo3_g2)={0.43 * vdd}
+.option klu
 
 .control
 op
@@ -47,21 +58,9 @@ echo "vsd_tail1_v = $&vsd_tail1_v"
 echo "vsd_tail2_v = $&vsd_tail2_v"
 echo "vsd_tail3_v = $&vsd_tail3_v"
 
-* dc level of every floating gate against its own input
-let fg_o1p_mv = 1000 * (v(xdut.xo1_g1) - v(pre))
-let fg_o1n_mv = 1000 * (v(xdut.xo1_g2) - v(out))
-let fg_o2p_mv = 1000 * (v(xdut.xo2_g1) - v(out))
-let fg_o2n_mv = 1000 * (v(xdut.xo2_g2) - v(vcm))
-let fg_o3p_mv = 1000 * (v(xdut.xo3_g1) - v(vcm))
-let fg_o3n_mv = 1000 * (v(xdut.xo3_g2) - v(lp))
+* dc level of out and lp against vcm
 let out_mv = 1000 * (v(out) - v(vcm))
 let lp_mv = 1000 * (v(lp) - v(vcm))
-echo "fg_o1p_mv = $&fg_o1p_mv"
-echo "fg_o1n_mv = $&fg_o1n_mv"
-echo "fg_o2p_mv = $&fg_o2p_mv"
-echo "fg_o2n_mv = $&fg_o2n_mv"
-echo "fg_o3p_mv = $&fg_o3p_mv"
-echo "fg_o3n_mv = $&fg_o3n_mv"
 echo "out_mv = $&out_mv"
 echo "lp_mv = $&lp_mv"
 
