@@ -7,9 +7,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-# columns written by benches/settle.sp
-NAMES = ["in", "out", "pre", "x", "OTA2 gate on out"]
-SHOWN = [1, 2, 3, 4]
+# columns written by benches/settle.sp, after time
+COLUMNS = {"in": 1, "out": 2, "envelope": 3, "pre": 4, "x": 5, "OTA2 gate on out": 6, "OTA1 gate on pre": 8}
+SHOWN = ["out", "pre", "x", "OTA2 gate on out", "OTA1 gate on pre"]
 CYCLE_POINTS = 32
 
 
@@ -26,10 +26,14 @@ def read(path):
 
 
 def cycle_means(rows, column):
-    # one point a period, so the 25 mV tone does not hide the dc level
+    # one point a quiet period, clear of the probes and their ringing, as
+    # benches/settle_post.py reads the level
     times, values = [], []
     for first in range(0, len(rows) - CYCLE_POINTS + 1, CYCLE_POINTS):
         block = rows[first:first + CYCLE_POINTS]
+        before = rows[max(first - 3 * CYCLE_POINTS, 0):first + CYCLE_POINTS]
+        if any(abs(row[COLUMNS["envelope"]]) > 0.01 for row in before):
+            continue
         times.append(block[-1][0])
         values.append(sum(row[column] for row in block) / CYCLE_POINTS)
     return times, values
@@ -44,9 +48,13 @@ def main():
 
     rows = read(arguments.record)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
-    for column in SHOWN:
-        times, values = cycle_means(rows, column + 1)
-        axis.plot(times, values, label=NAMES[column], linewidth=1)
+    for name in SHOWN:
+        times, values = cycle_means(rows, COLUMNS[name])
+        axis.plot(times, values, label=name, linewidth=1)
+    burst = [row[0] for row in rows if row[COLUMNS["envelope"]] > 2]
+    if burst:
+        axis.axvspan(burst[0], burst[-1], color="0.85", label="100 mV burst")
+    axis.set_xscale("log")
     axis.set_xlabel("time from the start of the supply ramp (s)")
     axis.set_ylabel("mean over each period (V)")
     axis.set_title(arguments.title, fontsize=9)
