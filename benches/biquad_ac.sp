@@ -26,12 +26,12 @@ XDR21 0 xdut.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9
 XDR22 0 xdut.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR31 0 xdut.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR32 0 xdut.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDS11 0 xdut.xo1_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=6.5 perim=10.2
-XDS12 0 xdut.xo1_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=6.5 perim=10.2
-XDS21 0 xdut.xo2_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=6.5 perim=10.2
-XDS22 0 xdut.xo2_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=6.5 perim=10.2
-XDS31 0 xdut.xo3_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=6.5 perim=10.2
-XDS32 0 xdut.xo3_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=6.5 perim=10.2
+XDS11 0 xdut.xo1_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
+XDS12 0 xdut.xo1_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
+XDS21 0 xdut.xo2_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
+XDS22 0 xdut.xo2_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
+XDS31 0 xdut.xo3_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
+XDS32 0 xdut.xo3_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
 .option gmin=1e-15
 
 * dc holds, as in the channel's benches: below 70 C an element conducts less

@@ -578,7 +578,7 @@ C {lab_pin.sym} 3520 410 0 1 {name=l509 lab=g1}
 C {lab_pin.sym} 3480 440 0 0 {name=l510 lab=rst_n}
 C {lab_pin.sym} 3520 440 0 1 {name=l511 lab=s1}
 C {lab_pin.sym} 3520 470 0 1 {name=l512 lab=s1}
-C {sky130_fd_pr/diode.sym} 3800 440 0 0 {name=DS1 model=model__parasitic__diode_pd2nw area=6.5 perim=10.2 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 3800 440 0 0 {name=DS1 model=model__parasitic__diode_pd2nw area=9.5 perim=12.3 spiceprefix=X}
 C {lab_pin.sym} 3800 410 0 1 {name=l513 lab=s1}
 C {lab_pin.sym} 3800 470 0 1 {name=l514 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 660 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -591,6 +591,6 @@ C {lab_pin.sym} 3520 630 0 1 {name=l515 lab=g2}
 C {lab_pin.sym} 3480 660 0 0 {name=l516 lab=rst_n}
 C {lab_pin.sym} 3520 660 0 1 {name=l517 lab=s2}
 C {lab_pin.sym} 3520 690 0 1 {name=l518 lab=s2}
-C {sky130_fd_pr/diode.sym} 3800 660 0 0 {name=DS2 model=model__parasitic__diode_pd2nw area=6.5 perim=10.2 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 3800 660 0 0 {name=DS2 model=model__parasitic__diode_pd2nw area=9.5 perim=12.3 spiceprefix=X}
 C {lab_pin.sym} 3800 630 0 1 {name=l519 lab=s2}
 C {lab_pin.sym} 3800 690 0 1 {name=l520 lab=vss}
