@@ -16,22 +16,15 @@ IB3 vdd ib3 100n
 XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
 CLOAD out 0 2p
 
-* the n-well leakage of each gate pair's middle node and of each settle
-* switch's middle node, as in the OTA's schematic; the biquad's netlists leave
-* these diodes out, so they stand beside the cell. Without them the extracted
-* cell's .op also fails at fast and slow_cold.
+* the n-well leakage of each gate pair's middle node, as in the OTA's
+* schematic; the biquad's netlists leave these diodes out, so they stand beside the cell.
+* Without them the extracted cell's .op also fails at fast and slow_cold.
 XDR11 0 xdut.xo1_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR12 0 xdut.xo1_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR21 0 xdut.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR22 0 xdut.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR31 0 xdut.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDR32 0 xdut.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-XDS11 0 xdut.xo1_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS12 0 xdut.xo1_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS21 0 xdut.xo2_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS22 0 xdut.xo2_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS31 0 xdut.xo3_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS32 0 xdut.xo3_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
 .option gmin=1e-15
 
 * dc holds, as in the channel's benches: below 70 C an element conducts less

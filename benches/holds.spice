@@ -6,14 +6,6 @@ XDW21 0 xdut.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 peri
 XDW22 0 xdut.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDW31 0 xdut.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDW32 0 xdut.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-* and of each settle switch's well, on the middle node of its two pfets,
-* sized from the drawn 3.1 x 3.0 um well
-XDS11 0 xdut.xf.xo1_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS12 0 xdut.xf.xo1_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS21 0 xdut.xf.xo2_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS22 0 xdut.xf.xo2_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS31 0 xdut.xf.xo3_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS32 0 xdut.xf.xo3_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
 
 * dc holds: at 27 C and below a pseudo-resistor element conducts less than
 * gmin, so ngspice either loses the operating point of a floating node or
@@ -54,4 +46,3 @@ LH9 h9 xdut.vcm 1e15
 * mid-supply divider
 .nodeset v(iref)={vdd-0.9} v(xdut.xb.vb)={0.45*vdd} v(xdut.xb.mid)={vdd/2} v(inj)={vdd/2} v(xdut.tailp)={vdd-0.2}
 .nodeset v(xdut.xb.mv2_1)=0.09 v(xdut.xb.mv2_2)=0.05 v(xdut.xb.mv2_3)=0.02 v(xdut.xb.mv1_1)=0.09 v(xdut.xb.mv1_2)=0.05 v(xdut.xb.mv1_3)=0.02
-.nodeset v(xdut.xf.xo1_s1)={0.38*vdd} v(xdut.xf.xo1_s2)={0.38*vdd} v(xdut.xf.xo2_s1)={0.38*vdd} v(xdut.xf.xo2_s2)={0.38*vdd} v(xdut.xf.xo3_s1)={0.38*vdd} v(xdut.xf.xo3_s2)={0.38*vdd}

@@ -30,14 +30,6 @@ XDW21 0 xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDW22 0 xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDW31 0 xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDW32 0 xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
-* and of each settle switch's well, on the middle node of its two pfets,
-* sized from the drawn 3.1 x 3.0 um well
-XDS11 0 xf.xo1_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS12 0 xf.xo1_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS21 0 xf.xo2_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS22 0 xf.xo2_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS31 0 xf.xo3_s1 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
-XDS32 0 xf.xo3_s2 sky130_fd_pr__model__parasitic__diode_pd2nw area=9.5 perim=12.3
 XM vdd 0 pre out lp vcm 0 0 0 0 0 mux test_mux
 XS vdd 0 mux atest isf sf_buffer
 CLOAD out 0 2p

@@ -567,30 +567,14 @@ C {lab_pin.sym} 740 7310 0 1 {name=l417 lab=f2}
 C {lab_pin.sym} 700 7280 0 0 {name=l418 lab=g2}
 C {lab_pin.sym} 740 7250 0 1 {name=l419 lab=tail}
 C {lab_pin.sym} 740 7280 0 1 {name=l420 lab=tail}
-T {settle switches: each floating gate joined to its own input while rst_n is low, so that the gates start at their operating level. Two W 0.42 L 0.15 in series share a well on their middle node, which rides at the higher of gate and input, so no junction on the gate is ever forward biased and the well carries no body effect in reset} 3200 320 0 0 0.2 0.2 {}
+T {settle switches: each floating gate shorted to its own input while rst_n is low, so that the gates start at their operating level; L 0.15 and W 0.42 keep the channel charge near 0.2 fC on about 1.7 pF of gate (0.1 mV); the well sits on vdd, because a well on the input forward-biases the drain junction on the gate when the input swings 0.6 V below it and pumps the gate in an overload} 3200 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 440 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 410 0 1 {name=l501 lab=inp}
 C {lab_pin.sym} 3180 440 0 0 {name=l502 lab=rst_n}
-C {lab_pin.sym} 3220 440 0 1 {name=l503 lab=s1}
-C {lab_pin.sym} 3220 470 0 1 {name=l504 lab=s1}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 440 0 0 {name=MS3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 410 0 1 {name=l509 lab=g1}
-C {lab_pin.sym} 3480 440 0 0 {name=l510 lab=rst_n}
-C {lab_pin.sym} 3520 440 0 1 {name=l511 lab=s1}
-C {lab_pin.sym} 3520 470 0 1 {name=l512 lab=s1}
-C {sky130_fd_pr/diode.sym} 3800 440 0 0 {name=DS1 model=model__parasitic__diode_pd2nw area=9.5 perim=12.3 spiceprefix=X}
-C {lab_pin.sym} 3800 410 0 1 {name=l513 lab=s1}
-C {lab_pin.sym} 3800 470 0 1 {name=l514 lab=vss}
+C {lab_pin.sym} 3220 440 0 1 {name=l503 lab=vdd}
+C {lab_pin.sym} 3220 470 0 1 {name=l504 lab=g1}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 660 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 630 0 1 {name=l505 lab=inn}
 C {lab_pin.sym} 3180 660 0 0 {name=l506 lab=rst_n}
-C {lab_pin.sym} 3220 660 0 1 {name=l507 lab=s2}
-C {lab_pin.sym} 3220 690 0 1 {name=l508 lab=s2}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 660 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 630 0 1 {name=l515 lab=g2}
-C {lab_pin.sym} 3480 660 0 0 {name=l516 lab=rst_n}
-C {lab_pin.sym} 3520 660 0 1 {name=l517 lab=s2}
-C {lab_pin.sym} 3520 690 0 1 {name=l518 lab=s2}
-C {sky130_fd_pr/diode.sym} 3800 660 0 0 {name=DS2 model=model__parasitic__diode_pd2nw area=9.5 perim=12.3 spiceprefix=X}
-C {lab_pin.sym} 3800 630 0 1 {name=l519 lab=s2}
-C {lab_pin.sym} 3800 690 0 1 {name=l520 lab=vss}
+C {lab_pin.sym} 3220 660 0 1 {name=l507 lab=vdd}
+C {lab_pin.sym} 3220 690 0 1 {name=l508 lab=g2}

@@ -110,7 +110,7 @@ device bump_diode_narrow sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 4 guard 0 topc 
 device bump_mirror_p sky130_fd_pr__pfet_01v8 {w 0.84 l 16 nf 2 guard 0 topc 1 botc 0}
 device bump_bias_p sky130_fd_pr__pfet_01v8 {w 0.42 l 16 nf 3 guard 0 topc 1 botc 0}
 device bump_gate_pair sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 2 guard 0 topc 1 botc 0}
-device bump_settle sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 2 guard 0 topc 1 botc 0}
+device bump_settle sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
 
 # The top-plate contacts cover a strip of each plate, not all of it. Magic
 # counts metal4 over metal3 as wiring capacitance even where the cap's own top
@@ -330,25 +330,21 @@ proc bump_ota {} {
     }
     vwire m3 78.3 0.0 [expr {$ypair - 2.4}]
 
-    # small wells: MS1 MS3 on s1, MS2 MS4 on s2, gate pairs MR1 MR2 on w1 and MR3 MR4 on w2
+    # small wells: MS1 and MS2 on vdd, gate pairs MR1 MR2 on w1 and MR3 MR4 on w2
     set yw 60.0
     foreach xc {84.0 107.0} {
-        place bump_settle $xc [expr {$yw - 0.18}]
+        place bump_settle $xc $yw
         ring_n [expr {$xc - 1.3}] [expr {$yw - 1.2}] [expr {$xc + 1.3}] [expr {$yw + 1.3}] 0
-        rect m1 [expr {$xc - 1.0}] [expr {$yw - 0.3}] [expr {$xc - 0.365}] [expr {$yw - 0.07}]
-        stack [expr {$xc - 1.0}] [expr {$yw - 0.18}] m1 m3
-        rect m1 [expr {$xc + 0.365}] [expr {$yw - 0.3}] [expr {$xc + 1.0}] [expr {$yw - 0.07}]
-        stack [expr {$xc + 1.0}] [expr {$yw - 0.18}] m1 m3
-        rect m1 [expr {$xc + 0.05}] [expr {$yw - 1.2}] [expr {$xc + 0.22}] [expr {$yw - 0.1}]
-        tap [expr {$xc + 0.3}] [expr {$yw - 1.2}]
-        rect m1 [expr {$xc + 0.095}] [expr {$yw + 0.235}] [expr {$xc + 0.385}] [expr {$yw + 0.94}]
+        rect m1 [expr {$xc - 0.335}] [expr {$yw - 0.94}] [expr {$xc - 0.105}] [expr {$yw + 0.03}]
+        rect m1 [expr {$xc - 1.2}] [expr {$yw - 0.94}] [expr {$xc - 0.105}] [expr {$yw - 0.56}]
+        stack [expr {$xc - 1.0}] [expr {$yw - 0.75}] m1 m3
+        rect m1 [expr {$xc + 0.105}] [expr {$yw - 0.6}] [expr {$xc + 0.335}] [expr {$yw + 0.03}]
+        tap [expr {$xc + 0.4}] [expr {$yw - 1.2}]
+        vwire m1 [expr {$xc + 0.4}] 57.4 [expr {$yw - 1.2}] 0.38
+        rect m1 [expr {$xc + 0.105}] [expr {$yw - 0.75}] [expr {$xc + 1.19}] [expr {$yw - 0.56}]
+        stack [expr {$xc + 1.0}] [expr {$yw - 0.75}] m1 m3
+        rect m1 [expr {$xc - 0.19}] [expr {$yw + 0.235}] [expr {$xc + 0.19}] [expr {$yw + 0.94}]
         stack $xc [expr {$yw + 0.75}] m1 m3
-
-        # At L 0.15 the generator contacts the left gate at the bottom only, so
-        # that contact is taken up to rst_n on m2.
-        stack [expr {$xc - 0.29}] [expr {$yw - 0.75}] m1 m2
-        vwire m2 [expr {$xc - 0.29}] [expr {$yw - 0.75}] [expr {$yw + 0.75}]
-        hwire m2 [expr {$xc - 0.29}] $xc [expr {$yw + 0.75}]
     }
     foreach xc {91.0 100.0} {
         place bump_gate_pair $xc $yw
@@ -363,14 +359,18 @@ proc bump_ota {} {
         tap $xc [expr {$yw - 1.2}]
     }
 
+    # well taps round the tail ring to the pfet block
+    hwire m1 70.1 107.59 57.4
+    vwire m1 70.3 49.6 57.6
+
     # lines above the small wells
     set lines {rst_n 62.3 inp 63.2 inn 64.1 g1 65.0 g2 65.9}
     set taps {
         rst_n 84.0 60.75   rst_n 107.0 60.75
-        inp 85.0 59.82     inp 92.75 59.82
-        inn 101.75 59.82   inn 108.0 59.82
-        g1 83.0 59.82      g1 89.25 59.82
-        g2 98.25 59.82     g2 106.0 59.82
+        inp 85.0 59.25     inp 92.75 59.82
+        inn 101.75 59.82   inn 108.0 59.25
+        g1 83.0 59.25      g1 89.25 59.82
+        g2 98.25 59.82     g2 106.0 59.25
     }
     foreach {net x y} $taps {
         set yl [dict get $lines $net]
