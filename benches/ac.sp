@@ -4,6 +4,14 @@ VSIG sound 0 dc 0 ac 1
 
 .control
 op
+* gmin and source stepping can end on a point with vcm outside the supply,
+* which is not the channel's: such a run gives no figure
+let vcm_level = v(xdut.vcm)
+if vcm_level > v(vdd) - 0.4 | vcm_level < 0.2
+  echo "false operating point: vcm at $&vcm_level V"
+  quit
+end
+
 let vsd_tailp = v(vdd) - v(xdut.tailp)
 let vsd_tail1 = v(vdd) - v(xdut.tail1)
 let vsd_tail2 = v(vdd) - v(xdut.tail2)

@@ -57,6 +57,13 @@ set wr_singlescale
 
 * operating level of out, rst_n high and the supply settled
 op
+* gmin and source stepping can end on a point with vcm outside the supply,
+* which is not the channel's: such a run gives no figure
+let vcm_level = v(xdut.vcm)
+if vcm_level > v(vdd) - 0.4 | vcm_level < 0.2
+  echo "false operating point: vcm at $&vcm_level V"
+  quit
+end
 let out_op = v(out)
 echo "out_op_v = $&out_op"
 set supply = $&v(vdd)

@@ -51,6 +51,13 @@ alterparam tclk = $tclk
 alterparam texit = $texit
 reset
 tran $tsample $tstop 0 $tsample
+* gmin and source stepping can end on a point with vcm outside the supply,
+* which is not the channel's: such a run gives no figure
+let vcm_level = v(xdut.vcm)[0]
+if vcm_level > v(vdd)[0] - 0.4 | vcm_level < 0.2
+  echo "false operating point: vcm at $&vcm_level V"
+  quit
+end
 linearize v(out) v(xdut.pre) v(atest)
 wrdata testmode.txt v(out) v(xdut.pre) v(atest)
 .endc

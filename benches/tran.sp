@@ -35,6 +35,13 @@ alter @vbreak2[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vbreak3[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vsig[sin] = [ 0 $amp25 $fsig ]
 tran $tstep $tstop 0 $tstep
+* gmin and source stepping can end on a point with vcm outside the supply,
+* which is not the channel's: such a run gives no figure
+let vcm_level = v(xdut.vcm)[0]
+if vcm_level > v(vdd)[0] - 0.4 | vcm_level < 0.2
+  echo "false operating point: vcm at $&vcm_level V"
+  quit
+end
 linearize v(in) v(out) v(test_en)
 wrdata tran25.txt v(in) v(out) v(test_en)
 
