@@ -537,18 +537,45 @@ Power-up and overload settling
 ------------------------------
 
 The settle bench (benches/settle.sp) runs channel_analog with the controller
-at rest, as benches/rest.spice does, and drives rst_n through 1 kohm. It
-takes the operating level of out from a .op of the same deck with rst_n high,
-and the settled gain from an .ac at that operating point. It then ramps the
-supply and the 100 nA reference from zero in 1 ms, with every capacitor
-discharged except the microphone (uic), holds rst_n low for 10 ms, and
-applies 25 mV peak at f0 at the pin from t = 0, with a burst of 100 mV peak
-for 20 ms from about 2 s. benches/settle_post.py reads the record one period
-at a time. settle_s is the end of the last period before the burst in which
-the mean of out is more than 50 mV from its operating level or the gain is
-more than 1 dB from the settled gain, and recover_s is the same after the
-burst, from its end. A figure is printed only when ten passing periods follow
-it. Each corner took 65 to 85 s on one core.
+at rest (benches/rest.spice) and drives rst_n through 1 kohm. It takes the
+operating level of out from a .op with rst_n high and the settled gain from
+an .ac at that point. It then ramps the supply and the 100 nA reference from
+zero in 1 ms, with every capacitor discharged except the microphone (uic),
+and holds rst_n low for 10 ms. A tone of 25 mV peak at f0 is applied at the
+pin in probes of 10 ms that start 50, 100, 200, 300, 500 and 700 ms and 1
+and 1.3 s after the ramp, a burst of 100 mV peak runs from 1.5 to 1.52 s,
+and probes start 50, 100, 200, 300, 500, 700 and 1000 ms after the burst.
+
+benches/settle_post.py reads the gain of each probe over its last four
+periods, and the level of out as the mean of every period without tone that
+lies at least three periods after a probe, where the band-pass has stopped
+ringing. settle_s is the later of the end of the last such period more than
+50 mV from the operating level and the end of the first probe from which
+every probe reads the gain within 1 dB of the settled gain. recover_s is the
+same, counted from the end of the burst. A figure is printed only when ten
+quiet periods follow it and the last two probes pass, and its resolution is
+the probe spacing: 0.06 s means that the first probe already read the gain.
+
+Between the probes the channel carries no tone and ngspice may step up to
+1 ms. While a probe or the burst is on, the sources VT1 to VT16, which
+connect to nothing in the channel, place a breakpoint every 10 us (every
+5 us in the burst), so the step stays near 2.5 us. The floating gates carry
+only capacitance, and ngspice loses charge on such nodes in proportion to
+its step (settle switch on every floating gate), so the first bench, which
+applied the tone throughout at period/32, read mostly that error. A run
+takes about 7 minutes a corner on one core.
+
+The first bench applied the tone from t = 0 through the burst, and a tone
+present when rst_n rises is trapped at in (below). The probe bench starts
+its first tone 40 ms after the release, so it does not cover that case, and
+a channel powered up under sound is not yet shown to settle. The tables and
+plots that follow down to the attempts come from the first bench.
+
+The first bench ran the same power-up, but applied the tone at the pin from
+t = 0, with the burst from about 2 s, and read the record one period at a
+time. settle_s was the end of the last period before the burst in which the
+mean of out was more than 50 mV from its operating level or the gain more
+than 1 dB from the settled gain. Each corner took 65 to 85 s on one core.
 
 ==========  ========  ================  =================  ==========================
 corner      out .op   at 2 s, out       at 2 s, gain       0.6 s after the burst
@@ -578,14 +605,7 @@ fast        0.932 V   1.192 V, 14.3 dB       1.205 V, 14.5 dB
 slow_cold   0.553 V   0.430 V, -50.5 dB      0.431 V, -50.5 dB
 ==========  ========  =====================  =====================
 
-The plots below come from these runs (doc/plot_settle.py on their settle.txt).
-
-.. image:: settle_tt.png
-
-.. image:: settle_slow_cold.png
-
-The plots show the mean of out, pre, x and the out-side gate of OTA2 over
-every period. The runs before the noise changes showed two causes.
+The runs before the noise changes showed two causes.
 
 A tone that is present when the switches open is trapped. in keeps its
 instantaneous value, and pre takes ten times the difference between that
@@ -710,6 +730,53 @@ the netlist rather than with one of them. Attempt 10 was taken back for that
 reason, and the channel is again the one of the table before it. The gates'
 switches come back once the operating point at 0 C no longer rests on gmin.
 
+The switches came back once the holds carried the operating point (operating
+point at 0 C), together with the probe bench above. Each attempt below was
+run with ``signoff sim signoff/channel.toml settle`` (and tran where named)
+on the extracted biquad:
+
+====  ===========================================================  ==================================================================
+no.   change                                                       result
+====  ===========================================================  ==================================================================
+13    attempt 10 again: W 0.42 L 0.15, well on the input, with     tt: settle_s 1.31 s, out 40 mV high before the burst; the burst
+      the holds, and the vcm switch W 2 L 0.15 on vcm              left OTA1's gate on pre 207 mV low and the gain 16 dB low.
+                                                                   tran at slow: THD 1.78% at 25 mV and 93% at 40 mV (0.26% and
+                                                                   3.8% without the switches)
+14    wells of the gate switches on vdd                            tt and slow: settle_s and recover_s 0.06 s; tran at slow: THD
+                                                                   0.263% and 3.81%; fast: out 55 mV high from the release on;
+                                                                   slow_cold: the switches do not hold the gates in reset
+15    two switches in series, sharing a well on their middle       fast: settle_s 0.20 s, recover_s 0.06 s; slow_cold still open;
+      node                                                         the .op at slow_cold failed in 18 of 30 mismatch samples and in
+                                                                   the clocked fixture, so it was taken back
+====  ===========================================================  ==================================================================
+
+In attempt 13 a switch whose well sits on its input has its junction on the
+gate forward biased whenever the input swings more than a junction drop
+below the gate. Under 25 mV at 70 C that junction already rectifies the
+swing of pre and out and pumps the gates, and the 100 mV burst pumps them by
+hundreds of millivolts at any temperature. With the well on vdd (attempt 14,
+kept) both of the switch's junctions stay reverse biased. Their leakage
+flows into the gates, which the pairs return within a few millivolts at
+70 C (hpf bench), while below 70 C ngspice's gmin across those junctions
+(1e-15 S with about 1 V across it) outweighs the elements and would set the
+gates 100 to 190 mV above their inputs in a bench without holds. The
+biquad's own bench therefore holds its gates as the channel's benches do.
+
+The body effect of the well on vdd weakens the switches at slow_cold, where
+their source sits at 0.55 V. A switch of W 0.42 L 0.15 at ss and 0 C passes
+0.8 nA at 10 mV across it (against 35 nA for a pfet_01v8_lvt of W 0.42
+L 0.35), and in the settle run at slow_cold out stays 100 mV below vcm
+through the reset, the gates on out and lp do not follow their inputs, and
+out jumps to 1.4 V at the release. At fast out is 55 mV high from the
+release on, because the release moves the two gates of OTA2 by different
+amounts (-3.5 and +2.3 mV) while the charge injection measured from the
+operating point is only -1.5 mV at out, so the cause lies in the state that
+power-up leaves in the gate pairs' wells rather than in the switches alone.
+Both corners are listed in signoff/pending with their figures. The next
+steps are a low-threshold or complementary switch for slow_cold, and for
+fast a switch that also returns each gate pair's middle well to its input in
+reset.
+
 Operating point at 0 C
 ----------------------
 
@@ -762,6 +829,28 @@ voltage-controlled switches in series with the inductors; in the transients
 ngspice stopped at the first time point on the node between switch and
 inductor (timestep too small, every corner), and 1 ohm in place of each
 switch ran the idle bench at tt to 2.58 uA.
+
+The holds now live in one file, benches/holds.spice, with the gate pairs'
+well diodes and the first guesses. benches/rest.spice includes it, and so
+does benches/fixture.spice, which places channel_analog and the controller
+side by side so that both reach the analog path by the same names. The loop
+bench carries the same holds and guesses, and the settle bench takes its
+operating level through rest.spice, so no bench takes an operating point
+from gmin any more.
+
+The fixture solves with KLU. At tt the testmode bench took 19.8 minutes with
+KLU against 27.4 with the sparse solver in the CI run of 02f41bb, and the
+tran bench 7 minutes against 16.6 (one core each, other runs alongside). With
+the settle switches' wells on vdd, KLU found both operating points of the
+tran bench at slow_cold. The small-signal benches keep the sparse solver: with
+KLU and the series switches of attempt 15, 18 of the 30 slow_cold mismatch
+samples of the ac bench ended with vcm at 2.2 V, above the supply, while with
+the sparse solver and the switches as kept 1 of 31 runs did.
+
+Such a point still produced an f0 and a gain within their limits, because
+the ac response around it resembles the channel's. The ac, tran, testmode
+and settle benches now check vcm after the operating point and give no
+figure when it lies outside 0.2 V to vdd - 0.4 V.
 
 Planted circuit fault lost to the layout
 ----------------------------------------
