@@ -43,6 +43,19 @@ RH5 xdut.xo3_g1 h5 1
 LH5 h5 vcm 1e15
 RH6 xdut.xo3_g2 h6 1
 LH6 h6 lp 1e15
+* and the gate pairs' middle wells
+RH7 xdut.xo1_w1 h7 1
+LH7 h7 pre 1e15
+RH8 xdut.xo1_w2 h8 1
+LH8 h8 out 1e15
+RH9 xdut.xo2_w1 h9 1
+LH9 h9 out 1e15
+RH10 xdut.xo2_w2 h10 1
+LH10 h10 vcm 1e15
+RH11 xdut.xo3_w1 h11 1
+LH11 h11 vcm 1e15
+RH12 xdut.xo3_w2 h12 1
+LH12 h12 lp 1e15
 .nodeset v(out)={0.43 * vdd} v(lp)={0.43 * vdd}
 + v(xdut.xo1_g1)={0.43 * vdd} v(xdut.xo1_g2)={0.43 * vdd}
 + v(xdut.xo2_g1)={0.43 * vdd} v(xdut.xo2_g2)={0.43 * vdd}

@@ -31,6 +31,46 @@ RH8 xdut.x h8 1
 LH8 h8 xdut.pre 1e15
 RH9 xdut.vcmf h9 1
 LH9 h9 xdut.vcm 1e15
+* and the middle nodes of every stack, which carry no current when both
+* ends of the stack sit at one level
+RH10 xdut.xp.xn.xri1.m h10 1
+LH10 h10 xdut.vcm 1e15
+RH11 xdut.xp.xn.cin1 h11 1
+LH11 h11 xdut.vcm 1e15
+RH12 xdut.xp.xn.xri2.m h12 1
+LH12 h12 xdut.vcm 1e15
+RH13 xdut.xp.xn.xrf1.m h13 1
+LH13 h13 xdut.pre 1e15
+RH14 xdut.xp.xn.cf1 h14 1
+LH14 h14 xdut.pre 1e15
+RH15 xdut.xp.xn.xrf2.m h15 1
+LH15 h15 xdut.pre 1e15
+RH16 xdut.xp.xn.cf2 h16 1
+LH16 h16 xdut.pre 1e15
+RH17 xdut.xp.xn.xrf3.m h17 1
+LH17 h17 xdut.pre 1e15
+RH18 xdut.xp.xn.cf3 h18 1
+LH18 h18 xdut.pre 1e15
+RH19 xdut.xp.xn.xrf4.m h19 1
+LH19 h19 xdut.pre 1e15
+RH20 xdut.xb.vf_m1 h20 1
+LH20 h20 xdut.vcm 1e15
+RH21 xdut.xb.vf_n1 h21 1
+LH21 h21 xdut.vcm 1e15
+RH22 xdut.xb.vf_m2 h22 1
+LH22 h22 xdut.vcm 1e15
+RH23 xdut.xf.xo1_w1 h23 1
+LH23 h23 xdut.pre 1e15
+RH24 xdut.xf.xo1_w2 h24 1
+LH24 h24 out 1e15
+RH25 xdut.xf.xo2_w1 h25 1
+LH25 h25 out 1e15
+RH26 xdut.xf.xo2_w2 h26 1
+LH26 h26 xdut.vcm 1e15
+RH27 xdut.xf.xo3_w1 h27 1
+LH27 h27 xdut.vcm 1e15
+RH28 xdut.xf.xo3_w2 h28 1
+LH28 h28 xdut.lp 1e15
 
 * a first guess for the operating point: near mid-supply for every node that
 * pseudo-resistors hold, tails a quarter volt below the supply

@@ -14,6 +14,25 @@ alter rh6 = 1e21
 alter rh7 = 1e21
 alter rh8 = 1e21
 alter rh9 = 1e21
+alter rh10 = 1e21
+alter rh11 = 1e21
+alter rh12 = 1e21
+alter rh13 = 1e21
+alter rh14 = 1e21
+alter rh15 = 1e21
+alter rh16 = 1e21
+alter rh17 = 1e21
+alter rh18 = 1e21
+alter rh19 = 1e21
+alter rh20 = 1e21
+alter rh21 = 1e21
+alter rh22 = 1e21
+alter rh23 = 1e21
+alter rh24 = 1e21
+alter rh25 = 1e21
+alter rh26 = 1e21
+alter rh27 = 1e21
+alter rh28 = 1e21
 op
 let fg_o1p_mv = 1000 * (v(xdut.xf.xo1_g1) - v(xdut.pre))
 let fg_o1n_mv = 1000 * (v(xdut.xf.xo1_g2) - v(out))

@@ -60,6 +60,45 @@ RH8 x h8 1
 LH8 h8 pre 1e15
 RH9 vcmf h9 1
 LH9 h9 vcm 1e15
+* and the middle nodes of every stack
+RH10 xn.xri1.m h10 1
+LH10 h10 vcm 1e15
+RH11 xn.cin1 h11 1
+LH11 h11 vcm 1e15
+RH12 xn.xri2.m h12 1
+LH12 h12 vcm 1e15
+RH13 xn.xrf1.m h13 1
+LH13 h13 pre 1e15
+RH14 xn.cf1 h14 1
+LH14 h14 pre 1e15
+RH15 xn.xrf2.m h15 1
+LH15 h15 pre 1e15
+RH16 xn.cf2 h16 1
+LH16 h16 pre 1e15
+RH17 xn.xrf3.m h17 1
+LH17 h17 pre 1e15
+RH18 xn.cf3 h18 1
+LH18 h18 pre 1e15
+RH19 xn.xrf4.m h19 1
+LH19 h19 pre 1e15
+RH20 xb.vf_m1 h20 1
+LH20 h20 vcm 1e15
+RH21 xb.vf_n1 h21 1
+LH21 h21 vcm 1e15
+RH22 xb.vf_m2 h22 1
+LH22 h22 vcm 1e15
+RH23 xf.xo1_w1 h23 1
+LH23 h23 pre 1e15
+RH24 xf.xo1_w2 h24 1
+LH24 h24 out 1e15
+RH25 xf.xo2_w1 h25 1
+LH25 h25 out 1e15
+RH26 xf.xo2_w2 h26 1
+LH26 h26 vcm 1e15
+RH27 xf.xo3_w1 h27 1
+LH27 h27 vcm 1e15
+RH28 xf.xo3_w2 h28 1
+LH28 h28 lp 1e15
 
 * first guesses as in rest.spice
 .nodeset v(vcm)={0.38*vdd} v(vcmf)={0.38*vdd} v(pre)={0.38*vdd} v(x)={0.38*vdd} v(in)={0.38*vdd}
