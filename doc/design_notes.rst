@@ -378,7 +378,12 @@ against 0.1018% and 19.939 dB with the breakpoints running (thd40_pct
 0.1924% in both). The idle bench averages the
 supply current over 32 whole clock periods after reset instead of 2 ms. At tt
 the idle run took 3.7 instead of 7.7 minutes on one core and read the same
-2.21 uA.
+2.21 uA. The idle bench now stops the breakpoint sources too, as the tran
+bench does, and gives no figure if test_en rises: at tt it read 2.586 uA
+against 2.584 uA with them (extracted biquad) and took 2.5 minutes instead of
+4, with other runs alongside. Because signoff starts the testmode runs after
+tran, noise and idle, the last testmode corner waits for idle, so this cut
+shortens CI's critical path.
 
 THD record not settled at slow
 ------------------------------
@@ -772,7 +777,27 @@ release on, because the release moves the two gates of OTA2 by different
 amounts (-3.5 and +2.3 mV) while the charge injection measured from the
 operating point is only -1.5 mV at out, so the cause lies in the state that
 power-up leaves in the gate pairs' wells rather than in the switches alone.
-Both corners are listed in signoff/pending with their figures. The next
+Both corners are listed in signoff/pending with their figures.
+
+The full run of commit 6679e79 (``signoff run signoff/channel.toml``,
+extracted biquad, every other block from its schematic) read:
+
+==========  ========  ==============================  ==========  ==========  ============
+corner      out .op   before the burst, probe gains   settle_s    recover_s   inject, out
+==========  ========  ==============================  ==========  ==========  ============
+tt          0.775 V   0.790 V, 20.12 dB               0.06 s      0.06 s      -1.07 mV
+slow        0.630 V   0.628 V, 20.08 to 20.11 dB      0.06 s      0.06 s      -0.63 mV
+fast        0.932 V   1.007 V, 20.14 dB               none        none        -1.53 mV
+slow_cold   0.554 V   0.140 V, -3.8 to 1.7 dB         none        none        (reset fails)
+==========  ========  ==============================  ==========  ==========  ============
+
+The settled gain from .ac is 20.12 to 20.14 dB. The plots show the mean of
+out, pre, x and two floating gates over every quiet period of those runs at
+tt and slow_cold (doc/plot_settle.py on the runs' settle.txt).
+
+.. image:: settle_tt.png
+
+.. image:: settle_slow_cold.png The next
 steps are a low-threshold or complementary switch for slow_cold, and for
 fast a switch that also returns each gate pair's middle well to its input in
 reset.
@@ -848,9 +873,24 @@ samples of the ac bench ended with vcm at 2.2 V, above the supply, while with
 the sparse solver and the switches as kept 1 of 31 runs did.
 
 Such a point still produced an f0 and a gain within their limits, because
-the ac response around it resembles the channel's. The ac, tran, testmode
-and settle benches now check vcm after the operating point and give no
-figure when it lies outside 0.2 V to vdd - 0.4 V.
+the ac response around it resembles the channel's. The ac, tran, testmode,
+idle and settle benches now check vcm after the operating point and give no
+figure when it lies outside 0.2 V to vdd - 0.4 V. Read back through the
+logs, the CI run of commit 02f41bb had 11 such runs among its slow_cold
+mismatch samples, whose f0 and gain it counted, and the full run of commit
+6679e79 (settle switches as kept, holds on the gates, x, in and vcmf only)
+had 17 of 30, which the check turned into missing figures.
+
+Every node that only a stack of elements holds is now held as well: the
+middle nodes of the in stack and the vcm low-pass at vcm, those of the Cf
+stack at pre, and each gate pair's middle well at the gate's input. Both ends
+of each stack sit at one level at DC, so no current flows and the middle
+node sits at that level too. With these holds all 30 slow_cold mismatch
+samples of the ac bench found the channel's point (vcm 0.544 to 0.559 V),
+and the ac bench over the four corners with 30 samples each read f0 from
+0.801 to 0.921 kHz and gain from 20.02 to 20.17 dB (``signoff sim
+signoff/channel.toml ac hpf loop noise --samples 30`` on commit b119f00,
+extracted biquad). The hpf bench takes every hold out at 70 C.
 
 Planted circuit fault lost to the layout
 ----------------------------------------

@@ -130,10 +130,11 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - MOS-bipolar elements (gate on drain, own well on source) in back-to-back
        pairs, and settle switches on rst_n across the in stack, the Cf stack
        and the vcm low-pass.
-     - Rows settle_s and recover_s at every corner (settle bench). Not met: no figure
-       at any corner, because the floating gates start at an eighth of their
-       inputs and travel too slowly; listed in signoff/pending with the
-       figures.
+     - Rows settle_s and recover_s at every corner (settle bench, extracted
+       biquad, settle switches on every floating gate). Met at tt and slow
+       (0.06 s each); no figure at fast (out 55 mV high from the release) and
+       slow_cold (the switches lack drive in reset); listed in
+       signoff/pending with the figures.
    * - L2
      - high
      - The same wells forward-biased under a tone and moved the DC of pre and out by
@@ -203,9 +204,11 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - A kit junction diode (pd2nw) on every pair's middle well, sized from an
        estimated well; the in switch's well on vcm; vcmf feeds gates only and
        the mux taps vcm.
-     - ac bench, which prints every floating gate's DC level against its input at the
-       corner and at 70 C (-11.4 mV at tt, -11.7 mV at fast). gmin still sets
-       those levels at 27 C and below; listed in signoff/pending.
+     - hpf bench, which takes every hold out at 70 C and prints every floating
+       gate's DC level against its input (-4.4 mV at tt and slow on the
+       extracted biquad). Below 70 C the benches hold every node that only
+       a stack holds at its stack's level, so gmin no longer sets them
+       (design notes, operating point at 0 C).
    * - V1
      - high
      - A settle bench of 1.2 s with the controller clocked would cost hours a corner.
@@ -219,7 +222,8 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        stack are short by 60 to 110 mV after 1 s.
      - Settle switches across the vcm low-pass, the in stack and the Cf stack, closed
        while rst_n is low.
-     - settle_s at every corner: not met, see L1.
+     - settle_s at every corner: met at tt and slow, open at fast and
+       slow_cold, see L1.
    * - V3
      - high
      - A 200 V polarization ramp pushes 3.6 nC through the in stack.
