@@ -58,12 +58,13 @@ typical: netlists layout
 
 # records outside CI; slow and cold is the corner slow_cold of every CI run
 CROSSINGS := fast_hot_low,slow_passives_low,fast_passives_high,slow_cold
+RECORD_CORES ?= 3
 long-tone: netlists layout
 	@mkdir -p build/records
-	signoff sim benches/extra.toml long_tone --corner tt,slow,fast,slow_cold --samples 0 \
+	signoff sim benches/extra.toml long_tone --corner tt,slow,fast,slow_cold --samples 0 -j $(RECORD_CORES) \
 	  --out build/records/long_tone > build/records/long_tone.log 2>&1; \
 	  status=$$?; cat build/records/long_tone.log; exit $$status
-	signoff sim benches/extra.toml long_tone --corner tt,slow --samples 10 \
+	signoff sim benches/extra.toml long_tone --corner tt,slow --samples 10 -j $(RECORD_CORES) \
 	  --out build/records/long_tone_mismatch > build/records/long_tone_mismatch.log 2>&1; \
 	  status=$$?; cat build/records/long_tone_mismatch.log; exit $$status
 

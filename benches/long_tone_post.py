@@ -1,3 +1,4 @@
+import bisect
 import math
 import os
 import re
@@ -22,10 +23,15 @@ def frequency(log_path):
 
 
 def cycle_mean(times, values, start, period):
-    picked = [v for t, v in zip(times, values) if start <= t < start + period]
-    if len(picked) < 16:
-        raise ValueError(f"only {len(picked)} samples in the cycle from {start:g} s")
-    return sum(picked) / len(picked)
+    # a whole period of samples on the record's even grid; picking by time
+    # can drop the last sample to rounding, which moves the mean by up to
+    # the swing over 256
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    count = round(period / step)
+    first = bisect.bisect_left(times, start - step / 2)
+    if count < 16 or first + count > len(times):
+        raise ValueError(f"no whole cycle of at least 16 samples from {start:g} s")
+    return sum(values[first:first + count]) / count
 
 
 def dc_shift(times, values, fsig):

@@ -76,6 +76,16 @@ def test_short_window_sees_early_distortion(tmp_path):
     assert found["thd25_short_pct"] > 0.9
 
 
+def test_cycle_mean_takes_whole_periods():
+    # the deck hands ngspice its step in six digits, so by time the last
+    # period of this record holds 255 samples and reads 0.8 mV high
+    step = float(f"{1 / (256 * 914.1):.5e}")
+    times = make_cases.uniform_times(step, 60e-3)
+    values = make_cases.tone(times, 914.1, 0.25, offset=0.93)
+    for start in (times[-1] - 256 * step, 7 / 914.1, 0.0):
+        assert math.isclose(post.cycle_mean(times, values, start, 1 / 914.1), 0.93, abs_tol=1e-6)
+
+
 def test_one_percent_between_points():
     # THD rising as the square of amplitude: 1% at 40 * sqrt(2) mV
     amplitude, extrapolated = post.one_percent_amplitude([25, 40, 60], [0.5 * (25 / 40) ** 2, 0.5, 0.5 * 1.5 ** 2])
