@@ -954,66 +954,209 @@ Long-tone record
 
 ``make long-tone`` runs benches/long_tone.sp on the analog path with the
 controller at rest: 300 ms of 25, 40 and 60 mV peak at the pin at f0, from the
-operating point. benches/long_tone_post.py prints the DC shift of pre and out
-(mean of the last period against the first), the THD of out over the last
-four periods (steady) and over periods 4 to 7 (the tran bench's window), and
+operating point, with a largest step of period/256. benches/long_tone_post.py
+prints the DC shift of pre and out (mean of the last period against the
+first), the THD of out over the last four periods (steady) and over periods 4
+to 7 (short, the window that the tran bench read before commit 275726c), and
 the amplitude at which the steady THD reaches 1%, interpolated in log-log
-between the amplitudes that bracket it.
+between the amplitudes that bracket it. All figures in this section come from
+the extracted biquad with every other block from its schematic.
 
-With the first pseudo-resistor, at tt (``signoff sim benches/extra.toml
-long_tone --corner tt`` on commit 55aa49b), out moved 104 mV at 25 mV, 257 mV
-at 40 mV and 466 mV at 60 mV, and the 1% amplitude was 50.6 mV.
+A bump OTA whose floating gates carry only capacitance drifts in ngspice by an
+amount that falls with the time step (settle switch on every floating gate).
+To bound that error in this record, the long-tone deck of commit 59e0cb7 was
+run with one tone of 60 ms at a largest step of period/256, /1024 and /4096,
+saving only in, out and pre. Each run was a scratch copy of the deck with its
+.control block cut to one tone and the fourth argument of tran set to the
+step, run with ``signoff sim`` on a scratch configuration that includes
+signoff/channel.toml. Shifts are the mean of the last period at 60 ms against
+the first, and the rate is the change from 50 to 60 ms. THD at 60 ms is over
+the last four periods with the drift taken out as tran_post.py now does it,
+and THD 4 to 7 is over periods 4 to 7 without that, as the tran bench read it.
+The zero-step rows extrapolate linearly in the step from period/1024 and
+/4096, which the period/256 rows fit within a few percent.
 
-With the MOS-bipolar pairs, the noise changes and the settle switches, with
-the circuit of commit 901ca40 and the deck before it gained the KLU solver
-(schematic, ``signoff sim benches/extra.toml long_tone``). That deck lost the
-operating point at slow_cold, and the slow_cold rows come from the deck with
-KLU on commit 747be0f. The 1% amplitude at slow_cold lies below 25 mV and is
-extrapolated from the 25 and 40 mV tones:
+==========  ======  ==========  ==========  ============  ==========  ============  ===========  ==========
+corner      tone    step        out shift   out per       pre shift   pre per       THD at       THD 4
+                                (mV)        10 ms (mV)    (mV)        10 ms (mV)    60 ms (%)    to 7 (%)
+==========  ======  ==========  ==========  ============  ==========  ============  ===========  ==========
+tt          25 mV   /256        73.1        5.14          5.29        0.91          0.195        0.111
+tt          25 mV   /1024       62.2        3.50          5.28        0.91          0.179        0.122
+tt          25 mV   /4096       59.6        3.11          5.29        0.91          0.176        0.125
+tt          25 mV   zero        58.7        2.99          5.29        0.91          0.174        0.126
+slow        25 mV   /256        143.9       0.48          11.40       1.44          0.431        0.798
+slow        25 mV   /1024       141.2       0.40          11.37       1.43          0.431        0.781
+slow        25 mV   /4096       140.5       0.38          11.37       1.43          0.431        0.777
+slow        25 mV   zero        140.3       0.38          11.37       1.43          0.431        0.776
+fast        25 mV   /256        56.6        3.46          2.43        0.46          0.207        0.166
+fast        25 mV   /1024       41.6        0.98          2.43        0.46          0.190        0.185
+fast        25 mV   /4096       37.9        0.36          2.42        0.46          0.186        0.191
+fast        25 mV   zero        36.6        0.15          2.42        0.46          0.185        0.192
+slow_cold   25 mV   /256        53.3        2.92          0.03        0.01          0.098        0.138
+slow_cold   25 mV   /1024       40.7        0.81          0.02        0.01          0.118        0.128
+slow_cold   25 mV   /4096       37.5        0.28          0.02        0.01          0.124        0.126
+slow_cold   25 mV   zero        36.4        0.10          0.02        0.01          0.126        0.126
+tt          40 mV   /256        209.8       10.18         6.87        1.17          0.778        0.508
+tt          40 mV   /1024       190.6       6.86          6.86        1.17          0.771        0.493
+tt          40 mV   /4096       186.1       6.14          6.86        1.17          0.769        0.490
+tt          40 mV   zero        184.7       5.91          6.86        1.17          0.768        0.489
+==========  ======  ==========  ==========  ============  ==========  ============  ===========  ==========
 
-=========  =====  =============  =============  ==================  ============
-corner     tone   pre shift      out shift      THD steady / short  1% at
-=========  =====  =============  =============  ==================  ============
-tt         25 mV  23.7 mV        147.9 mV       0.247 / 0.169%      32.2 mV
-tt         40 mV  29.8 mV        240.1 mV       3.29 / 0.304%
-tt         60 mV  31.9 mV        259.5 mV       5.98 / 0.866%
-slow       25 mV  23.8 mV        -4.2 mV        0.053 / 0.126%      39.0 mV
-slow       40 mV  29.9 mV        50.8 mV        1.18 / 1.09%
-slow       60 mV  9.8 mV         56.4 mV        7.61 / 8.15%
-fast       25 mV  12.7 mV        162.9 mV       0.295 / 0.180%      32.4 mV
-fast       40 mV  17.3 mV        289.1 mV       2.71 / 0.351%
-fast       60 mV  20.5 mV        283.1 mV       7.85 / 0.620%
-slow_cold  25 mV  0.7 mV         117.6 mV       1.86 / 0.137%       19.7 mV
-slow_cold  40 mV  1.1 mV         145.6 mV       6.31 / 2.34%
-slow_cold  60 mV  1.5 mV         160.7 mV       12.8 / 10.5%
-=========  =====  =============  =============  ==================  ============
+pre reads the same at every step to within 0.03 mV, so its shift under a tone
+is the circuit's, and period/256 is fine for it. long_tone.sp keeps that step.
+out is another matter. At period/256 it climbs faster than at zero step by 2.2
+mV per 10 ms at tt, 0.1 at slow, 3.3 at fast and 2.8 at slow_cold under 25 mV,
+and by 4.3 mV at tt under 40 mV. At fast and slow_cold almost all of out's
+creep at that step is step error. Step-converged, most of out's shift comes in
+the first 10 ms, and the THD at 60 ms moves with the step by up to 22%
+(slow_cold at period/256).
 
-The pairs hold pre within 32 mV, but out still moves by up to 290 mV, far
-beyond the 20 mV that the plan allows, and the steady THD at 40 mV is 1.2 to
-6.3%. At slow_cold the steady THD at 25 mV is 1.86%, above the 1% limit of
-the row thd, while the tran bench's short record there reads 0.32% (clocked
-run of the same commit), so the row is met in CI only because its record is
-not yet steady. A 100 ms record at tt and 40 mV that saved every floating gate shows
-the cause: pre, the gates of OTA2 and the vcm-side gates hold, but the charge
-on OTA2's out-side gate drifts by about 12 mV over 100 ms, and OTA2's
-integrating loop moves out by about eight times that to hold its gates
-together. Each pair's shared well sits on its middle node, whose
-capacitance to the substrate lets that node rectify the swing, because the
-junction conducts far more readily than the diode-connected channel. The
-pair is then no longer odd-symmetric in time, and the gate element behind it
-carries a net current. A stack of two pairs on each gate, which would divide
-the swing, failed its operating point at tt (KLU, gmin 1e-15).
+The tran bench read THD over periods 4 to 7 of a 7-period record at
+period/256. Against the converged THD at 60 ms that window reads:
 
-The tran bench's short window reads THD 46% to more than ten times apart
-from the steady state at every corner, so the tran bench does not read the steady state yet.
-That bench change, the ten mismatch samples and a gate element that does not
-pump are open and listed in signoff/pending.
+==========  ======  ==============  ============  ==========  ==============  ==========
+corner      tone    window 4 to 7   converged     difference  tran bench of   difference
+                    at /256 (%)     at 60 ms (%)              275726c (%)
+==========  ======  ==============  ============  ==========  ==============  ==========
+tt          25 mV   0.111           0.174         -36%        0.173           -0.8%
+slow        25 mV   0.798           0.431         +85%        0.437           +1.4%
+fast        25 mV   0.166           0.185         -10.3%      0.189           +2.4%
+slow_cold   25 mV   0.138           0.126         +9.5%       0.120           -4.7%
+tt          40 mV   0.508           0.768         -34%        0.734           -4.5%
+==========  ======  ==============  ============  ==========  ==============  ==========
 
-The cause given above for the drift of OTA2's gate does not hold. A bump
-OTA with nothing but capacitance on its gates drifts in the same way, by an
-amount that falls with the time step (settle switch on every floating gate),
-so most of out's movement under a long tone is ngspice's charge error at the
-bench's step and not the pair. The long-tone figures above carry that error.
+The old window misses by more than 10% at tt, slow and fast and under 40 mV at
+tt, and reads 9.5% high at slow_cold. Two effects make it. out has not settled
+after seven periods, and at slow it takes about 50 ms. The level that still
+creeps through the window also leaks into every harmonic, which at tt moves
+the plain four-period THD by about 20% either way with the phase of the
+window, even at 60 ms.
+
+The tran bench of commit 275726c therefore runs each tone for 40 periods at a
+largest step of period/1024, reads the last four, and first takes out the
+slope between the means of the window's first and last period
+(benches/tran_post.py). Over 40 periods a step of period/256 would move THD by
+5 to 18% through the drift of out at tt, fast and slow_cold, while period/1024
+stays within about 5% of zero step. The bench now runs on the analog path with
+the controller at rest (benches/rest.spice), as the small-signal benches do.
+In normal mode the controller reaches the analog path only through its static
+outputs, and the clocked and stopped runs under "Transient benches and the
+controller's clock" read THD within 1.3% of each other. The record still
+carries test_en, which rest.spice holds low, so that check can no longer fail.
+``signoff sim signoff/channel.toml tran --corner tt,slow`` and ``--corner
+fast,slow_cold`` on the deck of 275726c gave the last column and took 4.4 to
+5.1 minutes a corner on one core, against about 7 for the clocked bench. It
+read a gain of 20.15, 20.27, 20.15 and 19.99 dB and thd40_pct 0.73, 63, 0.45
+and 1.87% at tt, slow, fast and slow_cold.
+
+The first try kept the clocked fixture and ran 52 periods at period/1024 with
+the clock started six periods before the end. At tt it had not finished its
+first tone after 20 minutes and was stopped. The controller's cells make each
+step far dearer than the analog path alone, which runs 60 ms at that step in
+3.7 minutes.
+
+The 40 mV tone at slow does not settle in the tran bench's record. For its
+first 20 periods out swings from rail to rail, 0.1 to 1.5 V, and whether it
+then leaves that state depends on the step. The study deck left it after about
+22 periods at period/256 and /4096 (THD 1.44% and 0.93% after 40 and 48
+periods at /4096), but not within 60 ms at /1024, and the tran bench at /1024
+read thd40_pct 63% at slow. That figure feeds only the stretch row thd_40mv,
+which slow_cold misses in any case, and it is no measure of the steady
+distortion.
+
+Over 300 ms the step-free figures keep moving. pre's shift at slow grows from
+11.4 mV at 60 ms to 21.8 mV at 300 ms with a time constant of about 80 ms, and
+at tt it still grows by 3 mV every 50 ms at 300 ms. The THD of out moves with
+it. At slow, where out's step error is small, the 25 mV THD with the drift
+taken out reads 0.43% at 60 ms, 0.20% at 150 ms and 0.27% at 300 ms. The
+converged figure at 60 ms and the tran bench's 40 periods are therefore a
+state in which out has settled and pre has not, and no record that CI can
+afford reaches the end of pre's drift.
+
+``make long-tone RECORD_CORES=2`` on commit 7b780ca gave the record below.
+(ex) marks a 1% amplitude extrapolated from the two nearest tones:
+
+==========  ======  ==========  ==========  ===================  ============
+corner      tone    pre shift   out shift   THD steady / short   1% at
+==========  ======  ==========  ==========  ===================  ============
+tt          25 mV   23.1 mV     159.5 mV    0.321 / 0.111%       32.2 mV (ex)
+tt          40 mV   29.2 mV     282.1 mV    0.799 / 0.508%
+tt          60 mV   31.2 mV     278.5 mV    0.524 / 3.72%
+slow        25 mV   21.8 mV     143.5 mV    0.266 / 0.798%       45.9 mV
+slow        40 mV   27.3 mV     64.4 mV     0.101 / 13.5%
+slow        60 mV   8.1 mV      365.8 mV    85.5 / 140%
+fast        25 mV   12.6 mV     137.6 mV    0.333 / 0.166%       39.6 mV (ex)
+fast        40 mV   16.9 mV     333.5 mV    0.987 / 0.322%
+fast        60 mV   20.2 mV     385.6 mV    0.591 / 1.3%
+slow_cold   25 mV   0.2 mV      117.4 mV    0.704 / 0.138%       27.9 mV
+slow_cold   40 mV   0.2 mV      186.9 mV    3.19 / 2.42%
+slow_cold   60 mV   0.1 mV      241.9 mV    10.2 / 10.5%
+==========  ======  ==========  ==========  ===================  ============
+
+pre's shifts in this table carry no step error that the study can see. out's
+shifts and the steady THD at tt, fast and slow_cold do. At the rates of the
+study, period/256 adds about 65 to 100 mV to out's 300 ms shift under 25 mV at
+those corners and about 130 mV under 40 mV at tt, and at slow only about 3 mV.
+The steady THD follows out's level. The 25 mV tone at slow_cold and at tt was
+run again for 300 ms at period/1024 (``signoff sim`` of the scratch deck on
+commit 275726c), with these results:
+
+==========  ==========  ==========  ==========  ============
+corner      step        pre shift   out shift   THD steady
+==========  ==========  ==========  ==========  ============
+slow_cold   /256        0.22 mV     117.4 mV    0.704%
+slow_cold   /1024       0.21 mV     59.7 mV     0.089%
+tt          /256        23.1 mV     159.5 mV    0.321%
+tt          /1024       23.1 mV     109.4 mV    0.244%
+==========  ==========  ==========  ==========  ============
+
+The slow_cold row of the record is mostly step error. At tt, linear in the
+step, the figures point to about 93 mV and 0.22% at zero step, against 0.174%
+at 60 ms, so the THD at tt still rises as pre drifts. The 1% amplitudes at tt
+and fast are extrapolated from 40 and 60 mV, where the steady THD falls with
+amplitude, and mean nothing. At slow the 60 mV tone and the first periods of
+the 40 mV tone are in the rail-to-rail state described above.
+
+Step error remains in out's shift and the steady THD of the 300 ms record at
+tt, fast and slow_cold, in the 1% amplitudes drawn from them, and at a quarter
+of that size in the period/1024 runs. pre's shift at every corner, out's shift
+and THD at slow, and the tran bench of 275726c (within about 5% of zero step
+over its 40 periods) are free of it as far as the study can see. The tran
+bench reads the channel 40 periods into the tone and not at the end of pre's
+drift. At 300 ms the 25 mV THD is about 0.22% at tt and 0.27% at slow, against
+0.173% and 0.437% in the bench.
+
+The second half of ``make long-tone RECORD_CORES=2`` on commit 7b780ca ran ten
+mismatch samples with the fixed seed at tt and slow. All ten tt samples
+finished, and 2 of the slow samples (1, 2) by the time of this record; samples
+3, 4, 5, 6, 7, 8, 9, 10 at slow were stopped unfinished. Ranges over the
+samples, with the number of samples whose 1% amplitude lies between two tones:
+
+==========  ======  ========  ==============  ================  ==============  ==================
+corner      tone    samples   pre shift (mV)  out shift (mV)    THD steady (%)  1% at (mV)
+==========  ======  ========  ==============  ================  ==============  ==================
+tt          25 mV   10        18.6 to 32.5    157.4 to 161.3    0.186 to 0.418  34.2 to 38.6 (4)
+tt          40 mV             20.0 to 40.7    268.5 to 302.6    0.329 to 1.54
+tt          60 mV             20.9 to 44.5    267.8 to 288.7    0.427 to 0.629
+slow        25 mV   2         24.4 to 28.9    144.5 to 145.1    0.262 to 0.336  44.2 to 46.3 (2)
+slow        40 mV             26.8 to 33.7    57.0 to 72.1      0.11 to 0.217
+slow        60 mV             5.4 to 14.3     481.1 to 630.1    48.9 to 99.2
+==========  ======  ========  ==============  ================  ==============  ==================
+
+pre's shift spreads most. Under 25 mV it runs from 18.6 to 32.5 mV at tt
+against 23.1 mV nominal, and the worst sample moves it by 44.5 mV under 60 mV.
+out's shift and the steady THD at tt carry the step error of the record, so
+their spread says little about the circuit. In the six tt samples where no
+tone reaches 1%, the post's extrapolation gives 0.25 to 165 mV, which means
+nothing, because the steady THD does not rise with amplitude there. At slow
+every sample's 60 mV tone is in the rail-to-rail state.
+
+Earlier records of this bench, with the first pseudo-resistor (commit 55aa49b)
+and with the circuit of commit 901ca40, put out's shift at 104 to 290 mV and
+were read as the pairs pumping the gates. A bump OTA with nothing but
+capacitance on its gates drifts in the same way, so most of that was step
+error. A stack of two pairs on each gate, tried to divide the swing, failed
+its operating point at tt (KLU, gmin 1e-15).
 
 Biquad layout
 -------------
