@@ -1128,8 +1128,8 @@ drift. At 300 ms the 25 mV THD is about 0.22% at tt and 0.27% at slow, against
 
 The second half of ``make long-tone RECORD_CORES=2`` on commit 7b780ca ran ten
 mismatch samples with the fixed seed at tt and slow. All ten tt samples
-finished, and 2 of the slow samples (1, 2) by the time of this record; samples
-3, 4, 5, 6, 7, 8, 9, 10 at slow were stopped unfinished. Ranges over the
+finished, and 8 of the slow samples (1, 2, 3, 4, 5, 6, 7, 8) by the time of
+this record; samples 9, 10 at slow were stopped unfinished. Ranges over the
 samples, with the number of samples whose 1% amplitude lies between two tones:
 
 ==========  ======  ========  ==============  ================  ==============  ==================
@@ -1138,9 +1138,9 @@ corner      tone    samples   pre shift (mV)  out shift (mV)    THD steady (%)  
 tt          25 mV   10        18.6 to 32.5    157.4 to 161.3    0.186 to 0.418  34.2 to 38.6 (4)
 tt          40 mV             20.0 to 40.7    268.5 to 302.6    0.329 to 1.54
 tt          60 mV             20.9 to 44.5    267.8 to 288.7    0.427 to 0.629
-slow        25 mV   2         24.4 to 28.9    144.5 to 145.1    0.262 to 0.336  44.2 to 46.3 (2)
-slow        40 mV             26.8 to 33.7    57.0 to 72.1      0.11 to 0.217
-slow        60 mV             5.4 to 14.3     481.1 to 630.1    48.9 to 99.2
+slow        25 mV   8         12.0 to 28.9    139.0 to 149.7    0.147 to 0.336  28.5 to 46.3 (8)
+slow        40 mV             15.2 to 36.0    57.0 to 567.5     0.0833 to 96.3
+slow        60 mV             -4.8 to 16.5    203.4 to 630.1    48.9 to 274
 ==========  ======  ========  ==============  ================  ==============  ==================
 
 pre's shift spreads most. Under 25 mV it runs from 18.6 to 32.5 mV at tt
