@@ -1129,7 +1129,7 @@ drift. At 300 ms the 25 mV THD is about 0.22% at tt and 0.27% at slow, against
 The second half of ``make long-tone RECORD_CORES=2`` on commit 7b780ca ran ten
 mismatch samples with the fixed seed at tt and slow. All ten tt samples
 finished, and 8 of the slow samples (1, 2, 3, 4, 5, 6, 7, 8) by the time of
-this record; samples 9, 10 at slow were stopped unfinished. Ranges over the
+this record; samples 9 and 10 at slow were stopped unfinished. Ranges over the
 samples, with the number of samples whose 1% amplitude lies between two tones:
 
 ==========  ======  ========  ==============  ================  ==============  ==================
@@ -1149,7 +1149,9 @@ out's shift and the steady THD at tt carry the step error of the record, so
 their spread says little about the circuit. In the six tt samples where no
 tone reaches 1%, the post's extrapolation gives 0.25 to 165 mV, which means
 nothing, because the steady THD does not rise with amplitude there. At slow
-every sample's 60 mV tone is in the rail-to-rail state.
+every sample's 60 mV tone ends the record in the rail-to-rail state, and so
+does the 40 mV tone of samples 6, 7 and 8, which puts their 1% amplitude at
+28.5 to 29.2 mV against 41.3 to 46.3 mV in the others.
 
 Earlier records of this bench, with the first pseudo-resistor (commit 55aa49b)
 and with the circuit of commit 901ca40, put out's shift at 104 to 290 mV and
