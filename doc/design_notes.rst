@@ -797,8 +797,9 @@ tt and slow_cold (doc/plot_settle.py on the runs' settle.txt).
 
 .. image:: settle_tt.png
 
-.. image:: settle_slow_cold.png The next
-steps are a low-threshold or complementary switch for slow_cold, and for
+.. image:: settle_slow_cold.png
+
+The next steps are a low-threshold or complementary switch for slow_cold, and for
 fast a switch that also returns each gate pair's middle well to its input in
 reset.
 
@@ -823,7 +824,7 @@ no.   change                                                       slow_cold sam
       the net its element returns it to, sparse solver             converges reads 19.90 to 19.95 dB
 4     as 3, with a first guess near 0.38 vdd on every node that    6 of 30
       pseudo-resistors hold and on the stack middles
-5     as 4, with first guesses for the bias (reference diode,     3 of 30 (samples 4, 23 and 30)
+5     as 4, with first guesses for the bias (reference diode,      3 of 30 (samples 4, 23 and 30)
       vcm replica string, mid-supply divider)
 ====  ===========================================================  ==============================
 
@@ -952,6 +953,13 @@ driver off), so the controller powers up into normal mode at every corner.
 Long-tone record
 ----------------
 
+Every run in this section was made on commits 59e0cb7 to 275726c, in which
+the floating gates' settle switches had their wells on their inputs (attempt
+13). That junction rectifies the swing at 70 C (the tran bench at slow read
+1.78% THD at 25 mV against 0.26% with the wells on vdd) and under 40 mV at
+every corner, so the slow figures and every 40 and 60 mV figure below carry
+it. The record has not been run again with the switches as kept.
+
 ``make long-tone`` runs benches/long_tone.sp on the analog path with the
 controller at rest: 300 ms of 25, 40 and 60 mV peak at the pin at f0, from the
 operating point, with a largest step of period/256. benches/long_tone_post.py
@@ -1032,22 +1040,17 @@ creeps through the window also leaks into every harmonic, which at tt moves
 the plain four-period THD by about 20% either way with the phase of the
 window, even at 60 ms.
 
-The tran bench of commit 275726c therefore runs each tone for 40 periods at a
-largest step of period/1024, reads the last four, and first takes out the
-slope between the means of the window's first and last period
-(benches/tran_post.py). Over 40 periods a step of period/256 would move THD by
-5 to 18% through the drift of out at tt, fast and slow_cold, while period/1024
-stays within about 5% of zero step. The bench now runs on the analog path with
-the controller at rest (benches/rest.spice), as the small-signal benches do.
-In normal mode the controller reaches the analog path only through its static
-outputs, and the clocked and stopped runs under "Transient benches and the
-controller's clock" read THD within 1.3% of each other. The record still
-carries test_en, which rest.spice holds low, so that check can no longer fail.
-``signoff sim signoff/channel.toml tran --corner tt,slow`` and ``--corner
-fast,slow_cold`` on the deck of 275726c gave the last column and took 4.4 to
-5.1 minutes a corner on one core, against about 7 for the clocked bench. It
-read a gain of 20.15, 20.27, 20.15 and 19.99 dB and thd40_pct 0.73, 63, 0.45
-and 1.87% at tt, slow, fast and slow_cold.
+A tran bench that reads the steady state was tried on the study branch
+(commit 275726c): each tone runs 40 periods at a largest step of
+period/1024, the last four are read after the slope between the means of the
+window's first and last period is taken out, and the analog path runs with
+the controller at rest. It gave the last column, in 4.4 to 5.1 minutes a
+corner on one core, with thd40_pct 0.73, 63, 0.45 and 1.87% at tt, slow,
+fast and slow_cold. It is not taken into the channel. It was run on the
+settle switches of attempt 13, and it drops the running clock that the plan
+asks of the tran bench, so the channel's tran bench still reads periods 4 to
+7 at period/256 with the clock running, and steady_state stays in
+signoff/pending.
 
 The first try kept the clocked fixture and ran 52 periods at period/1024 with
 the clock started six periods before the end. At tt it had not finished its
