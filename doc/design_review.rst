@@ -140,9 +140,11 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - The same wells forward-biased under a tone and moved the DC of pre and out by
        up to 190 mV under 40 mV.
      - The element of L1, whose pairs are odd-symmetric.
-     - Long-tone record (make long-tone). At tt out still moves 148 mV under 25 mV
-       and 240 mV under 40 mV in 300 ms, against 20 mV; pre moves 24 to 30 mV.
-       Listed in signoff/pending.
+     - Long-tone record (make long-tone) and its step study (design notes).
+       pre moves 23 to 31 mV at tt in 300 ms whatever the step; out's shift
+       is mostly ngspice's step error at period/256 (59 mV at tt at zero step
+       in 60 ms). Run on the settle switches of attempt 13, not again on the
+       switches as kept; listed in signoff/pending.
    * - L3
      - high
      - Noise of 78.7 uV at slow against 30 uV, mostly flicker noise of weak-inversion
@@ -168,9 +170,10 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        moves.
      - The long-tone record is compared with the short record, and the bench changes
        where they differ by more than 10%.
-     - Long-tone record. At tt the two differ by more than 10% (0.25% against 0.17%
-       at 25 mV), and the tran bench has not been changed yet; listed in
-       signoff/pending.
+     - Long-tone step study. The tran bench's window misses the step-converged
+       THD at 60 ms by -36% at tt and +85% at slow; a 40-period bench at
+       period/1024 reads within 5% but was tried only on the switches of
+       attempt 13 and is not taken in; listed in signoff/pending.
    * - L6
      - medium
      - The microphone model carried placeholder figures.
@@ -242,4 +245,6 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - medium
      - Element mismatch breaks a pair's symmetry and shifts DC under a tone.
      - Ten fixed-seed mismatch samples at tt and slow in the long-tone record.
-     - Not run yet; listed in signoff/pending.
+     - make long-tone, mismatch samples: pre's shift at 25 mV is 18.6 to
+       32.5 mV over 10 samples at tt and 12.0 to 28.9 mV over 8 at slow, on
+       the switches of attempt 13; listed in signoff/pending.

@@ -27,9 +27,11 @@ read the channel's gain on every die.
 Every floating node takes its DC from a pseudo-resistor built of MOS-bipolar
 elements (a pfet_01v8 with its gate on its drain and its own well on its
 source) in back-to-back pairs. While rst_n is low, settle switches short the
-input stack, the feedback stack and the vcm low-pass. Every bench lowers gmin
-to 1e-15 S, which still sets the DC level of the floating gates at 27 C and
-below (listed in signoff/pending).
+input stack, the feedback stack, the vcm low-pass and every floating gate to
+its input. Below 70 C an element conducts less than ngspice's gmin, so every
+bench that takes an operating point holds each such node at its stack's
+level through 1 ohm and 1e15 H (benches/holds.spice), and gives no figure
+when the operating point leaves vcm outside the supply.
 
 ## Results
 
@@ -180,5 +182,6 @@ synthesised netlist as the kit's cell transistors. The tran bench runs its
 stopped, because a clocked record costs seconds of cell transistors a clock
 (doc/design_notes.rst, transient benches and the controller's clock). The
 settle bench runs the analog path from a supply ramp with the controller at
-rest, and the powerup bench runs the whole channel with its controller for
-4 ms from a supply ramp.
+rest and reads the gain in probes of 10 ms of 25 mV at f0 before and after a
+100 mV burst, and the powerup bench runs the whole channel with its
+controller for 4 ms from a supply ramp.
