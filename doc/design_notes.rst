@@ -761,8 +761,13 @@ below the gate. Under 25 mV at 70 C that junction already rectifies the
 swing of pre and out and pumps the gates, and the 100 mV burst pumps them by
 hundreds of millivolts at any temperature. With the well on vdd (attempt 14,
 kept) both of the switch's junctions stay reverse biased. Their leakage
-flows into the gates, which the pairs return within a few millivolts at
-70 C (hpf bench), while below 70 C ngspice's gmin across those junctions
+flows into the gates. At 70 C, with every hold out (hpf bench), the six gates
+of the extracted biquad sit 66 to 69 mV above their inputs at every corner,
+all by the same amount, so the pairs see no difference and f0 and gain do not
+move, while the schematic read -4.3 mV at slow. The extracted switches' drain
+areas, larger than the schematic's estimate, are the likely cause, which has
+not been traced further. The gate poles there fall to 0.10 to 0.15 Hz, inside
+the plan's 0.5 Hz. Below 70 C ngspice's gmin across those junctions
 (1e-15 S with about 1 V across it) outweighs the elements and would set the
 gates 100 to 190 mV above their inputs in a bench without holds. The
 biquad's own bench therefore holds its gates as the channel's benches do.

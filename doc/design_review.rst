@@ -208,8 +208,9 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        estimated well; the in switch's well on vcm; vcmf feeds gates only and
        the mux taps vcm.
      - hpf bench, which takes every hold out at 70 C and prints every floating
-       gate's DC level against its input (-4.4 mV at tt and slow on the
-       extracted biquad). Below 70 C the benches hold every node that only
+       gate's DC level against its input: 66 to 69 mV above, the same
+       on all six gates, on the extracted biquad with the settle switches'
+       wells on vdd (CI run of 9225f2c). Below 70 C the benches hold every node that only
        a stack holds at its stack's level, so gmin no longer sets them
        (design notes, operating point at 0 C).
    * - V1

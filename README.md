@@ -36,7 +36,7 @@ when the operating point leaves vcm outside the supply.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit 02f41bb on 2026-12-24 (corners
+`.ci/run` ran it on a clean clone of commit 9225f2c on 2026-12-24 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
 row has them). The biquad is simulated from its extracted layout and every
 other block from its schematic (signoff's table labels the rows schematic,
@@ -45,22 +45,22 @@ the worst figure to the nearer limit.
 
 | row | limit | worst figure | where | margin | source |
 |---|---|---|---|---|---|
-| f0 | 0.70 to 1.35 kHz | 0.806 kHz (0.806 to 0.904) | slow | 0.106 kHz | extracted biquad |
-| f0_mismatch | 0.70 to 1.35 kHz | not measured: no operating point in slow_cold sample 23; 0.794 to 0.918 kHz in the other 119 runs | slow_cold | none | extracted biquad |
-| gain | 18.5 to 21.5 dB | 20.12 dB (20.02 to 20.12) | fast | 1.38 dB | extracted biquad |
-| gain_mismatch | 18.5 to 21.5 dB | not measured in the same sample; 20.00 to 20.13 dB in the other 119 runs | slow_cold | none | extracted biquad |
-| thd | at most 1% | 0.36%, from a record whose DC still drifts | fast | 0.64% | extracted biquad |
-| thd_40mv (stretch) | at most 1% | 4.41%, missed | slow_cold | missed | extracted biquad, clock stopped |
-| function_typical | 18.5 to 21.5 dB | 20.10 dB | tt | 1.40 dB | extracted biquad, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.83 dB (19.83 to 20.11) | slow_cold | 1.33 dB | extracted biquad, logic as cell transistors |
-| noise | at most 30 uV | 19.0 uV | slow, 70 C | 11.0 uV | extracted biquad, .noise |
-| supply_current | at most 6 uA | 2.58 uA | tt | 3.42 uA | extracted biquad, logic as cell transistors |
-| testmode_gain | -0.5 to 0.5 dB | -0.010 dB (-0.010 to 0.001) | slow | 0.49 dB | extracted biquad, logic as cell transistors |
-| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 20.12 dB (20.01 to 20.12) | fast | 1.38 dB | extracted biquad, logic as cell transistors |
+| f0 | 0.70 to 1.35 kHz | 0.809 kHz (0.809 to 0.908) | slow | 0.109 kHz | extracted biquad |
+| f0_mismatch | 0.70 to 1.35 kHz | 0.801 kHz (0.801 to 0.921 over 120 runs) | slow, sample 15 | 0.101 kHz | extracted biquad |
+| gain | 18.5 to 21.5 dB | 20.15 dB (20.04 to 20.15) | fast | 1.35 dB | extracted biquad |
+| gain_mismatch | 18.5 to 21.5 dB | 20.17 dB (20.02 to 20.17 over 120 runs) | fast, sample 1 | 1.33 dB | extracted biquad |
+| thd | at most 1% | 0.51% (0.26 to 0.51), from a record that is not yet steady | slow_cold | 0.49% | extracted biquad |
+| thd_40mv (stretch) | at most 1% | 5.77%, missed | slow_cold | missed | extracted biquad, clock stopped |
+| function_typical | 18.5 to 21.5 dB | 20.12 dB | tt | 1.38 dB | extracted biquad, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.86 dB (19.86 to 20.14) | slow_cold | 1.36 dB | extracted biquad, logic as cell transistors |
+| noise | at most 30 uV | 18.9 uV | slow, 70 C | 11.1 uV | extracted biquad, .noise |
+| supply_current | at most 6 uA | 2.59 uA | tt | 3.41 uA | extracted biquad, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | -0.007 dB (-0.007 to 0.001) | slow | 0.49 dB | extracted biquad, logic as cell transistors |
+| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 20.15 dB (20.04 to 20.15) | fast | 1.35 dB | extracted biquad, logic as cell transistors |
 | hpf_corner | at most 100 Hz | 31.3 Hz | fast, 70 C | 68.7 Hz | extracted biquad |
 | preamp_stability | at least 45 deg | 80.4 deg | fast | 35.4 deg | extracted biquad |
-| settle_s (project row) | at most 1 s | no figure: not settled 2 s after power-up | every corner | missed | extracted biquad |
-| recover_s (project row) | at most 0.5 s | no figure: not settled before the burst | every corner | missed | extracted biquad |
+| settle_s (project row) | at most 1 s | 0.06 s at tt and slow; no figure at fast (out 70 mV high) and slow_cold (out 0.34 V low) | fast, slow_cold | missed | extracted biquad |
+| recover_s (project row) | at most 0.5 s | 0.06 s at tt and slow; no figure at fast and slow_cold | fast, slow_cold | missed | extracted biquad |
 | model_f0 | -5 to 5% | not built | | | model |
 | dynamic_range (stretch) | at least 60 dB | not built | | | model |
 | logic_bench | 0 failures | not built | | | Icarus |
@@ -77,23 +77,24 @@ Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 
 | figure | value | bench |
 |---|---|---|
-| f0 | 0.867 kHz (0.99 kHz is the target; the extracted biquad reads 11% below its schematic) | ac |
-| gain at f0, out over the input pin | 20.11 dB | ac |
+| f0 | 0.870 kHz (0.99 kHz is the target; the extracted biquad reads 11% below its schematic) | ac |
+| gain at f0, out over the input pin | 20.13 dB | ac |
 | Q | 1.40 | ac |
-| biquad peak gain | 0.11 dB | ac |
+| biquad peak gain | 0.14 dB | ac |
 | THD at 25 mV peak, at f0 | 0.28% | tran |
-| THD at 40 mV peak, at f0, clock stopped | 0.18% | tran |
-| supply current, reference excluded | 2.58 uA | idle |
-| test-mode gain error | 0.0008 dB (20.11 dB read through test mode) | testmode |
-| highest pseudo-resistor pole at 70 C | 7.59 Hz (the Cf stack's high-pass corner), floating gates 0.16 to 0.27 Hz | hpf |
-| floating gates against their inputs at 70 C | -11.6 mV (held on their inputs below 70 C in the benches that take an operating point) | hpf |
-| preamplifier phase margin | 80.9 deg, unity gain at 141 kHz | loop |
+| THD at 40 mV peak, at f0, clock stopped | 0.19% | tran |
+| supply current, reference excluded | 2.59 uA | idle |
+| test-mode gain error | 0.0008 dB (20.13 dB read through test mode) | testmode |
+| settle_s and recover_s | 0.06 s each, the first probe | settle |
+| highest pseudo-resistor pole at 70 C | 7.59 Hz (the Cf stack's high-pass corner), floating gates 0.10 to 0.15 Hz | hpf |
+| floating gates against their inputs at 70 C | +67.8 mV, the same on all six gates (held on their inputs below 70 C in the benches that take an operating point) | hpf |
+| preamplifier phase margin | 81.0 deg, unity gain at 140 kHz | loop |
 
 The biquad is drawn (layout/biquad.tcl, [doc/layout_biquad.png](doc/layout_biquad.png)):
-380.0 by 206.3 um, 78,394 um2. signoff/biquad.toml signs it off on its own
-with zero DRC errors in both decks, an LVS match, and f0 of out over pre on
-the extracted netlist of 0.805 to 0.902 kHz (0.866 kHz at tt), about 90 fF of
-wiring on each floating gate lowering it.
+79,344 um2. signoff/biquad.toml signs it off on its own with zero DRC errors
+in both decks, an LVS match, and f0 of out over pre on the extracted netlist
+of 0.808 to 0.908 kHz in the same run, about 90 fF of wiring on each floating
+gate lowering it.
 
 Noise is specified at slow and 70 C only. The rows that are not met, and
 every part not built yet, are listed with their reasons in
@@ -155,11 +156,11 @@ make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fa
 ```
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-34 minutes on 8 cores (2058 s for `.ci/run` on a clean clone of commit
-02f41bb with an empty HOME), over the 30 minutes that CI aims at, since the
-extracted biquad and the sparse solver doubled the transient benches. The
-longest benches are testmode (26 to 27 minutes a corner), tran (16 to 18) and
-settle (4).
+24 minutes on 8 cores (1446 s for `.ci/run` on a clean clone of commit
+9225f2c with an empty HOME). The longest benches are testmode (18 to 20
+minutes a corner), tran (9 to 11) and settle (5 to 6). signoff starts the
+testmode runs after tran, noise and idle, so the last testmode corner sets
+the critical path.
 
 | folder | content |
 |---|---|
