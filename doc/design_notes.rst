@@ -713,10 +713,17 @@ steps (period/20, /100, /400), put out at 1.162, 1.051 and 0.882 V, while
 pre read 0.842, 0.847 and 0.849 V in all three. pre's drift under the tone is
 therefore the circuit's (the trapped tone and the Cf stack), while most of
 out's drift, read through the divide-by-eight attenuators, is the step of the
-run. The settle, tran and long-tone benches take a step of period/20 to
-period/32; a step fine enough to bound this error over seconds of tone costs
-more than CI holds, so their DC levels under a tone and the THD read from
-them are listed in signoff/pending until a bench bounds the error.
+run. The first settle bench took a step of period/20 to period/32 through
+seconds of tone, which is why the settle bench now applies the tone only in
+short probes at a step near 2.5 us (power-up and overload settling). The tran
+bench reads seven periods at period/256, and the long-tone record 300 ms at
+period/256; the step study under "Long-tone record" gives the error of each.
+
+In the CI run of 9225f2c the tran bench at slow_cold, the corner with the
+highest THD (0.51%), shows out settling 24 mV below its operating level of
+0.554 V within two periods of the 25 mV tone (period means 0.496, 0.527, then
+0.529 V to within 0.1 mV over periods 3 to 7), swinging 0.283 to 0.777 V,
+so the THD window is steady in its DC level over those seven periods.
 
 The operating point also became harder to find. At slow_cold, where an
 element conducts about 1e-20 S against gmin's 1e-15 S on every junction, the
