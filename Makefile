@@ -59,12 +59,14 @@ typical: netlists layout
 # records outside CI; slow and cold is the corner slow_cold of every CI run
 CROSSINGS := fast_hot_low,slow_passives_low,fast_passives_high,slow_cold
 RECORD_CORES ?= 3
+# mismatch samples at a step of period/256, a quarter of the cost, whose
+# charge error on the floating gates the nominal runs at period/1024 bound
 long-tone: netlists layout
 	@mkdir -p build/records
 	signoff sim benches/extra.toml long_tone --corner tt,slow,fast,slow_cold --samples 0 -j $(RECORD_CORES) \
 	  --out build/records/long_tone > build/records/long_tone.log 2>&1; \
 	  status=$$?; cat build/records/long_tone.log; exit $$status
-	signoff sim benches/extra.toml long_tone --corner tt,slow --samples 10 -j $(RECORD_CORES) \
+	signoff sim benches/extra.toml long_tone --corner tt,slow --samples 10 -j $(RECORD_CORES) --at divisor=256 \
 	  --out build/records/long_tone_mismatch > build/records/long_tone_mismatch.log 2>&1; \
 	  status=$$?; cat build/records/long_tone_mismatch.log; exit $$status
 

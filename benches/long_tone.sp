@@ -2,6 +2,11 @@
 .include $ROOT/benches/rest.spice
 VSIG sound 0 dc 0 ac 1 sin(0 0 1k)
 
+* largest step as a fraction of the period; ngspice loses charge on the
+* floating gates in proportion to the step, and period/1024 keeps that
+* within about 5% of the zero-step figures (make long-tone sets it)
+.param divisor = 1024
+.csparam divisor = {divisor}
 
 .control
 set wr_singlescale
@@ -14,7 +19,7 @@ meas ac fpeak when slope=0
 let divider = mag(v(in) / v(sound))
 meas ac kin find divider at=fpeak
 let fsig = fpeak
-let tstep = 1 / (256 * fpeak)
+let tstep = 1 / (divisor * fpeak)
 let tstop = 0.3
 let amp25 = 0.025 / kin
 let amp40 = 0.040 / kin
@@ -27,24 +32,27 @@ set amp25 = $&amp25
 set amp40 = $&amp40
 set amp60 = $&amp60
 
-save in out xdut.pre
+* every node that only a pseudo-resistor holds, after in, out and pre
+set nodes = ( in out xdut.pre xdut.x xdut.vcmf xdut.xf.xo1_g1 xdut.xf.xo1_g2 xdut.xf.xo2_g1 xdut.xf.xo2_g2 xdut.xf.xo3_g1 xdut.xf.xo3_g2 xdut.vcm xdut.lp )
+
+save $nodes
 alter @vsig[sin] = [ 0 $amp25 $fsig ]
 tran $tstep $tstop 0 $tstep
-linearize in out xdut.pre
-wrdata long25.txt v(in) v(out) v(xdut.pre)
+linearize $nodes
+wrdata long25.txt $nodes
 
 reset
-save in out xdut.pre
+save $nodes
 alter @vsig[sin] = [ 0 $amp40 $fsig ]
 tran $tstep $tstop 0 $tstep
-linearize in out xdut.pre
-wrdata long40.txt v(in) v(out) v(xdut.pre)
+linearize $nodes
+wrdata long40.txt $nodes
 
 reset
-save in out xdut.pre
+save $nodes
 alter @vsig[sin] = [ 0 $amp60 $fsig ]
 tran $tstep $tstop 0 $tstep
-linearize in out xdut.pre
-wrdata long60.txt v(in) v(out) v(xdut.pre)
+linearize $nodes
+wrdata long60.txt $nodes
 .endc
 .end

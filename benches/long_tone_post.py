@@ -9,9 +9,12 @@ import harmonics
 
 AMPLITUDES_MV = (25, 40, 60)
 
-# the tran bench reads the last four of seven cycles
+# the tran bench reads the last four of seven cycles; a bench of forty
+# cycles is the cheaper candidate for the steady state
 SHORT_CYCLES = 7
+MIDDLE_CYCLES = 40
 THD_CYCLES = 4
+LATE_FRACTION = 0.2
 
 
 def frequency(log_path):
@@ -35,12 +38,23 @@ def cycle_mean(times, values, start, period):
 
 
 def dc_shift(times, values, fsig):
-    # mean of the last whole cycle against the first
+    # mean of the last whole cycle against the operating level, the record's
+    # first point
     period = 1 / fsig
     last = times[-1] - period
     if last < times[0] + period:
         raise ValueError(f"record of {times[-1] - times[0]:g} s holds fewer than two cycles")
-    return cycle_mean(times, values, last, period) - cycle_mean(times, values, times[0], period)
+    return cycle_mean(times, values, last, period) - values[0]
+
+
+def late_drift(times, values, fsig):
+    # how far the level still moves over the last fifth of the record
+    period = 1 / fsig
+    last = times[-1] - period
+    earlier = last - LATE_FRACTION * (times[-1] - times[0])
+    if earlier < times[0]:
+        raise ValueError(f"record of {times[-1] - times[0]:g} s is too short for its late drift")
+    return cycle_mean(times, values, last, period) - cycle_mean(times, values, earlier, period)
 
 
 def head(times, values, stop):
@@ -82,13 +96,17 @@ def main():
         _, pre = harmonics.read_wrdata(path, 4)
         steady = harmonics.measure(times, out, fsig, THD_CYCLES)
         short = harmonics.measure(*head(times, out, SHORT_CYCLES / fsig), fsig, THD_CYCLES)
+        middle = harmonics.measure(*head(times, out, MIDDLE_CYCLES / fsig), fsig, THD_CYCLES)
         level = harmonics.measure(times, pin, fsig, THD_CYCLES)
         thds.append(steady["thd_pct"])
         print(f"pin{amplitude}_peak_mv = {1000 * level['fundamental']:.4f}")
         print(f"pre{amplitude}_shift_mv = {1000 * dc_shift(times, pre, fsig):.4f}")
         print(f"out{amplitude}_shift_mv = {1000 * dc_shift(times, out, fsig):.4f}")
+        print(f"pre{amplitude}_late_mv = {1000 * late_drift(times, pre, fsig):.4f}")
+        print(f"out{amplitude}_late_mv = {1000 * late_drift(times, out, fsig):.4f}")
         print(f"thd{amplitude}_steady_pct = {steady['thd_pct']:.4f}")
         print(f"thd{amplitude}_short_pct = {short['thd_pct']:.4f}")
+        print(f"thd{amplitude}_40_pct = {middle['thd_pct']:.4f}")
     amplitude, extrapolated = one_percent_amplitude(AMPLITUDES_MV, thds)
     print(f"thd1pct_mv = {amplitude:.2f}")
     print(f"thd1pct_extrapolated = {int(extrapolated)}")

@@ -22,20 +22,20 @@ FSIG = 1000.0
 CYCLES = 40
 
 
-def drifting(times, rise):
-    # a level that moves by rise over the record, then holds for its last ten cycles
-    settle = times[-1] - 10 / FSIG
+def drifting(times, rise, hold=10):
+    # a level that moves by rise over the record, then holds for its last cycles
+    settle = times[-1] - hold / FSIG
     return [rise * min(t, settle) / settle for t in times]
 
 
-def record(path, peak_mv, third, out_rise=0.0, pre_rise=0.0, drift_third=0.0):
+def record(path, peak_mv, third, out_rise=0.0, pre_rise=0.0, drift_third=0.0, hold=10):
     times = make_cases.uniform_times(1 / (256 * FSIG), CYCLES / FSIG)
     pin = make_cases.tone(times, FSIG, peak_mv / 1000)
     out = make_cases.tone(times, FSIG, 10 * peak_mv / 1000, {3: third}, offset=0.77)
     early = 7 / FSIG
     out = [o + s + (drift_third * 10 * peak_mv / 1000 * math.sin(6 * math.pi * FSIG * t + 0.9) if t <= early else 0.0)
-           for t, o, s in zip(times, out, drifting(times, out_rise))]
-    pre = [0.77 + 10 * p + s for p, s in zip(pin, drifting(times, pre_rise))]
+           for t, o, s in zip(times, out, drifting(times, out_rise, hold))]
+    pre = [0.77 + 10 * p + s for p, s in zip(pin, drifting(times, pre_rise, hold))]
     with open(path, "w", encoding="utf-8") as handle:
         for row in zip(times, pin, out, pre):
             handle.write(" " + "  ".join(f"{field:.10e}" for field in row) + " \n")
@@ -64,15 +64,29 @@ def test_known_record(tmp_path):
     assert math.isclose(found["pin25_peak_mv"], 25.0, rel_tol=1e-3)
     assert math.isclose(found["thd25_steady_pct"], 0.2, abs_tol=0.01)
     assert math.isclose(found["thd60_steady_pct"], 2.0, abs_tol=0.02)
-    # the level rose by 30 mV, less the part inside the first cycle
-    assert math.isclose(found["out25_shift_mv"], 30.0, abs_tol=1.5)
-    assert math.isclose(found["pre40_shift_mv"], -12.0, abs_tol=0.6)
+    # against the first point, which carries the third harmonic's phase
+    first = 1000 * 0.002 * 0.25 * math.sin(0.9)
+    assert math.isclose(found["out25_shift_mv"], 30.0 - first, abs_tol=0.05)
+    assert math.isclose(found["pre40_shift_mv"], -12.0, abs_tol=0.05)
+    # both levels hold over the last ten of forty cycles
+    assert abs(found["out25_late_mv"]) < 0.05
+    assert abs(found["pre60_late_mv"]) < 0.05
+    assert math.isclose(found["thd40_40_pct"], 0.5, abs_tol=0.01)
     assert found["thd1pct_extrapolated"] == 0
+
+
+def test_late_drift_of_a_level_still_moving(tmp_path):
+    # a ramp of 1 mV a cycle to the very end: over the last fifth of the
+    # record, eight cycles, it moves 8 mV
+    found = figures(run(folder(tmp_path, out_rise=0.040, pre_rise=-0.040, hold=0)).stdout)
+    assert math.isclose(found["out25_late_mv"], 8.0, abs_tol=0.1)
+    assert math.isclose(found["pre25_late_mv"], -8.0, abs_tol=0.1)
 
 
 def test_short_window_sees_early_distortion(tmp_path):
     found = figures(run(folder(tmp_path, drift_third=0.01)).stdout)
     assert math.isclose(found["thd25_steady_pct"], 0.2, abs_tol=0.01)
+    assert math.isclose(found["thd25_40_pct"], 0.2, abs_tol=0.01)
     assert found["thd25_short_pct"] > 0.9
 
 
