@@ -9,23 +9,27 @@ VCAR carrier 0 dc 0 sin(0 1 1k)
 
 * probes of 10 ms from 50 ms to 1.3 s after the supply ramp starts, the burst
 * from 1.5 s to 1.52 s, and probes from 50 ms to 1 s after it
+.param p1 = 0.05 p2 = 0.10 p3 = 0.20 p4 = 0.30 p5 = 0.50 p6 = 0.70 p7 = 1.00 p8 = 1.30
+.param burst = 1.50
+.param p10 = 1.57 p11 = 1.62 p12 = 1.72 p13 = 1.82 p14 = 2.02 p15 = 2.22 p16 = 2.52
+.param edge = 50u probe = 10m
 VENV envelope 0 dc 0 pwl(0 0
-+ 0.05 0 0.05005 1 0.06 1 0.06005 0
-+ 0.10 0 0.10005 1 0.11 1 0.11005 0
-+ 0.20 0 0.20005 1 0.21 1 0.21005 0
-+ 0.30 0 0.30005 1 0.31 1 0.31005 0
-+ 0.50 0 0.50005 1 0.51 1 0.51005 0
-+ 0.70 0 0.70005 1 0.71 1 0.71005 0
-+ 1.00 0 1.00005 1 1.01 1 1.01005 0
-+ 1.30 0 1.30005 1 1.31 1 1.31005 0
-+ 1.50 0 1.50005 4 1.52 4 1.52005 0
-+ 1.57 0 1.57005 1 1.58 1 1.58005 0
-+ 1.62 0 1.62005 1 1.63 1 1.63005 0
-+ 1.72 0 1.72005 1 1.73 1 1.73005 0
-+ 1.82 0 1.82005 1 1.83 1 1.83005 0
-+ 2.02 0 2.02005 1 2.03 1 2.03005 0
-+ 2.22 0 2.22005 1 2.23 1 2.23005 0
-+ 2.52 0 2.52005 1 2.53 1 2.53005 0)
++ {p1} 0 {p1 + edge} 1 {p1 + probe} 1 {p1 + probe + edge} 0
++ {p2} 0 {p2 + edge} 1 {p2 + probe} 1 {p2 + probe + edge} 0
++ {p3} 0 {p3 + edge} 1 {p3 + probe} 1 {p3 + probe + edge} 0
++ {p4} 0 {p4 + edge} 1 {p4 + probe} 1 {p4 + probe + edge} 0
++ {p5} 0 {p5 + edge} 1 {p5 + probe} 1 {p5 + probe + edge} 0
++ {p6} 0 {p6 + edge} 1 {p6 + probe} 1 {p6 + probe + edge} 0
++ {p7} 0 {p7 + edge} 1 {p7 + probe} 1 {p7 + probe + edge} 0
++ {p8} 0 {p8 + edge} 1 {p8 + probe} 1 {p8 + probe + edge} 0
++ {burst} 0 {burst + edge} 4 {burst + 2 * probe} 4 {burst + 2 * probe + edge} 0
++ {p10} 0 {p10 + edge} 1 {p10 + probe} 1 {p10 + probe + edge} 0
++ {p11} 0 {p11 + edge} 1 {p11 + probe} 1 {p11 + probe + edge} 0
++ {p12} 0 {p12 + edge} 1 {p12 + probe} 1 {p12 + probe + edge} 0
++ {p13} 0 {p13 + edge} 1 {p13 + probe} 1 {p13 + probe + edge} 0
++ {p14} 0 {p14 + edge} 1 {p14 + probe} 1 {p14 + probe + edge} 0
++ {p15} 0 {p15 + edge} 1 {p15 + probe} 1 {p15 + probe + edge} 0
++ {p16} 0 {p16 + edge} 1 {p16 + probe} 1 {p16 + probe + edge} 0)
 
 * simulation aid, no part of the channel: a breakpoint every 10 us while the
 * tone is on, and every 5 us in the burst. The floating gates carry only
@@ -35,22 +39,22 @@ VENV envelope 0 dc 0 pwl(0 0
 * quiet and the step may grow to 1 ms.
 .param tick = 40u
 .param ticks = 250
-VT1 t1 0 pulse(0 1 0.05 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT2 t2 0 pulse(0 1 0.10 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT3 t3 0 pulse(0 1 0.20 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT4 t4 0 pulse(0 1 0.30 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT5 t5 0 pulse(0 1 0.50 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT6 t6 0 pulse(0 1 0.70 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT7 t7 0 pulse(0 1 1.00 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT8 t8 0 pulse(0 1 1.30 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT9 t9 0 pulse(0 1 1.50 {tick / 8} {tick / 8} {tick / 8} {tick / 2} {4 * ticks})
-VT10 t10 0 pulse(0 1 1.57 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT11 t11 0 pulse(0 1 1.62 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT12 t12 0 pulse(0 1 1.72 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT13 t13 0 pulse(0 1 1.82 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT14 t14 0 pulse(0 1 2.02 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT15 t15 0 pulse(0 1 2.22 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT16 t16 0 pulse(0 1 2.52 {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT1 t1 0 pulse(0 1 {p1} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT2 t2 0 pulse(0 1 {p2} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT3 t3 0 pulse(0 1 {p3} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT4 t4 0 pulse(0 1 {p4} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT5 t5 0 pulse(0 1 {p5} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT6 t6 0 pulse(0 1 {p6} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT7 t7 0 pulse(0 1 {p7} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT8 t8 0 pulse(0 1 {p8} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT9 t9 0 pulse(0 1 {burst} {tick / 8} {tick / 8} {tick / 8} {tick / 2} {4 * ticks})
+VT10 t10 0 pulse(0 1 {p10} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT11 t11 0 pulse(0 1 {p11} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT12 t12 0 pulse(0 1 {p12} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT13 t13 0 pulse(0 1 {p13} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT14 t14 0 pulse(0 1 {p14} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT15 t15 0 pulse(0 1 {p15} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT16 t16 0 pulse(0 1 {p16} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 
 .control
 set wr_singlescale

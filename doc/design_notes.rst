@@ -803,13 +803,32 @@ fast        0.932 V   1.007 V, 20.14 dB               none        none        -1
 slow_cold   0.554 V   0.140 V, -3.8 to 1.7 dB         none        none        (reset fails)
 ==========  ========  ==============================  ==========  ==========  ============
 
-The settled gain from .ac is 20.12 to 20.14 dB. The plots show the mean of
-out, pre, x and two floating gates over every quiet period of those runs at
-tt and slow_cold (doc/plot_settle.py on the runs' settle.txt).
+The settled gain from .ac is 20.12 to 20.14 dB.
+
+The plots show every node that only a pseudo-resistor holds, from the supply
+ramp through the burst to the end of the record, as the mean over each quiet
+period: out, pre, in, x, vcmf and vcm above, and each floating gate against
+the net that its element pair returns it to below (doc/plot_settle.py on the
+settle.txt of ``signoff sim signoff/channel.toml settle --corner
+tt,slow_cold`` on commit 036f972, extracted biquad). That run read the same
+settle_s and recover_s at tt (0.06 s each) and again no figure at slow_cold,
+where out sits at 0.22 V before the burst and the probes read 9.8 to 13.8 dB.
 
 .. image:: settle_tt.png
 
 .. image:: settle_slow_cold.png
+
+At tt the waveforms show three things that the printed figures do not.
+Out steps 18 mV down at the release of rst_n and stays there, while the two
+gates on out keep the level they had in reset, so both read 20 mV above out
+for the rest of the power-up. OTA3's gate on lp gains about 5 mV in each
+10 ms probe and none between them, 55 mV after the eight probes, so a tone
+pumps charge onto that gate, and a steady tone keeps moving lp's DC level.
+After the burst OTA1's gate on pre sits 33 mV above pre and out 20 mV above
+its operating level, within the 50 mV of the rows. At slow_cold out falls to
+0.19 V at the release while OTA2's gate on out stays near 0.55 V, 360 mV
+above it, and both hold there, which is the drive fault of the switch
+described above.
 
 The next steps are a low-threshold or complementary switch for slow_cold, and for
 fast a switch that also returns each gate pair's middle well to its input in
@@ -922,22 +941,36 @@ Crossings
 
 ``make crossings`` runs the ac, hpf, loop and noise benches of the channel
 (extracted biquad, every other block from its schematic) at the crossing
-corners of benches/extra.toml and at slow_cold, on commit 82a3399. Every row
-holds:
+corners of benches/extra.toml and at slow_cold. The run below is of commit
+440e295, with the settle switches as kept (wells on vdd on every floating
+gate), and took 46 s on three cores. Every row holds:
 
 ===================  ===========================  =======  ========  ==========  =========  =======
 corner               process, supply, temp, R C   f0       gain      noise       hpf 70 C   PM
 ===================  ===========================  =======  ========  ==========  =========  =======
-fast_hot_low         ff, 1.62 V, 70 C, low        0.883    20.20 dB  22.6 uV     31.3 Hz    79.7
-slow_passives_low    ss, 1.62 V, 70 C, low        0.883    20.17 dB  22.1 uV     2.40 Hz    79.7
-fast_passives_high   ff, 1.98 V, 0 C, high        0.824    20.07 dB  18.1 uV     23.0 Hz    81.9
-slow_cold            ss, 1.62 V, 0 C, high        0.814    20.02 dB  18.0 uV     1.77 Hz    81.8
+fast_hot_low         ff, 1.62 V, 70 C, low        0.887    20.22 dB  22.5 uV     31.3 Hz    79.8
+slow_passives_low    ss, 1.62 V, 70 C, low        0.887    20.20 dB  21.9 uV     2.40 Hz    79.7
+fast_passives_high   ff, 1.98 V, 0 C, high        0.827    20.09 dB  18.0 uV     23.0 Hz    81.9
+slow_cold            ss, 1.62 V, 0 C, high        0.816    20.04 dB  18.0 uV     1.77 Hz    81.8
 ===================  ===========================  =======  ========  ==========  =========  =======
 
 f0 is in kHz and PM in degrees. Noise runs at each corner's own temperature
-here, so the 22.6 uV at fast_hot_low is not the row's corner (slow, 70 C),
-but it stays below the 30 uV limit. The floating gates sit 11.4 to 11.7 mV
-below their inputs at 70 C at every crossing.
+here, so the 22.5 uV at fast_hot_low is not the row's corner (slow, 70 C),
+but it stays below the 30 uV limit. The tails keep 0.21 to 0.32 V, the least
+at slow_cold (0.215 V on the preamp's tail). Every floating-gate pole lies
+at 0.085 to 0.20 Hz at 70 C.
+
+The floating gates sit 66.2 to 69.2 mV above their inputs at 70 C at every
+crossing, the same on all six gates. The settle switches cause it. Each is
+a pfet_01v8 with its well on vdd, so its drain junction on the gate is
+reverse biased by about 1 V when the switch is off and leaks into the gate
+at 70 C. The hpf bench at slow on the schematic reads +69.1 mV, and +0.2 to
++0.3 mV with the six switches' drain area and perimeter set to zero in a
+scratch copy of the biquad's netlist, so the extraction adds nothing. The
+offset is common to both gates of each pair and moves no figure of the
+channel, but it takes the same amount from every biquad tail's headroom at
+70 C. An nfet_01v8 beside each pfet, whose off junction leaks the other way,
+cancels it (the complementary switch of the power-up work).
 
 Controller power-up
 -------------------

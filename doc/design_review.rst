@@ -210,7 +210,10 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - hpf bench, which takes every hold out at 70 C and prints every floating
        gate's DC level against its input: 66 to 69 mV above, the same
        on all six gates, on the extracted biquad with the settle switches'
-       wells on vdd (CI run of 9225f2c). Below 70 C the benches hold every node that only
+       wells on vdd (CI run of 9225f2c, and the crossings of 440e295). The
+       schematic reads the same, and 0.2 mV with the switches' drain
+       junctions taken out, so the offset is the off switches' junction
+       leakage at 70 C (design notes, crossings). Below 70 C the benches hold every node that only
        a stack holds at its stack's level, so gmin no longer sets them
        (design notes, operating point at 0 C).
    * - V1

@@ -8,24 +8,30 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 # columns written by benches/settle.sp, after time
-COLUMNS = {"in": 1, "out": 2, "envelope": 3, "pre": 4, "x": 5, "OTA2 gate on out": 6, "OTA1 gate on pre": 8}
-SHOWN = ["out", "pre", "x", "OTA2 gate on out", "OTA1 gate on pre"]
+COLUMNS = {"in": 1, "out": 2, "envelope": 3, "pre": 4, "x": 5, "o2_g1": 6, "o2_g2": 7, "o1_g1": 8,
+           "o1_g2": 9, "o3_g1": 10, "o3_g2": 11, "lp": 12, "vcm": 13, "vcmf": 14}
+LEVELS = ["out", "pre", "in", "x", "vcmf", "vcm"]
+# each floating gate against the net that its pseudo-resistor returns it to
+GATES = [("o1_g1", "pre"), ("o1_g2", "out"), ("o2_g1", "out"), ("o2_g2", "vcm"), ("o3_g1", "vcm"), ("o3_g2", "lp")]
 CYCLE_POINTS = 32
 
 
 def read(path):
     rows = []
     with open(path) as handle:
-        for line in handle:
+        for number, line in enumerate(handle, 1):
             fields = line.split()
-            if fields:
-                rows.append([float(field) for field in fields])
+            if not fields:
+                continue
+            if len(fields) != len(COLUMNS) + 1:
+                raise ValueError(f"{path}:{number}: {len(fields)} columns, {len(COLUMNS) + 1} expected")
+            rows.append([float(field) for field in fields])
     if not rows:
         raise ValueError(f"{path}: no data")
     return rows
 
 
-def cycle_means(rows, column):
+def cycle_means(rows, value):
     # one point a quiet period, clear of the probes and their ringing, as
     # benches/settle_post.py reads the level
     times, values = [], []
@@ -35,7 +41,7 @@ def cycle_means(rows, column):
         if any(abs(row[COLUMNS["envelope"]]) > 0.01 for row in before):
             continue
         times.append(block[-1][0])
-        values.append(sum(row[column] for row in block) / CYCLE_POINTS)
+        values.append(sum(value(row) for row in block) / CYCLE_POINTS)
     return times, values
 
 
@@ -47,19 +53,25 @@ def main():
     arguments = parser.parse_args()
 
     rows = read(arguments.record)
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
-    for name in SHOWN:
-        times, values = cycle_means(rows, COLUMNS[name])
-        axis.plot(times, values, label=name, linewidth=1)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.2), dpi=90, sharex=True)
+    for name in LEVELS:
+        column = COLUMNS[name]
+        top.plot(*cycle_means(rows, lambda row: row[column]), label=name, linewidth=1)
+    for gate, net in GATES:
+        first, second = COLUMNS[gate], COLUMNS[net]
+        times, values = cycle_means(rows, lambda row: 1000 * (row[first] - row[second]))
+        bottom.plot(times, values, label=f"{gate} - {net}", linewidth=1)
     burst = [row[0] for row in rows if row[COLUMNS["envelope"]] > 2]
-    if burst:
-        axis.axvspan(burst[0], burst[-1], color="0.85", label="100 mV burst")
-    axis.set_xscale("log")
-    axis.set_xlabel("time from the start of the supply ramp (s)")
-    axis.set_ylabel("mean over each period (V)")
-    axis.set_title(arguments.title, fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower right")
+    for axis in (top, bottom):
+        if burst:
+            axis.axvspan(burst[0], burst[-1], color="0.85")
+        axis.set_xscale("log")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=6, loc="lower right", ncol=2)
+    top.set_ylabel("level, mean over a period (V)", fontsize=8)
+    bottom.set_ylabel("gate against its input (mV)", fontsize=8)
+    bottom.set_xlabel("time from the start of the supply ramp (s); grey: 100 mV burst", fontsize=8)
+    top.set_title(arguments.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.output)
 
