@@ -9,9 +9,8 @@ import harmonics
 
 AMPLITUDES_MV = (25, 40, 60)
 
-# the tran bench reads the last four of seven cycles; a bench of forty
-# cycles is the cheaper candidate for the steady state
-SHORT_CYCLES = 7
+# the tran bench reads the last four of ten cycles
+SHORT_CYCLES = 10
 MIDDLE_CYCLES = 40
 THD_CYCLES = 4
 LATE_FRACTION = 0.2

@@ -32,7 +32,7 @@ def record(path, peak_mv, third, out_rise=0.0, pre_rise=0.0, drift_third=0.0, ho
     times = make_cases.uniform_times(1 / (256 * FSIG), CYCLES / FSIG)
     pin = make_cases.tone(times, FSIG, peak_mv / 1000)
     out = make_cases.tone(times, FSIG, 10 * peak_mv / 1000, {3: third}, offset=0.77)
-    early = 7 / FSIG
+    early = post.SHORT_CYCLES / FSIG
     out = [o + s + (drift_third * 10 * peak_mv / 1000 * math.sin(6 * math.pi * FSIG * t + 0.9) if t <= early else 0.0)
            for t, o, s in zip(times, out, drifting(times, out_rise, hold))]
     pre = [0.77 + 10 * p + s for p, s in zip(pin, drifting(times, pre_rise, hold))]
