@@ -39,8 +39,8 @@ def clock_ran(path, fsig, vdd):
 
 def tone(path, fsig, vdd):
     normal_mode(path, vdd)
-    pin = harmonics.measure(*harmonics.read_wrdata(path, 2), fsig, CYCLES)
-    out = harmonics.measure(*harmonics.read_wrdata(path, 3), fsig, CYCLES)
+    pin = harmonics.measure(*harmonics.read_wrdata(path, 2), fsig, CYCLES, detrend=True)
+    out = harmonics.measure(*harmonics.read_wrdata(path, 3), fsig, CYCLES, detrend=True)
     return pin, out
 
 

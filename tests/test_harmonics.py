@@ -127,6 +127,38 @@ def test_column_choice(tmp_path):
         harmonics.read_wrdata(path, 5)
 
 
+def test_drift_taken_out():
+    # 0.5% third harmonic on a level that rises 5 mV over the four periods
+    times, values = record({3: 0.005}, stop=4e-3)
+    drifting = [value + 5e-3 * time / 4e-3 for time, value in zip(times, values)]
+    plain = harmonics.measure(times, drifting, FREQUENCY, 4)
+    taken_out = harmonics.measure(times, drifting, FREQUENCY, 4, detrend=True)
+    assert taken_out["thd_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert taken_out["h2"] < 1e-6
+    assert abs(plain["thd_pct"] - 0.5) > 0.01
+
+
+def test_drift_either_way():
+    times, values = record({2: 0.004}, stop=4e-3)
+    for sign in (1, -1):
+        drifting = [value + sign * 8e-3 * time / 4e-3 for time, value in zip(times, values)]
+        result = harmonics.measure(times, drifting, FREQUENCY, 4, detrend=True)
+        assert result["thd_pct"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_detrend_leaves_a_steady_record():
+    times, values = record({2: 0.01, 3: 0.003}, offset=0.7)
+    steady = harmonics.measure(times, values, FREQUENCY, 3)
+    taken_out = harmonics.measure(times, values, FREQUENCY, 3, detrend=True)
+    assert taken_out["thd_pct"] == pytest.approx(steady["thd_pct"], rel=1e-6)
+
+
+def test_detrend_needs_two_cycles():
+    times, values = record()
+    with pytest.raises(ValueError, match="2 cycles"):
+        harmonics.measure(times, values, FREQUENCY, 1, detrend=True)
+
+
 # bad records
 
 def test_truncated_record():

@@ -23,11 +23,12 @@ def clock(t, clock_from):
     return VDD if ((t - clock_from) * 32768) % 1 < 0.5 else 0.0
 
 
-def record(path, pin_peak, gain, third, test_en_from=None, columns=5, clock_from=2e-3):
+def record(path, pin_peak, gain, third, test_en_from=None, columns=5, clock_from=2e-3, out_rise=0.0):
     # pin and out tones over ten periods, out with a known third harmonic
     times = make_cases.uniform_times(1 / (1024 * FSIG), 10 / FSIG)
     pin = make_cases.tone(times, FSIG, pin_peak)
     out = make_cases.tone(times, FSIG, gain * pin_peak, {3: third}, offset=0.77)
+    out = [value + out_rise * t * FSIG / 10 for t, value in zip(times, out)]
     with open(path, "w", encoding="utf-8") as handle:
         for t, a, b in zip(times, pin, out):
             test_en = VDD if test_en_from is not None and t >= test_en_from else 0.0
@@ -60,6 +61,12 @@ def test_known_tones(tmp_path):
     assert math.isclose(found["pin40_peak_mv"], 40.0, rel_tol=1e-3)
     assert math.isclose(found["thd_pct"], 1.0, abs_tol=0.02)
     assert math.isclose(found["thd40_pct"], 0.5, abs_tol=0.02)
+
+
+def test_drift_in_window_taken_out(tmp_path):
+    # out still rising by 1 mV a period reads the same THD
+    found = figures(run(folder(tmp_path, out_rise=0.010)).stdout)
+    assert math.isclose(found["thd_pct"], 1.0, abs_tol=0.005)
 
 
 def test_tones_kept_apart(tmp_path):

@@ -10,7 +10,7 @@ SAMPLES_PER_TOP_PERIOD = 16
 SPACING_TOLERANCE = 0.01
 
 
-def measure(times, values, frequency, cycles):
+def measure(times, values, frequency, cycles, detrend=False):
     # arguments
     if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
         raise ValueError(f"frequency must be a positive number, got {frequency!r}")
@@ -66,6 +66,16 @@ def measure(times, values, frequency, cycles):
         weight = (time - times[index]) / (times[index + 1] - times[index])
         weight = min(max(weight, 0.0), 1.0)
         resampled.append(values[index] + weight * (values[index + 1] - values[index]))
+
+    # a level still moving through the window leaks into every harmonic; the
+    # means of the first and last period are free of the tone and give its slope
+    if detrend:
+        if cycles < 2:
+            raise ValueError("a drift needs at least 2 cycles to be taken out")
+        first = sum(resampled[:POINTS_PER_PERIOD]) / POINTS_PER_PERIOD
+        last = sum(resampled[-POINTS_PER_PERIOD:]) / POINTS_PER_PERIOD
+        slope = (last - first) / (POINTS_PER_PERIOD * (cycles - 1))
+        resampled = [value - slope * point for point, value in enumerate(resampled)]
 
     # single-bin dft per harmonic
     amplitudes = []
