@@ -4,9 +4,10 @@ VKEY key_s 0 0
 VSIG sound 0 dc 0 ac 1 sin(0 0 1k)
 
 * largest step as a fraction of the period: ngspice loses charge on the
-* floating gates in proportion to its step, and period/1024 reads the THD
-* within a few percent of the zero-step figure
-.param divisor = 1024
+* floating gates in proportion to its step, which moves out's level, but
+* with that drift taken out by the post the THD at period/256 reads within
+* 2% of period/1024
+.param divisor = 256
 .csparam divisor = {divisor}
 .csparam supply = {vdd}
 .csparam tclk = {tclk}
