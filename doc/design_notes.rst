@@ -405,7 +405,8 @@ The CI run of commit a3e5163, with the datasheet's microphone, shows the same
 drift at slow: the mean of out rises from 0.663 to 0.693 V over cycles 2 to 6
 (6 to 8 mV a cycle) while its swing falls from 521 to 507 mV peak to peak, and
 the bench reads 0.53% there. That figure still comes from a drifting record
-and is not a steady-state THD.
+and is not a steady-state THD. The tran bench now takes the drift out and
+starts its tones after the reset (THD of the tran bench).
 
 Pseudo-resistor element
 -----------------------
@@ -998,215 +999,172 @@ driver off), so the controller powers up into normal mode at every corner.
 Long-tone record
 ----------------
 
-Every run in this section was made on commits 59e0cb7 to 275726c, in which
-the floating gates' settle switches had their wells on their inputs (attempt
-13). That junction rectifies the swing at 70 C (the tran bench at slow read
-1.78% THD at 25 mV against 0.26% with the wells on vdd) and under 40 mV at
-every corner, so the slow figures and every 40 and 60 mV figure below carry
-it. The record has not been run again with the switches as kept.
-
 ``make long-tone`` runs benches/long_tone.sp on the analog path with the
-controller at rest: 300 ms of 25, 40 and 60 mV peak at the pin at f0, from the
-operating point, with a largest step of period/256. benches/long_tone_post.py
-prints the DC shift of pre and out (mean of the last period against the
-first), the THD of out over the last four periods (steady) and over periods 4
-to 7 (short, the window that the tran bench read before commit 275726c), and
-the amplitude at which the steady THD reaches 1%, interpolated in log-log
-between the amplitudes that bracket it. All figures in this section come from
-the extracted biquad with every other block from its schematic.
+controller at rest: 300 ms of 25, 40 and 60 mV peak at the pin at f0, each
+from the operating point, with every node that only a pseudo-resistor holds
+saved. benches/long_tone_post.py prints the DC shift of pre and out (mean of
+the last period against the operating level), how far each still moves over
+the last fifth of the record (late), the THD of out over the last four
+periods (steady), over periods 7 to 10 (short, the window of the tran bench)
+and over periods 37 to 40, each with the level's drift through the window
+taken out, and the amplitude at which the steady THD reaches 1%,
+interpolated in log-log between the tones that bracket it. Every figure in
+this section comes from the extracted biquad with every other block from its
+schematic, on commit 036f972 (the settle switches as kept, wells on vdd),
+and the benches hold every floating node as described under operating point
+at 0 C.
 
-A bump OTA whose floating gates carry only capacitance drifts in ngspice by an
-amount that falls with the time step (settle switch on every floating gate).
-To bound that error in this record, the long-tone deck of commit 59e0cb7 was
-run with one tone of 60 ms at a largest step of period/256, /1024 and /4096,
-saving only in, out and pre. Each run was a scratch copy of the deck with its
-.control block cut to one tone and the fourth argument of tran set to the
-step, run with ``signoff sim`` on a scratch configuration that includes
-signoff/channel.toml. Shifts are the mean of the last period at 60 ms against
-the first, and the rate is the change from 50 to 60 ms. THD at 60 ms is over
-the last four periods with the drift taken out as tran_post.py now does it,
-and THD 4 to 7 is over periods 4 to 7 without that, as the tran bench read it.
-The zero-step rows extrapolate linearly in the step from period/1024 and
-/4096, which the period/256 rows fit within a few percent.
+Step error
+~~~~~~~~~~
 
-==========  ======  ==========  ==========  ============  ==========  ============  ===========  ==========
-corner      tone    step        out shift   out per       pre shift   pre per       THD at       THD 4
-                                (mV)        10 ms (mV)    (mV)        10 ms (mV)    60 ms (%)    to 7 (%)
-==========  ======  ==========  ==========  ============  ==========  ============  ===========  ==========
-tt          25 mV   /256        73.1        5.14          5.29        0.91          0.195        0.111
-tt          25 mV   /1024       62.2        3.50          5.28        0.91          0.179        0.122
-tt          25 mV   /4096       59.6        3.11          5.29        0.91          0.176        0.125
-tt          25 mV   zero        58.7        2.99          5.29        0.91          0.174        0.126
-slow        25 mV   /256        143.9       0.48          11.40       1.44          0.431        0.798
-slow        25 mV   /1024       141.2       0.40          11.37       1.43          0.431        0.781
-slow        25 mV   /4096       140.5       0.38          11.37       1.43          0.431        0.777
-slow        25 mV   zero        140.3       0.38          11.37       1.43          0.431        0.776
-fast        25 mV   /256        56.6        3.46          2.43        0.46          0.207        0.166
-fast        25 mV   /1024       41.6        0.98          2.43        0.46          0.190        0.185
-fast        25 mV   /4096       37.9        0.36          2.42        0.46          0.186        0.191
-fast        25 mV   zero        36.6        0.15          2.42        0.46          0.185        0.192
-slow_cold   25 mV   /256        53.3        2.92          0.03        0.01          0.098        0.138
-slow_cold   25 mV   /1024       40.7        0.81          0.02        0.01          0.118        0.128
-slow_cold   25 mV   /4096       37.5        0.28          0.02        0.01          0.124        0.126
-slow_cold   25 mV   zero        36.4        0.10          0.02        0.01          0.126        0.126
-tt          40 mV   /256        209.8       10.18         6.87        1.17          0.778        0.508
-tt          40 mV   /1024       190.6       6.86          6.86        1.17          0.771        0.493
-tt          40 mV   /4096       186.1       6.14          6.86        1.17          0.769        0.490
-tt          40 mV   zero        184.7       5.91          6.86        1.17          0.768        0.489
-==========  ======  ==========  ==========  ============  ==========  ============  ===========  ==========
+A bump OTA whose floating gates carry only capacitance drifts in ngspice by
+an amount that grows with the time step. The 25 mV tone was run for 100 ms
+at period/256 (a scratch copy of the deck cut to that tone, ``signoff sim``
+with ``--at divisor=256``) beside the record at period/1024. Linear in the
+step, the two give the zero-step figures:
 
-pre reads the same at every step to within 0.03 mV, so its shift under a tone
-is the circuit's, and period/256 is fine for it. long_tone.sp keeps that step.
-out is another matter. At period/256 it climbs faster than at zero step by 2.2
-mV per 10 ms at tt, 0.1 at slow, 3.3 at fast and 2.8 at slow_cold under 25 mV,
-and by 4.3 mV at tt under 40 mV. At fast and slow_cold almost all of out's
-creep at that step is step error. Step-converged, most of out's shift comes in
-the first 10 ms, and the THD at 60 ms moves with the step by up to 22%
-(slow_cold at period/256).
+==========  ============  =============  =============  ==========  ==========  ==========
+corner      time          out, /256      out, /1024     out, zero   THD /1024   THD zero
+==========  ============  =============  =============  ==========  ==========  ==========
+tt          10 periods    +2.2 mV        -0.2 mV        -1.0 mV     0.1350%     0.1348%
+tt          100 ms        +29.0 mV       +5.7 mV        -2.0 mV     0.1335%     0.1257%
+fast        10 periods    +2.6 mV        +0.1 mV        -0.8 mV     0.1837%     0.1834%
+fast        100 ms        +34.1 mV       +7.9 mV        -0.8 mV     0.1891%     0.1789%
+slow_cold   10 periods    +2.7 mV        +0.3 mV        -0.5 mV     0.1276%     0.1283%
+slow_cold   100 ms        +28.5 mV       +6.7 mV        -0.6 mV     0.1142%     0.1205%
+==========  ============  =============  =============  ==========  ==========  ==========
 
-The tran bench read THD over periods 4 to 7 of a 7-period record at
-period/256. Against the converged THD at 60 ms that window reads:
+At 0 C and 27 C out does not move under a tone: its whole drift is step
+error, about 0.2 mV a millisecond at period/256 and a quarter of that at
+period/1024. pre is free of it (10.1 mV after 115 ms at /1024, 8.9 mV after
+100 ms at /256 at tt, on a drift of its own). With the drift taken out of
+the window, the THD at ten periods reads within 1.6% at either step, so the
+tran bench runs at period/256.
 
-==========  ======  ==============  ============  ==========  ==============  ==========
-corner      tone    window 4 to 7   converged     difference  tran bench of   difference
-                    at /256 (%)     at 60 ms (%)              275726c (%)
-==========  ======  ==============  ============  ==========  ==============  ==========
-tt          25 mV   0.111           0.174         -36%        0.173           -0.8%
-slow        25 mV   0.798           0.431         +85%        0.437           +1.4%
-fast        25 mV   0.166           0.185         -10.3%      0.189           +2.4%
-slow_cold   25 mV   0.138           0.126         +9.5%       0.120           -4.7%
-tt          40 mV   0.508           0.768         -34%        0.734           -4.5%
-==========  ======  ==============  ============  ==========  ==============  ==========
+Nominal corners
+~~~~~~~~~~~~~~~
 
-The old window misses by more than 10% at tt, slow and fast and under 40 mV at
-tt, and reads 9.5% high at slow_cold. Two effects make it. out has not settled
-after seven periods, and at slow it takes about 50 ms. The level that still
-creeps through the window also leaks into every harmonic, which at tt moves
-the plain four-period THD by about 20% either way with the phase of the
-window, even at 60 ms.
+``signoff sim benches/extra.toml long_tone --corner tt,slow,fast,slow_cold``
+at period/1024 (the first half of ``make long-tone``), with the post run again
+on its records after the short window moved to periods 7 to 10:
 
-A tran bench that reads the steady state was tried on the study branch
-(commit 275726c): each tone runs 40 periods at a largest step of
-period/1024, the last four are read after the slope between the means of the
-window's first and last period is taken out, and the analog path runs with
-the controller at rest. It gave the last column, in 4.4 to 5.1 minutes a
-corner on one core, with thd40_pct 0.73, 63, 0.45 and 1.87% at tt, slow,
-fast and slow_cold. It is not taken into the channel. It was run on the
-settle switches of attempt 13, and it drops the running clock that the plan
-asks of the tran bench, so the channel's tran bench still reads periods 4 to
-7 at period/256 with the clock running, and steady_state stays in
-signoff/pending.
+==========  ======  ==========  ==========  ==========  ====================  ============
+corner      tone    pre shift   pre late    out shift   THD 7-10 / 300 ms     1% at
+==========  ======  ==========  ==========  ==========  ====================  ============
+tt          25 mV   23.3 mV     3.8 mV      20.0 mV     0.135 / 0.133%        51.6 mV
+tt          40 mV   29.5 mV     4.7 mV      51.6 mV     0.259 / 0.295%
+tt          60 mV   34.2 mV     5.0 mV      64.2 mV     1.28 / 2.08%
+slow        25 mV   22.0 mV     0.6 mV      -58.5 mV    0.076 / 0.216%        35.4 mV
+slow        40 mV   29.8 mV     0.6 mV      -15.0 mV    1.44 / 1.70%
+slow        60 mV   27.3 mV     0.2 mV      -12.9 mV    8.68 / 8.29%
+fast        25 mV   12.6 mV     2.4 mV      25.3 mV     0.184 / 0.201%        59.3 mV
+fast        40 mV   17.1 mV     3.2 mV      59.3 mV     0.352 / 0.421%
+fast        60 mV   20.6 mV     3.8 mV      109.1 mV    0.639 / 1.03%
+slow_cold   25 mV   0.3 mV      0.0 mV      21.1 mV     0.128 / 0.094%        34.9 mV
+slow_cold   40 mV   4.0 mV      0.0 mV      27.7 mV     2.50 / 2.60%
+slow_cold   60 mV   27.9 mV     0.0 mV      20.7 mV     11.0 / 9.49%
+==========  ======  ==========  ==========  ==========  ====================  ============
 
-The first try kept the clocked fixture and ran 52 periods at period/1024 with
-the clock started six periods before the end. At tt it had not finished its
-first tone after 20 minutes and was stopped. The controller's cells make each
-step far dearer than the analog path alone, which runs 60 ms at that step in
-3.7 minutes.
+out's shift at tt, fast and slow_cold is the step error of the table above
+(0.07 mV a millisecond at period/1024), and so is the rise of the 300 ms THD
+there, most of all under 60 mV, where the THD follows out's level. At tt
+the 25 mV THD at ten periods lies within 1.2% of its 300 ms figure. pre
+moves by the Cf stack's own rectification: 22 to 34 mV at tt and slow, less
+at fast, and not at 0 C and slow_cold, where a shift of 4 and 28 mV under 40
+and 60 mV comes in the first period and then holds. At tt pre still moves
+4 to 5 mV over the last 60 ms, and its shift under 40 mV misses the plan's
+20 mV budget at tt and slow.
 
-The 40 mV tone at slow does not settle in the tran bench's record. For its
-first 20 periods out swings from rail to rail, 0.1 to 1.5 V, and whether it
-then leaves that state depends on the step. The study deck left it after about
-22 periods at period/256 and /4096 (THD 1.44% and 0.93% after 40 and 48
-periods at /4096), but not within 60 ms at /1024, and the tran bench at /1024
-read thd40_pct 63% at slow. That figure feeds only the stretch row thd_40mv,
-which slow_cold misses in any case, and it is no measure of the steady
-distortion.
+At slow (70 C) the elements conduct, and the tone charges the two floating
+gates on out: after 300 ms under 25 mV they sit 64 and 58 mV above out,
+while out's level has fallen 58.5 mV and still moves 2.3 mV over the last
+60 ms (time constant about 80 ms). The 25 mV THD rises with it from 0.076%
+after ten periods to 0.216% at 300 ms (detrended). That is the steady state
+that the tran bench does not reach (signoff/pending, steady_state). The same
+run without the holds, in which the off switches' leakage puts every gate
+about 69 mV above its input from the start, reads 0.133% after seven
+periods falling to 0.079% at 100 ms, with out 13 mV low (period/256, scratch
+copy with every hold raised to 1e21 ohm), so the state that the tone
+settles to depends on that leakage as well.
 
-Over 300 ms the step-free figures keep moving. pre's shift at slow grows from
-11.4 mV at 60 ms to 21.8 mV at 300 ms with a time constant of about 80 ms, and
-at tt it still grows by 3 mV every 50 ms at 300 ms. The THD of out moves with
-it. At slow, where out's step error is small, the 25 mV THD with the drift
-taken out reads 0.43% at 60 ms, 0.20% at 150 ms and 0.27% at 300 ms. The
-converged figure at 60 ms and the tran bench's 40 periods are therefore a
-state in which out has settled and pre has not, and no record that CI can
-afford reaches the end of pre's drift.
+The 1% amplitude lies between 40 and 60 mV at tt and fast and between 25
+and 40 mV at slow and slow_cold, where the 40 mV tone already reads 1.43 to
+2.59%.
 
-``make long-tone RECORD_CORES=2`` on commit 7b780ca gave the record below.
-(ex) marks a 1% amplitude extrapolated from the two nearest tones:
+Mismatch samples
+~~~~~~~~~~~~~~~~
 
-==========  ======  ==========  ==========  ===================  ============
-corner      tone    pre shift   out shift   THD steady / short   1% at
-==========  ======  ==========  ==========  ===================  ============
-tt          25 mV   23.1 mV     159.5 mV    0.321 / 0.111%       32.2 mV (ex)
-tt          40 mV   29.2 mV     282.1 mV    0.799 / 0.508%
-tt          60 mV   31.2 mV     278.5 mV    0.524 / 3.72%
-slow        25 mV   21.8 mV     143.5 mV    0.266 / 0.798%       45.9 mV
-slow        40 mV   27.3 mV     64.4 mV     0.101 / 13.5%
-slow        60 mV   8.1 mV      365.8 mV    85.5 / 140%
-fast        25 mV   12.6 mV     137.6 mV    0.333 / 0.166%       39.6 mV (ex)
-fast        40 mV   16.9 mV     333.5 mV    0.987 / 0.322%
-fast        60 mV   20.2 mV     385.6 mV    0.591 / 1.3%
-slow_cold   25 mV   0.2 mV      117.4 mV    0.704 / 0.138%       27.9 mV
-slow_cold   40 mV   0.2 mV      186.9 mV    3.19 / 2.42%
-slow_cold   60 mV   0.1 mV      241.9 mV    10.2 / 10.5%
-==========  ======  ==========  ==========  ===================  ============
+The second half of ``make long-tone`` runs ten fixed-seed mismatch samples
+at tt and slow at period/256, a quarter of the cost. All twenty samples
+finished (commit 036f972, posts run again as above). Ranges over the
+samples:
 
-pre's shifts in this table carry no step error that the study can see. out's
-shifts and the steady THD at tt, fast and slow_cold do. At the rates of the
-study, period/256 adds about 65 to 100 mV to out's 300 ms shift under 25 mV at
-those corners and about 130 mV under 40 mV at tt, and at slow only about 3 mV.
-The steady THD follows out's level. The 25 mV tone at slow_cold and at tt was
-run again for 300 ms at period/1024 (``signoff sim`` of the scratch deck on
-commit 275726c), with these results:
+==========  ======  ==============  ================  ==============  ==============
+corner      tone    pre shift (mV)  out shift (mV)    THD 7-10 (%)    THD 300 ms (%)
+==========  ======  ==============  ================  ==============  ==============
+tt          25 mV   18.7 to 32.7    88.1 to 91.1      0.076 to 0.179  0.080 to 0.266
+tt          40 mV   20.3 to 41.1    170 to 182        0.142 to 0.322  2.17 to 2.55
+tt          60 mV   24.2 to 47.8    173 to 205        0.896 to 1.24   5.18 to 5.71
+slow        25 mV   12.3 to 29.7    -46.1 to -30.5    0.060 to 0.183  0.111 to 0.246
+slow        40 mV   17.8 to 38.3    -10.0 to 17.7     1.19 to 1.56    1.09 to 1.68
+slow        60 mV   14.0 to 38.4    -19.9 to 11.0     8.07 to 9.13    7.50 to 8.73
+==========  ======  ==============  ================  ==============  ==============
 
-==========  ==========  ==========  ==========  ============
-corner      step        pre shift   out shift   THD steady
-==========  ==========  ==========  ==========  ============
-slow_cold   /256        0.22 mV     117.4 mV    0.704%
-slow_cold   /1024       0.21 mV     59.7 mV     0.089%
-tt          /256        23.1 mV     159.5 mV    0.321%
-tt          /1024       23.1 mV     109.4 mV    0.244%
-==========  ==========  ==========  ==========  ============
+The 1% amplitude lies between the tones in every sample: 33.1 to 35.8 mV at
+tt and 35.7 to 39.1 mV at slow. At period/256 out's shift and the 300 ms THD
+at tt are step error (about 60 mV over the record, against 20 mV at
+period/1024 nominally), so only pre's shift and the short-window THD say
+something of the circuit there, and the tt 1% amplitudes carry that error
+too. pre's shift is the figure that mismatch spreads: 18.7 to 32.7 mV under
+25 mV at tt against 23.3 mV nominal, and up to 47.8 mV under 60 mV, against
+the plan's budget of 20 mV under 40 mV.
 
-The slow_cold row of the record is mostly step error. At tt, linear in the
-step, the figures point to about 93 mV and 0.22% at zero step, against 0.174%
-at 60 ms, so the THD at tt still rises as pre drifts. The 1% amplitudes at tt
-and fast are extrapolated from 40 and 60 mV, where the steady THD falls with
-amplitude, and mean nothing. At slow the 60 mV tone and the first periods of
-the 40 mV tone are in the rail-to-rail state described above.
+An earlier record (commits 59e0cb7 to 7b780ca) ran on the settle switches
+of attempt 13, whose wells sat on their inputs and rectified the swing at
+70 C, and read each DC shift against the first period, which holds most of
+the band-pass's start. Its figures are superseded by the ones above.
 
-Step error remains in out's shift and the steady THD of the 300 ms record at
-tt, fast and slow_cold, in the 1% amplitudes drawn from them, and at a quarter
-of that size in the period/1024 runs. pre's shift at every corner, out's shift
-and THD at slow, and the tran bench of 275726c (within about 5% of zero step
-over its 40 periods) are free of it as far as the study can see. The tran
-bench reads the channel 40 periods into the tone and not at the end of pre's
-drift. At 300 ms the 25 mV THD is about 0.22% at tt and 0.27% at slow, against
-0.173% and 0.437% in the bench.
+THD of the tran bench
+---------------------
 
-The second half of ``make long-tone RECORD_CORES=2`` on commit 7b780ca ran ten
-mismatch samples with the fixed seed at tt and slow. All ten tt samples
-finished, and 8 of the slow samples (1, 2, 3, 4, 5, 6, 7, 8) by the time of
-this record; samples 9 and 10 at slow were stopped unfinished. Ranges over the
-samples, with the number of samples whose 1% amplitude lies between two tones:
+Read as waveforms, the tran bench's records showed two faults in the figure
+that it printed. The fixture holds rst_n low for the first three clocks of
+every transient, and the tones started at t = 0, so the settle switches
+closed and opened under the first 92 us of each tone and stored its
+instantaneous value on the floating gates. At tt the 25 mV record then read
+0.283% THD, and 0.144% with rst_n held high through a scratch copy of the
+bench. Each window also read a level that still moved, which leaks into
+every harmonic. The bench now starts each tone 0.2 ms after the release,
+runs ten periods at period/256 and reads the last four, and the post takes
+the drift out of the window (the slope between the means of its first and
+last period). The clock runs only from half a clock before that window,
+because the clocked cells cost most of the run, and the post fails the run
+when fewer clock edges than the window holds are found in it. All runs
+below are ``signoff sim signoff/channel.toml tran --corner tt`` on the
+extracted biquad, with 8 to 11 other runs on the machine, THD at 25 and
+40 mV in percent:
 
-==========  ======  ========  ==============  ================  ==============  ==================
-corner      tone    samples   pre shift (mV)  out shift (mV)    THD steady (%)  1% at (mV)
-==========  ======  ========  ==============  ================  ==============  ==================
-tt          25 mV   10        18.6 to 32.5    157.4 to 161.3    0.186 to 0.418  34.2 to 38.6 (4)
-tt          40 mV             20.0 to 40.7    268.5 to 302.6    0.329 to 1.54
-tt          60 mV             20.9 to 44.5    267.8 to 288.7    0.427 to 0.629
-slow        25 mV   8         12.0 to 28.9    139.0 to 149.7    0.147 to 0.336  28.5 to 46.3 (8)
-slow        40 mV             15.2 to 36.0    57.0 to 567.5     0.0833 to 96.3
-slow        60 mV             -4.8 to 16.5    203.4 to 630.1    48.9 to 274
-==========  ======  ========  ==============  ================  ==============  ==================
+==================================================  ==========  ==========  ===========
+bench                                               25 mV       40 mV       run
+==================================================  ==========  ==========  ===========
+as before (7 periods, /256, tone under the reset)   0.283       0.192       782 s
+the same with rst_n high from t = 0                 0.144       0.228       709 s
+tone after the release, 10 periods, /256            0.131       0.260       1064 s
+the same at /1024                                   0.131       0.256       1550 s
+clock only through the window, /512                 0.132       0.257       664 s
+clock only through the window, /1024                0.132       0.256       834 s
+analog path alone, long-tone record at /1024        0.135       0.259
+==================================================  ==========  ==========  ===========
 
-pre's shift spreads most. Under 25 mV it runs from 18.6 to 32.5 mV at tt
-against 23.1 mV nominal, and the worst sample moves it by 44.5 mV under 60 mV.
-out's shift and the steady THD at tt carry the step error of the record, so
-their spread says little about the circuit. In the six tt samples where no
-tone reaches 1%, the post's extrapolation gives 0.25 to 165 mV, which means
-nothing, because the steady THD does not rise with amplitude there. At slow
-every sample's 60 mV tone ends the record in the rail-to-rail state, and so
-does the 40 mV tone of samples 6, 7 and 8, which puts their 1% amplitude at
-28.5 to 29.2 mV against 41.3 to 46.3 mV in the others.
-
-Earlier records of this bench, with the first pseudo-resistor (commit 55aa49b)
-and with the circuit of commit 901ca40, put out's shift at 104 to 290 mV and
-were read as the pairs pumping the gates. A bump OTA with nothing but
-capacitance on its gates drifts in the same way, so most of that was step
-error. A stack of two pairs on each gate, tried to divide the swing, failed
-its operating point at tt (KLU, gmin 1e-15).
+The last four rows are detrended, the first two are not. The gain read from
+the 25 mV record moved from 20.120 to 20.129 dB. Against the long-tone
+record the ten-period window reads the steady THD at 0 C and 27 C (within
+1.2% of the 300 ms figure at tt, and within 7% of the zero-step figure at
+100 ms at tt, fast and slow_cold), but not at slow, where the floating gates
+on out charge over about 200 ms and the THD rises to 0.216% (long-tone
+record). Reading that state would take about 300 ms of the clocked fixture,
+over half an hour a corner, so steady_state stays in signoff/pending for
+slow.
 
 Biquad layout
 -------------

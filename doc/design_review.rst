@@ -140,11 +140,12 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - The same wells forward-biased under a tone and moved the DC of pre and out by
        up to 190 mV under 40 mV.
      - The element of L1, whose pairs are odd-symmetric.
-     - Long-tone record (make long-tone) and its step study (design notes).
-       pre moves 23 to 31 mV at tt in 300 ms whatever the step; out's shift
-       is mostly ngspice's step error at period/256 (59 mV at tt at zero step
-       in 60 ms). Run on the settle switches of attempt 13, not again on the
-       switches as kept; listed in signoff/pending.
+     - Long-tone record (make long-tone, design notes), on the switches as
+       kept: under 25 mV pre moves 23 mV at tt and 22 mV at slow in 300 ms,
+       over the plan's 20 mV budget at 40 mV (29.5 and 29.8 mV). At 0 C and
+       27 C out does not move at zero step (its drift scales with the step);
+       at slow the floating gates on out charge and out falls 58 mV, so the
+       THD rises from 0.076% to 0.216% (steady_state in signoff/pending).
    * - L3
      - high
      - Noise of 78.7 uV at slow against 30 uV, mostly flicker noise of weak-inversion
@@ -170,10 +171,13 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        moves.
      - The long-tone record is compared with the short record, and the bench changes
        where they differ by more than 10%.
-     - Long-tone step study. The tran bench's window misses the step-converged
-       THD at 60 ms by -36% at tt and +85% at slow; a 40-period bench at
-       period/1024 reads within 5% but was tried only on the switches of
-       attempt 13 and is not taken in; listed in signoff/pending.
+     - Long-tone record and the tran bench (design notes, THD of the tran
+       bench). The tones now start after the reset, run ten periods and are
+       read with the drift taken out: at tt 0.131% against 0.133% after
+       300 ms, within 7% of the zero-step figure at tt, fast and slow_cold.
+       At slow the window reads 0.076% against 0.216% after 300 ms, a
+       state that would take over half an hour of the clocked fixture a
+       corner; listed in signoff/pending.
    * - L6
      - medium
      - The microphone model carried placeholder figures.
@@ -249,6 +253,8 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - medium
      - Element mismatch breaks a pair's symmetry and shifts DC under a tone.
      - Ten fixed-seed mismatch samples at tt and slow in the long-tone record.
-     - make long-tone, mismatch samples: pre's shift at 25 mV is 18.6 to
-       32.5 mV over 10 samples at tt and 12.0 to 28.9 mV over 8 at slow, on
-       the switches of attempt 13; listed in signoff/pending.
+     - make long-tone, ten mismatch samples at tt and at slow at period/256
+       on the switches as kept: pre's shift under 25 mV is 18.7 to 32.7 mV
+       at tt and 12.3 to 29.7 mV at slow, and up to 47.8 mV under 60 mV,
+       against the 20 mV budget under 40 mV; the 1% amplitude is 33.1 to
+       39.1 mV.

@@ -36,7 +36,7 @@ when the operating point leaves vcm outside the supply.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit 9225f2c on 2026-12-24 (corners
+`.ci/run` ran it on a clean clone of commit aff0086 on 2026-12-24 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
 row has them). The biquad is simulated from its extracted layout and every
 other block from its schematic (signoff's table labels the rows schematic,
@@ -49,10 +49,10 @@ the worst figure to the nearer limit.
 | f0_mismatch | 0.70 to 1.35 kHz | 0.801 kHz (0.801 to 0.921 over 120 runs) | slow, sample 15 | 0.101 kHz | extracted biquad |
 | gain | 18.5 to 21.5 dB | 20.15 dB (20.04 to 20.15) | fast | 1.35 dB | extracted biquad |
 | gain_mismatch | 18.5 to 21.5 dB | 20.17 dB (20.02 to 20.17 over 120 runs) | fast, sample 1 | 1.33 dB | extracted biquad |
-| thd | at most 1% | 0.51% (0.26 to 0.51), from a record that is not yet steady | slow_cold | 0.49% | extracted biquad |
-| thd_40mv (stretch) | at most 1% | 5.77%, missed | slow_cold | missed | extracted biquad, clock stopped |
-| function_typical | 18.5 to 21.5 dB | 20.12 dB | tt | 1.38 dB | extracted biquad, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.86 dB (19.86 to 20.14) | slow_cold | 1.36 dB | extracted biquad, logic as cell transistors |
+| thd | at most 1% | 0.179% (0.076 to 0.179), periods 7 to 10 of the tone | fast | 0.82% | extracted biquad |
+| thd_40mv (stretch) | at most 1% | 2.40%, missed (1.35% at slow) | slow_cold | missed | extracted biquad, clock stopped |
+| function_typical | 18.5 to 21.5 dB | 20.13 dB | tt | 1.37 dB | extracted biquad, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.98 dB (19.98 to 20.14) | slow_cold | 1.48 dB | extracted biquad, logic as cell transistors |
 | noise | at most 30 uV | 18.9 uV | slow, 70 C | 11.1 uV | extracted biquad, .noise |
 | supply_current | at most 6 uA | 2.59 uA | tt | 3.41 uA | extracted biquad, logic as cell transistors |
 | testmode_gain | -0.5 to 0.5 dB | -0.007 dB (-0.007 to 0.001) | slow | 0.49 dB | extracted biquad, logic as cell transistors |
@@ -69,6 +69,12 @@ the worst figure to the nearer limit.
 | slack_slow | at least 0 ns | not built | | | OpenROAD |
 | slack_fast | at least 0 ns | not built | | | OpenROAD |
 
+The thd row reads ten periods of the tone. At slow the THD under a steady
+tone keeps rising for about 200 ms, to 0.216% at 300 ms in the long-tone
+record, which CI cannot afford to reach, so that corner is listed in
+signoff/pending (steady_state). At the other corners the ten-period figure
+lies within 7% of the long record's.
+
 The planted faults are caught: the preamplifier's feedback given twice its
 units by the gain row, and OTA2's bias drawn onto the ib1 line by the
 biquad's LVS.
@@ -81,13 +87,13 @@ Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 | gain at f0, out over the input pin | 20.13 dB | ac |
 | Q | 1.40 | ac |
 | biquad peak gain | 0.14 dB | ac |
-| THD at 25 mV peak, at f0 | 0.28% | tran |
-| THD at 40 mV peak, at f0, clock stopped | 0.19% | tran |
+| THD at 25 mV peak, at f0 | 0.132% | tran |
+| THD at 40 mV peak, at f0, clock stopped | 0.260% | tran |
 | supply current, reference excluded | 2.59 uA | idle |
 | test-mode gain error | 0.0008 dB (20.13 dB read through test mode) | testmode |
 | settle_s and recover_s | 0.06 s each, the first probe | settle |
-| highest pseudo-resistor pole at 70 C | 7.59 Hz (the Cf stack's high-pass corner), floating gates 0.10 to 0.15 Hz | hpf |
-| floating gates against their inputs at 70 C | +67.8 mV, the same on all six gates (held on their inputs below 70 C in the benches that take an operating point) | hpf |
+| highest pseudo-resistor pole at 70 C | 7.59 Hz (the Cf stack's high-pass corner), floating gates 0.10 to 0.17 Hz | hpf |
+| floating gates against their inputs at 70 C | +67.8 mV, the same on all six gates, from the off settle switches' junction leakage (held on their inputs below 70 C in the benches that take an operating point) | hpf |
 | preamplifier phase margin | 81.0 deg, unity gain at 140 kHz | loop |
 
 The biquad is drawn (layout/biquad.tcl, [doc/layout_biquad.png](doc/layout_biquad.png)):
@@ -151,16 +157,21 @@ Two records run outside CI from benches/extra.toml, which adds the crossing
 corners and the long-tone bench to the channel's configuration:
 
 ```
-make long-tone  # 300 ms of 25, 40 and 60 mV at f0, every corner, then 10 mismatch samples at tt and slow
+make long-tone  # 300 ms of 25, 40 and 60 mV at f0, every corner at period/1024, then 10 mismatch samples at tt and slow at period/256
 make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fast_passives_high, slow_cold
 ```
 
+Their results, with the runs that made them, are in
+[doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings).
+
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-24 minutes on 8 cores (1446 s for `.ci/run` on a clean clone of commit
-9225f2c with an empty HOME). The longest benches are testmode (18 to 20
-minutes a corner), tran (9 to 11) and settle (5 to 6). signoff starts the
-testmode runs after tran, noise and idle, so the last testmode corner sets
-the critical path.
+26 minutes on 8 cores (1567 s for `.ci/run` on a clean clone of commit
+aff0086 with an empty HOME and the shared folder beside it), and its runs add
+up to 162 core-minutes. The longest benches are testmode (21 to 22 minutes a
+corner), tran (7 to 9.5) and settle (7 to 7.5). signoff starts the testmode
+runs after tran, noise and idle, so the last testmode corner sets the
+critical path. Each bench's time-out in signoff/channel.toml is three times
+its longest run there.
 
 | folder | content |
 |---|---|
@@ -177,12 +188,14 @@ the critical path.
 
 The small-signal benches (ac, noise, hpf, loop) hold the test controller in
 its rest state. The transient benches (tran, idle, testmode) simulate its
-synthesised netlist as the kit's cell transistors. The tran bench runs its
-25 mV tone, which the function rows read, with the clock running, and its
-40 mV tone, which only the stretch row thd_40mv reads, with the clock
-stopped, because a clocked record costs seconds of cell transistors a clock
-(doc/design_notes.rst, transient benches and the controller's clock). The
-settle bench runs the analog path from a supply ramp with the controller at
-rest and reads the gain in probes of 10 ms of 25 mV at f0 before and after a
-100 mV burst, and the powerup bench runs the whole channel with its
-controller for 4 ms from a supply ramp.
+synthesised netlist as the kit's cell transistors. Each tran tone starts
+0.2 ms after the fixture releases rst_n and runs ten periods, and the THD is
+read over the last four with the drift of out's level taken out. The clock
+runs through that window for the 25 mV tone, which the function rows read,
+and stays stopped for the 40 mV tone, which only the stretch row thd_40mv
+reads, because a clocked record costs seconds of cell transistors a clock
+(doc/design_notes.rst, THD of the tran bench). The settle bench runs the
+analog path from a supply ramp with the controller at rest and reads the
+gain in probes of 10 ms of 25 mV at f0 before and after a 100 mV burst, and
+the powerup bench runs the whole channel with its controller for 4 ms from a
+supply ramp.
