@@ -1166,6 +1166,14 @@ record). Reading that state would take about 300 ms of the clocked fixture,
 over half an hour a corner, so steady_state stays in signoff/pending for
 slow.
 
+The clean-clone CI run of commit aff0086 read 0.132, 0.076, 0.179 and
+0.130% at tt, slow, fast and slow_cold, against 0.135, 0.076, 0.184 and
+0.128% at ten periods in the long-tone record, and 0.260, 1.35, 0.350 and
+2.40% at 40 mV. The bench took 7 to 9.5 minutes a corner there, against 9
+to 11 before. In every record out comes within 1 mV of its operating level
+by the fourth period, and the clock gave 145 to 163 edges through the last
+four and a half periods.
+
 Biquad layout
 -------------
 
