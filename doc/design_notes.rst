@@ -1045,8 +1045,9 @@ Nominal corners
 ~~~~~~~~~~~~~~~
 
 ``signoff sim benches/extra.toml long_tone --corner tt,slow,fast,slow_cold``
-at period/1024 (the first half of ``make long-tone``), with the post run again
-on its records after the short window moved to periods 7 to 10:
+at period/1024 (the first half of ``make long-tone``), with the post of
+commit d516d13 run again on its records, which reads the short window over
+periods 7 to 10 and takes the drift out of every window:
 
 ==========  ======  ==========  ==========  ==========  ====================  ============
 corner      tone    pre shift   pre late    out shift   THD 7-10 / 300 ms     1% at
@@ -1096,7 +1097,7 @@ Mismatch samples
 
 The second half of ``make long-tone`` runs ten fixed-seed mismatch samples
 at tt and slow at period/256, a quarter of the cost. All twenty samples
-finished (commit 036f972, posts run again as above). Ranges over the
+finished (commit 036f972, the post of d516d13 run again as above). Ranges over the
 samples:
 
 ==========  ======  ==============  ================  ==============  ==============
