@@ -3,8 +3,9 @@
 VSIG sound 0 dc 0 ac 1 sin(0 0 1k)
 
 * largest step as a fraction of the period; ngspice loses charge on the
-* floating gates in proportion to the step, and period/1024 keeps that
-* within about 5% of the zero-step figures (make long-tone sets it)
+* floating gates in proportion to the step, and period/1024 keeps the THD
+* within about 6% of the zero-step figure (make long-tone runs its mismatch
+* samples at period/256)
 .param divisor = 1024
 .csparam divisor = {divisor}
 
