@@ -25,6 +25,8 @@ echo "vsd_tail3_v = $&vsd_tail3"
 
 ac dec 400 200 5k
 let gain = mag(v(out) / v(in))
+let gain_db_curve = db(v(out) / v(in))
+wrdata ac_response.txt gain_db_curve
 let peak = vecmax(gain)
 let slope = deriv(gain)
 meas ac fpeak when slope=0

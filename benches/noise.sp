@@ -22,6 +22,7 @@ noise v(out) vsig dec 40 100 10k
 * floating gates are wrong: the gain that .noise used, out over the source at
 * 1 kHz (point 40), must agree with the ac run's
 setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 let noise_through = onoise_spectrum[40] / inoise_spectrum[40]
 let agree = noise_through / $through_1k
 echo "noise_gain_ratio = $&agree"
