@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/testctl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout typical test unit signoff long-tone crossings clean
+.PHONY: all netlists layout typical test unit signoff long-tone crossings flow clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -75,6 +75,10 @@ crossings: netlists layout
 	signoff sim benches/extra.toml ac hpf loop noise --corner $(CROSSINGS) --samples 0 \
 	  --out build/records/crossings > build/records/crossings.log 2>&1; \
 	  status=$$?; cat build/records/crossings.log; exit $$status
+
+# the test controller through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 unit:
 	python3 -m pytest -q tests
