@@ -1,0 +1,99 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("make_datasheet", ROOT / "doc" / "make_datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+ROWS = [
+    {"name": "f0", "figure": "ac.f0_khz", "about": "centre frequency"},
+    {"name": "thd", "figure": "tran.thd_pct", "about": "distortion", "stretch": True},
+]
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_joins_rows_in_order(tmp_path):
+    table = write(tmp_path / "table.md", HEADER
+                  + "| centre frequency | at least 0.7 | 0.81 | kHz | slow | 0.81 | 0.91 | met on the schematic |\n"
+                  + "| distortion | at most 1 | 2.4 | % | slow_cold | 0.26 | 2.4 | missed on the schematic (stretch) |\n")
+    entries = datasheet.join_rows(ROWS, datasheet.read_table(table))
+    assert [entry["name"] for entry in entries] == ["f0", "thd"]
+    assert entries[0]["worst"] == "0.81" and entries[0]["where"] == "slow"
+    assert entries[1]["bench"] == "tran" and entries[1]["stretch"]
+    assert datasheet.figure_text(entries[0]) == "0.81 kHz (0.81 to 0.91)"
+
+
+def test_rows_out_of_order_fail(tmp_path):
+    table = write(tmp_path / "table.md", HEADER
+                  + "| distortion | at most 1 | 2.4 | % | slow_cold | 0.26 | 2.4 | missed |\n"
+                  + "| centre frequency | at least 0.7 | 0.81 | kHz | slow | 0.81 | 0.91 | met |\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.join_rows(ROWS, datasheet.read_table(table))
+
+
+def test_row_missing_from_table_fails(tmp_path):
+    table = write(tmp_path / "table.md", HEADER
+                  + "| centre frequency | at least 0.7 | 0.81 | kHz | slow | 0.81 | 0.91 | met |\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.join_rows(ROWS, datasheet.read_table(table))
+
+
+@pytest.mark.parametrize("text", ["", "| Row | Worst |\n|---|---|\n| a | 1 |\n",
+                                  HEADER + "| centre frequency | 0.81 | kHz |\n"])
+def test_garbled_table_fails(tmp_path, text):
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_table(write(tmp_path / "table.md", text))
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_table(tmp_path / "table.md")
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_columns(tmp_path / "ac_response.txt", 2)
+
+
+def test_short_record_line_fails(tmp_path):
+    record = write(tmp_path / "ac_response.txt", " 2.0e+02  4.77e+00\n 2.1e+02\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_columns(record, 2)
+
+
+def test_long_tone_record(tmp_path):
+    line = ("long_tone {}: fpeak=870.09, pin25_peak_mv=25, thd25_steady_pct=0.1282, pin40_peak_mv=40.001, "
+            "thd40_steady_pct=0.287, pin60_peak_mv=60.06, thd60_steady_pct=2.0835, thd1pct_mv=51.63")
+    log = write(tmp_path / "long_tone.log", "\n".join(line.format(corner) for corner in datasheet.CORNERS) + "\n")
+    record = datasheet.read_long_tone(log)
+    assert record["tt"] == [(25.0, 0.1282), (40.001, 0.287), (60.06, 2.0835)]
+
+
+def test_long_tone_record_without_a_corner_fails(tmp_path):
+    log = write(tmp_path / "long_tone.log", "long_tone tt: pin25_peak_mv=25, thd25_steady_pct=0.1, pin40_peak_mv=40, "
+                "thd40_steady_pct=0.2, pin60_peak_mv=60, thd60_steady_pct=2\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_long_tone(log)
+
+
+def test_model_curve_needs_its_columns(tmp_path):
+    good = write(tmp_path / "good.csv", "amplitude_mv_peak,gain_db,thd_pct\n10,20.1,0.02\n50,20.0,0.9\n")
+    assert datasheet.read_model_thd(good) == [(10.0, 0.02), (50.0, 0.9)]
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_model_thd(write(tmp_path / "bad.csv", "amplitude,thd\n10,0.02\n"))
+
+
+def test_row_without_a_worst_reads_each_corner(tmp_path):
+    (tmp_path / "settle" / "tt").mkdir(parents=True)
+    (tmp_path / "settle" / "fast").mkdir(parents=True)
+    write(tmp_path / "settle" / "tt" / "post.log", "out_op_v = 0.77\nsettle_s = 0.0600\n")
+    write(tmp_path / "settle" / "fast" / "post.log", "out_op_v = 0.80\n")
+    entry = {"worst": "", "unit": "s", "bench": "settle", "figure": "settle.settle_s"}
+    assert datasheet.figure_text(entry, tmp_path) == "0.06 s at tt; no figure at slow, fast, slow_cold"
+    write(tmp_path / "settle" / "fast" / "post.log", "settle_s = 0.45\n")
+    assert datasheet.figure_text(entry, tmp_path) == "0.06 s at tt, 0.45 s at fast; no figure at slow, slow_cold"
