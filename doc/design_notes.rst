@@ -1285,3 +1285,405 @@ corners, the gain 20.02 to 20.12 dB, noise 18.0 to 21.0 uV, the highest
 high-pass corner 31.3 Hz and the phase margin 80.4 to 81.8 deg. At slow_cold
 one of 30 mismatch samples finds no operating point (7 with the first holds,
 23 with the holds as committed, in the CI run of 02f41bb).
+
+Real-number model
+-----------------
+
+The channel model (model/channel_model.sv) is a SystemVerilog model with real
+ports, run in Icarus with -g2012. It advances its own state on a fixed step
+(STEP_NS, 1 us by default), so a testbench only drives the pin, the injection
+driver, the tap and the code, and reads out and atest. Every parameter is
+fitted at each corner by the model bench (benches/model.py), which simulates
+the channel's blocks in ngspice through the corner's models and netlists,
+writes the parameters, runs the model and compares its f0 with the
+transistors'. The defaults in the model are the tt figures of that bench.
+
+Equations
+~~~~~~~~~
+
+The preamplifier is a band-pass of one pole each side. The pin and the
+injection capacitor share its input, because both charge the summing node
+x::
+
+   pre = vcm - PRE_GAIN * HP(LP(vin + (Cinj / Cin) (v_inj - VDD / 2)))
+
+LP is the closed loop's pole at PRE_LOW_PASS_HZ and HP the pseudo-resistor
+corner across Cf at PRE_HIGH_PASS_HZ. Each pole is integrated exactly for an
+input held over the step, so the loop's pole stays stable at any step. The
+injection driver is at VDD for 1, at ground for 0 and at VDD / 2 when it is
+released, so the test-mode input is (Cinj / Cin) (VDD / 2) peak and its
+fundamental is (2 VDD / pi) Cinj / Cin.
+
+The preamplifier's output compresses softly as pre approaches ground, while
+its upper side stays linear to within 1 mV up to the swing of a 70 mV tone.
+The linear level p above passes through a soft floor before it is clipped to
+the output swing (PRE_LOW, PRE_HIGH)::
+
+   F(p) = PRE_KNEE + PRE_SOFTNESS ln(1 + exp((p - PRE_KNEE) / PRE_SOFTNESS))
+   pre  = vcm + (F(p) - F(vcm)) / F'(vcm)
+
+The floor is scaled to unit slope and no shift at vcm, because PRE_GAIN is
+already the ac gain at rest.
+
+The biquad follows the architecture's equations with levels taken about vcm::
+
+   C1 d(out)/dt = I1(pre - LAG1 d(pre)/dt - OUT_WEIGHT out) - I3(lp - LAG3 d(lp)/dt)
+                  - OUT_LEAK out + K_out(out) + i_out
+   C2 d(lp)/dt  = I2(out - LAG2 d(out)/dt) - LP_LEAK lp + K_lp(lp) + i_lp
+
+Each OTA's large-signal current is that of a bump-linearised pair plus an
+even part::
+
+   I = TAIL (sinh(x) / (cosh(x) + BUMP) + EVEN_SQUARE xh^2 + EVEN_FOURTH xh^4)
+
+with x = SLOPE v and xh equal to x held within SLOPE CURVE_SPAN, the span of
+the fitted curve. The odd part is the form of equation
+3.12 in Hasan, "Design of Low Power Electronic Circuits for Bio-Medical
+Applications", section 3.3.2 (Bumping MOSFETs Technique), where BUMP is
+1 + St / 2 and equals 2 for the drawn strength of 2. SLOPE is taken at the
+OTA's outer inputs, so it contains the capacitive attenuator. The
+small-signal transconductance is TAIL SLOPE / (1 + BUMP). The tanh macromodel
+without the bump term is the one of Ramachandran, "Nonlinearity and Noise
+Modeling of Operational Transconductance Amplifiers for Continuous Time
+Analog Filters", chapter II.
+
+The even part is the second-order mechanism of the biquad at small and
+moderate tones. At f0, pre and out are nearly equal, so OTA1 sees a small
+difference and its own even part adds little. The second harmonic at out
+therefore comes from OTA2 (driven by out) and OTA3 (driven by lp), whose
+currents hold an even part of 1 to 2% of the odd part at 0.6 V.
+
+K_out and K_lp are the currents into out and lp when the node is pulled low.
+In the triangle sweeps, each node draws a current that grows exponentially
+once it falls below about 0.3 V, which the ac leak does not show. With DEPTH
+and SLOPE the node's OUT_CLAMP or LP_CLAMP pair::
+
+   E(v) = 1 nA exp((-v - DEPTH) / SLOPE)
+   K(v) = E(v) - E(0) (1 - v / SLOPE)
+
+The value and tangent at the level are taken off, because the ac leak already
+holds them. Beyond CURVE_SPAN the current continues along its tangent, which
+keeps Heun's step stable. Below 1 nA exp(-10) the exponential is left out.
+
+The code scales every tail by (code + 1) / 4. The pairs leave weak inversion
+as their current rises, so Gm grows as the tail current to the power
+EXPONENT (0.72 to 0.89), and each SLOPE is scaled by ((code + 1) / 4) to the
+power EXPONENT - 1. f0 therefore moves as (code + 1) / 4 to the power 0.84
+at tt rather than in proportion to it. OUT_WEIGHT (0.984 at tt) is OTA1's gain from
+out over its gain from pre, which sets the biquad's peak of 0.14 dB. The
+LAG terms are each transconductance's excess phase at 1 kHz, written as a
+delay and applied as its first-order term with the rate of the last step.
+They raise Q by about 1% and the peak by 0.08 dB. The biquad is integrated by
+Heun's method.
+
+Noise enters as three seeded sources: an input-referred voltage at the pin
+and short-circuit currents into out and lp. Each is white plus 1/f. The 1/f
+part is white noise through ten shelving sections (1 + s / z) / (1 + s / p),
+poles half a decade apart from 1 Hz, which gives 1/f from about 3 Hz to
+about 30 kHz. The model's test path gives atest from the selected tap through
+the follower's fitted gain and level shift while test_en is asserted, and
+0.0 otherwise.
+
+Model bench
+~~~~~~~~~~~
+
+The bench runs these decks through the corner's header and netlist, each in
+one ngspice process with the sparse solver, and every node that a
+pseudo-resistor holds is held through 1 ohm and 1e15 H as in the channel's
+benches:
+
+============================= ==================================================================
+deck                          content
+============================= ==================================================================
+the channel's ac bench        benches/rest.spice and the body of benches/ac.sp, then the
+                              operating levels of pre, out, lp, every tail and every sink bias
+benches/model/bias.sp         the bias cell's currents at every code, each output into a
+                              source at its level in the channel
+benches/model/biquad.sp       the extracted biquad with pre, out and lp held by sources:
+                              each OTA's transadmittance and each node's admittance at 1 kHz,
+                              Gm at codes 0, 1, 3, 5 and 7, and a triangle of up to 0.7 V on
+                              pre, out and lp in turn for the transfer curves
+benches/model/biquad_noise.sp the biquad fed by its bias cell, out and lp held: .noise of the
+                              current in each hold
+benches/model/preamp.sp       the preamplifier and its bias cell from the pin, pre loaded by the
+                              biquad's input: .ac, input-referred .noise, a 200 mV tone
+                              for the output swing and five periods of a 70 mV tone at the
+                              transistors' f0 (period/256) for the soft floor
+benches/model/preamp_loop.sp  the loop gain by voltage and current injection, as in the loop
+                              bench
+benches/model/follower.sp     the test mux and follower with the out tap swept
+============================= ==================================================================
+
+The transistors' f0 and gain are those of the channel's own ac bench at the
+same corner, and they equal the figures that the ac bench prints. The two
+triangle passes are averaged at each level, which takes out the capacitive
+current. The odd part of the curve gives the bump fit and the even part the
+even terms. The even fit has a constant as well, which is dropped. It is
+there because the floating gates gain charge through their pseudo-resistors
+while a port swings to 0.7 V, so the current at the level during the sweep is
+not that of the flat before it.
+
+The clamps come from the lower branch of each node's own current in its
+sweep. For lp this is the current in the lp source less LP_LEAK. For out it is
+the current in the out source less OTA1's fitted response to out and
+OUT_LEAK. The branch's value at the first point is taken off, and a line is
+fitted to the logarithm of the points above 2% of the largest.
+
+The soft floor is fitted to the 70 mV tone after its first period. A line in
+the pin, its rate and time is fitted where pre lies within 0.2 V of its
+median, and PRE_KNEE and PRE_SOFTNESS are then fitted to every point by
+least squares.
+
+============================ =================================================================
+parameter                    source
+============================ =================================================================
+PRE_GAIN                     pre over the pin at the transistors' f0, with the two poles
+                             taken out
+PRE_LOW_PASS_HZ              upper -3 dB point of the preamplifier's ac response
+PRE_HIGH_PASS_HZ             lower -3 dB point; 0 (no high-pass) where the holds' own
+                             resonance near 0.01 Hz rises above it, at slow_cold
+PRE_LOW, PRE_HIGH            lowest and highest pre under the 200 mV tone
+PRE_KNEE, PRE_SOFTNESS       soft floor fitted to pre under the 70 mV tone
+VCM                          vcm in the channel's operating point
+C1, C2                       imaginary part of the admittance of held out and lp at 1 kHz,
+                             which includes the 2 pF load, the wiring and the attenuators
+TAIL, SLOPE, BUMP            least-squares fit of the transfer curve's shape, with TAIL then
+                             set so that the small-signal Gm equals the ac transadmittance
+EVEN_SQUARE, EVEN_FOURTH     least-squares fit of the even part of the transfer curve, with a
+                             constant that is dropped
+CURVE_SPAN                   0.95 of the triangle's swing, the end of the fitted curves
+OUT_CLAMP_DEPTH, _SLOPE      line through the logarithm of out's own current below its level
+LP_CLAMP_DEPTH, _SLOPE       the same for lp
+EXPONENT                     slope of log Gm against log tail current over the codes
+LAG                          imaginary part of each transadmittance at 1 kHz
+OUT_WEIGHT, OUT_LEAK         real part of the admittance of out against OTA1's Gm from pre
+LP_LEAK                      real part of the admittance of lp
+PRE_NOISE_WHITE, _FLICKER    fit of the preamplifier's input-referred density, 50 Hz to 20 kHz
+OUT_NOISE, LP_NOISE          fit of the hold currents' densities, 50 Hz to 20 kHz
+FOLLOWER_GAIN, _SHIFT        line through atest against the tap within 0.1 V of out's level
+============================ =================================================================
+
+The bench then runs the model in Icarus at a 2 us step. A stepped sine of
+5 mV (eleven tones 3% apart around the model's own f0 and five around each
+-3 dB point, each settled for 5 ms and read over four periods by the
+harmonic measurement of the tran bench) gives f0 by a parabola in log
+frequency through the highest point and its neighbours, the gain at f0 and
+Q. Tones of 10 to 100 mV at that f0 (10 mV apart, and 25 mV), each settled
+for 20 periods, give the THD, second and third harmonic against amplitude,
+and the 1% point is interpolated in log amplitude and log THD. The THD at 25,
+40 and 60 mV is printed as well. A 0.4 s record with noise on and the pin at
+rest gives out's density by Welch's method (8192 points, Hann window, half
+overlap), which is
+integrated from 100 Hz to 10 kHz and divided by the gain at f0. The dynamic
+range is 20 log10((A_1% / sqrt 2) / noise). At tt the model's f0 at a 1 us
+step is within 0.001% of the figure at 2 us.
+
+The bench leaves params.json (every fitted figure and the block figures
+behind them), channel_params.svh, thd_vs_amplitude.csv, noise_spectrum.csv
+and sweep.csv in its run folder. It exits non-zero on a failed simulation, a
+missing or unparsed figure or file, a bump fit that leaves more than 2% of
+the peak current, a curve whose slope is more than 5% off the ac
+transconductance, a node without a clamp current of at least 0.1 nA within
+the span, a tone that does not compress pre, pre leaving its line by more
+than 3 mV on its upper side, or a measurement that cannot be made.
+
+Results
+~~~~~~~
+
+The figures below are from the model bench against the extracted biquad in
+the channel, run with signoff sim at each corner on the tree of commit 379e2bc with the
+changes of commit 63ea9c9, two corners at a time, each on one core. The run
+column is the bench's processor time.
+
+========== ======= ======= ====== ======= ======= ====== ====== ======= ====== ====== ====
+corner     model   trans.  error  model   trans.  model  trans. 1% THD  noise  DR     run
+           f0, kHz f0, kHz %      gain dB gain dB Q      Q      mV peak uV rms dB     s
+========== ======= ======= ====== ======= ======= ====== ====== ======= ====== ====== ====
+tt         0.87009 0.87009 -0.000 20.125  20.131  1.401  1.402  58.4    18.8   66.8   69
+slow       0.80978 0.80924 +0.067 20.122  20.135  1.411  1.411  36.1    18.3   62.9   70
+fast       0.90769 0.90768 +0.001 20.140  20.145  1.403  1.403  86.8    20.1   69.7   69
+slow_cold  0.81603 0.81596 +0.008 20.030  20.038  1.376  1.376  32.3    17.4   62.4   59
+========== ======= ======= ====== ======= ======= ====== ====== ======= ====== ====== ====
+
+The small-signal figures are those of the model without its large-signal
+terms to within 0.003% in f0, 0.002 dB in gain, 0.02% in Q and 0.03% in
+noise, because each new term is taken off at rest or has no slope there.
+
+The transistors' THD below is that of the long-tone record (300 ms of each
+tone at f0 from the operating point, period/1024) read over four periods
+with the drift removed. The short window is periods 7 to 10 and the steady
+window the last four periods. The model's tones settle for 20 periods.
+
+========== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======= =======
+corner     25 mV THD %          40 mV THD %          60 mV THD %          1% point, mV
+---------- -------------------- -------------------- -------------------- ---------------
+\          model  short  steady model  short  steady model  short  steady model   steady
+========== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======= =======
+tt         0.179  0.137  0.128  0.281  0.255  0.287  1.31   1.31   2.08   58.4    51.6
+slow       0.185  0.094  0.218  1.65   1.41   1.70   7.95   8.68   8.29   36.1    35.4
+fast       0.206  0.182  0.204  0.358  0.346  0.426  0.582  0.624  1.02   86.8    59.5
+slow_cold  0.331  0.128  0.090  2.80   2.53   2.59   10.8   11.1   9.49   32.3    35.0
+========== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======= =======
+
+At tt the harmonics split as follows, against the transistors' out node in
+the short window (and the steady window at 60 mV).
+
+====== ============= ============= ============= =============
+tone   model H2, %   trans. H2, %  model H3, %   trans. H3, %
+====== ============= ============= ============= =============
+25 mV  0.176         0.132         0.035         0.030
+40 mV  0.270         0.250         0.079         0.069
+60 mV  1.04          0.99 (1.98)   0.62          0.59 (0.56)
+====== ============= ============= ============= =============
+
+Before the even terms, the soft floor and the clamps were added, the model
+had no second harmonic, its THD at tt was 0.035%, 0.078% and 0.12% at 25, 40
+and 60 mV, and its 1% point was 85.8 mV, set by the hard clip of pre.
+
+At 40 and 60 mV the model's THD is within 17% of the short window at every
+corner. At 25 mV it lies above it, by 13% at fast, by a third at tt and by a
+factor of 2 to 2.6 at slow and slow_cold. At tt the excess is the second
+harmonic. The 0.7 V triangle charges the floating gates through their
+pseudo-resistors while it sweeps, and this adds to the even part. The lp
+triangle run alone at 0.4 V (a scratch deck, tt only) gives a quarter less
+even current at 0.25 V than the 0.7 V triangle. At 50 mV the preamplifier's
+second harmonic and the biquad's own cancel in part at out, so the model's
+THD at 50 mV (0.22% at tt) lies below its THD at 40 mV.
+
+The model's 1% point follows its own THD, which tracks the short window. The
+long-tone figure is read in the steady window, where the pseudo-resistors'
+rectification has moved the levels of pre and out by 34 and 64 mV at 60 mV
+(tt) and raised the THD from 1.3% to 2.1%. The model leaves out that slow
+shift, so at tt and fast its 1% point lies above the transistors' (58.4
+against 51.6 mV, and 86.8 against 59.5 mV), and so does its dynamic range.
+
+The model's noise leaves out the input stack's own noise, which the pin
+source shorts in the preamplifier deck, and any correlation between the
+sources. The channel's .noise (noise bench) reads 19.5 uV at tt and 18.9 uV at
+slow, against 18.8 and 18.3 uV from the model.
+
+Failures met on the way:
+
+- The first model fitted only the odd part of each transfer curve and took
+  the preamplifier as linear up to a hard clip. Its THD at tt was 0.035% at
+  25 mV against the transistors' 0.137%, because the transistors' distortion
+  at out is mostly second harmonic, and its 1% point, 85.8 mV, was set by the
+  clip. The even terms, the soft floor and the clamps above are the fix.
+- An early run at slow_cold stopped with "the response does not fall 3 dB
+  on both sides of its peak". At that corner the holds' own resonance near
+  0.01 Hz lies above the preamplifier's lower -3 dB point, and the bench now
+  takes no high-pass there (PRE_HIGH_PASS_HZ = 0), which has no effect near
+  f0. Every slow_cold run since has finished. The failing run's folder was
+  not kept, so that this was its whole cause is not shown.
+
+Test controller: bench, reset test and flow
+-------------------------------------------
+
+The controller's own checks run in Icarus and OpenROAD as command benches of
+signoff/channel.toml, once a run, since no process corner bears on them.
+
+The logic bench (benches/logic_bench.sv, run by benches/logic.sh) drives
+rtl/testctl.sv and the real-number model with its typical parameters. It
+first checks its own single-bin DFT on a 0.3 V sine and on a fundamental of
+0.2 V beside a third harmonic of 0.05 V, each within 1e-6 in amplitude and
+phase, and refuses a record that is not a whole number of periods. Then:
+
+===================== =========================================================
+case                  checked
+===================== =========================================================
+key, each tap         test_en rises on the last tap bit and not before, sel is
+                      one-hot, atest follows the tapped node (a line fitted
+                      through atest against it, gain 0.5 to 1.05, residual under
+                      2% of the swing), key bits in test mode change nothing
+wrong key             one bit flipped at each of the 16 positions: no unlock,
+                      inj stays released
+key one bit short     last bit missing with tap 01: no unlock; with tap 11 the
+                      first tap bit completes the key, and the controller unlocks
+                      one clock late with tap 10; first bit missing: no unlock
+leading extra bit     0 and 1: the bit leaves the 18-bit window, and the key
+                      unlocks with its own tap
+reset within a key    after 9 bits: the rest of the key does not unlock, a whole
+                      key afterwards does
+injection, codes 0-7  first high phase full length, then two periods whose high
+                      phase, low phase and period match round(128 / (code + 1))
+                      and the divider table; inj released in normal mode and
+                      after reset
+readback, code 3      clk at 32 times the model's f0, out tap: the fundamental
+                      over (2 VDD / pi) Cinj / Cin against the model's gain from
+                      a 10 mV tone at the pin, within 0.5 dB, each read over two
+                      4-period windows that agree within 0.05 dB
+===================== =========================================================
+
+In the clean-clone CI run of commit d8acfcf the bench printed failures = 0,
+reading 20.134 dB through test mode at 870.0 Hz against the model's 20.123 dB
+in normal mode, in about 7 s.
+
+The reset test (benches/reset_test.sv, run by benches/reset.sh) starts with
+every register, key and code unknown, lowers rst_n from x, and checks test_en,
+sel and inj at 29 points: in reset without and with clock edges, after the
+release and over 24 idle key bits. inj must be released (z), which is its
+reset state, and every other output 0 or 1. It runs on the RTL and on the
+synthesised netlist (build/testctl/testctl.v) with the kit's functional cell
+views (FUNCTIONAL, UNIT_DELAY=#1) and prints the sum, unknown_outputs = 0.
+
+flow/run.sh takes rtl/testctl.sv through the stock OpenROAD flow on
+sky130hd, synthesis to the final report, with CORNERS = slow fast and the
+kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, all of it under build/flow.
+The inj output is mapped to an ebufn before synthesis (flow/tristate.tcl),
+because stock synthesis leaves it an unmapped tri-state cell and stops, and
+flow/layout.tcl fails unless exactly one ebufn drives inj in the routed
+block. The routed block is then timed once per corner with only that
+corner's Liberty loaded, the flow's OpenRCX parasitics and a derate of 0.95
+early and 1.05 late. The figures below are from the clean-clone CI run of
+commit d8acfcf, and equal four earlier runs of the flow bench alone:
+
+=================  =========  ==================================================
+figure             value      content
+=================  =========  ==================================================
+violations         0          router violations, antenna nets, max slew,
+                              capacitance and fanout violations at both corners
+slack_slow_ns      1.203      worse of setup (35.62) and hold (1.203) at slow
+slack_fast_ns      0.226      worse of setup (38.19) and hold (0.226) at fast
+clock_period_ns    50         clk period of the constraints
+area_um2           2,031      standard-cell area, fill and tap cells excluded;
+                              the core is 4,817 um2 at 30% utilisation
+cells              183        instances, fill and tap cells excluded
+=================  =========  ==================================================
+
+The 50 ns clock is far tighter than the tester's 22 to 43 kHz, so the slack
+bounds every tester clock. The hold slack includes 0.25 ns of clock
+uncertainty. OpenROAD crashed (signal 11) when it counted fanout violations
+in a fresh session, so flow/timing.tcl runs report_check_types first. The flow repairs hold without the derate, so HOLD_SLACK_MARGIN
+is 0.25 ns. With 0.1 ns the fast hold slack after the derate was only
+0.068 ns. rst_n keeps an input delay like key's, so the flip-flops' recovery
+and removal checks stay timed. Neither the kit's Liberty nor the constraints
+set a fanout limit, so the fanout count can only be zero. Both corners use
+the one OpenRCX rules file of the platform, so the parasitics are not
+cornered. The flow takes about 2 minutes on two threads.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a
+copy of the project and its build:
+
+=============================== ================ =========================================
+patch                           caught by        effect
+=============================== ================ =========================================
+feedback_units_doubled          row gain         Cf of 20 units: the gain falls by 6 dB
+ota2_bias_on_ib1                biquad LVS       OTA2's sink bias drawn on the ib1 line
+tail2_leg_on_code2              row f0           the switch of tail2's two-unit leg on
+                                                 code2_n: at code 3 OTA2 has half its tail
+divider_code5_last_count        row logic_bench  the divider's last count at code 5 is the
+                                                 period, 21, so inj runs at clk / 22
+=============================== ================ =========================================
+
+The code-mirror fault moves the model with the transistors. Run by hand on
+a patched copy at tt (``signoff sim signoff/channel.toml ac`` and ``model``,
+commit 379e2bc), the ac bench reads f0 0.651 kHz and Q 1.04 against 0.870
+kHz and 1.40, and the model bench, whose bias deck reads the same bias cell,
+puts the model's f0 at 0.651 kHz and its Q at 1.04, so f0_error_pct stays at
+-0.007%: the model tracks the fault, and the f0 row, under 0.70 kHz,
+catches it. The divider fault leaves code 3 as it was and gives four failures
+in the logic bench (the low phase and the period at code 5, in each of two
+periods).

@@ -36,12 +36,15 @@ when the operating point leaves vcm outside the supply.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit aff0086 on 2026-12-24 (corners
+`.ci/run` ran it on a clean clone of commit d8acfcf on 2026-12-24 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
 row has them). The biquad is simulated from its extracted layout and every
 other block from its schematic (signoff's table labels the rows schematic,
-because most blocks are). The model is not built. Margin is the distance from
-the worst figure to the nearer limit.
+because most blocks are). The model rows come from the real-number model,
+whose parameters the model bench fits to block simulations of the same
+corner. Margin is the distance from the worst figure to the nearer limit.
+The same figures, with the main curves, are in the
+[datasheet](doc/datasheet.rst).
 
 | row | limit | worst figure | where | margin | source |
 |---|---|---|---|---|---|
@@ -61,13 +64,13 @@ the worst figure to the nearer limit.
 | preamp_stability | at least 45 deg | 80.4 deg | fast | 35.4 deg | extracted biquad |
 | settle_s (project row) | at most 1 s | 0.06 s at tt and slow; no figure at fast (out 70 mV high) and slow_cold (out 0.34 V low) | fast, slow_cold | missed | extracted biquad |
 | recover_s (project row) | at most 0.5 s | 0.06 s at tt and slow; no figure at fast and slow_cold | fast, slow_cold | missed | extracted biquad |
-| model_f0 | -5 to 5% | not built | | | model |
-| dynamic_range (stretch) | at least 60 dB | not built | | | model |
-| logic_bench | 0 failures | not built | | | Icarus |
-| logic_reset | 0 unknown outputs | not built | | | Icarus |
-| flow_violations | 0 | not built | | | OpenROAD |
-| slack_slow | at least 0 ns | not built | | | OpenROAD |
-| slack_fast | at least 0 ns | not built | | | OpenROAD |
+| model_f0 | -5 to 5% | +0.067% (-0.0002 to +0.067) | slow | 4.93% | model against the extracted biquad in the channel |
+| dynamic_range (stretch) | at least 60 dB | 66.8 dB, an upper bound (see below) | tt | 6.8 dB | model |
+| logic_bench | 0 failures | 0 | | | RTL and model in Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | RTL and gate netlist in Icarus |
+| flow_violations | 0 | 0 | | | routed controller, OpenROAD |
+| slack_slow | at least 0 ns | 1.203 ns (hold; setup 35.62 ns) | ss, 100 C, 1.60 V Liberty | 1.203 ns | routed controller, OpenROAD |
+| slack_fast | at least 0 ns | 0.226 ns (hold; setup 38.19 ns) | ff, -40 C, 1.95 V Liberty | 0.226 ns | routed controller, OpenROAD |
 
 The thd row reads ten periods of the tone. At slow the THD under a steady
 tone keeps rising for about 200 ms, to 0.216% at 300 ms in the long-tone
@@ -75,9 +78,20 @@ record, which CI cannot afford to reach, so that corner is listed in
 signoff/pending (steady_state). At the other corners the ten-period figure
 lies within 7% of the long record's.
 
-The planted faults are caught: the preamplifier's feedback given twice its
-units by the gain row, and OTA2's bias drawn onto the ib1 line by the
-biquad's LVS.
+The model reaches 1% THD at 58.4 mV peak at tt, against 51.6 mV for the
+transistors in the long-tone record (make long-tone, 300 ms at period/1024):
+6.8 mV or 13% higher. The model follows the transistors' THD over the first
+ten periods of a tone (1.31% at 60 mV at tt in both), but leaves out the
+slow shift of pre and out by the pseudo-resistors' rectification, which over
+300 ms raises the transistors' THD at 60 mV to 2.1%. Its 1% amplitude and
+the dynamic range built on it are therefore upper bounds
+(doc/design_notes.rst, real-number model).
+
+The four planted faults are caught: the preamplifier's feedback given twice
+its units by the gain row, OTA2's bias drawn onto the ib1 line by the
+biquad's LVS, the switch of tail2's two-unit code leg wired to code2 by the
+f0 row (0.651 kHz at tt, where the model follows to 0.651 kHz), and the
+divider's last count at code 5 written as the period by the logic bench.
 
 Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 
@@ -102,11 +116,19 @@ in both decks, an LVS match, and f0 of out over pre on the extracted netlist
 of 0.808 to 0.908 kHz in the same run, about 90 fF of wiring on each floating
 gate lowering it.
 
-Noise is specified at slow and 70 C only. The rows that are not met, and
-every part not built yet, are listed with their reasons in
-[signoff/pending](signoff/pending), and
-[doc/design_notes.rst](doc/design_notes.rst) gives the cause of each and the
-next steps. The microphone model takes 18 pF and a 200 V
+The test controller is placed and routed by the stock OpenROAD flow on
+sky130hd (flow/run.sh): 183 cells and 2,031 um2 of cell area in a core of
+4,817 um2, closing at a 50 ns clock, far above the tester's 43 kHz, at the
+slow and fast Liberty corners with a 5% derate, with no routing, antenna,
+slew or capacitance violation.
+
+Noise is specified at slow and 70 C only. Every part of the specification
+is built. The rows that are not met are listed with their best figures and
+reasons in [signoff/pending](signoff/pending): settle_s and recover_s, which
+miss at fast and slow_cold after fifteen recorded attempts, and four design
+faults found on the way (steady_state, dc_shift, power_up_under_tone and the
+stretch row thd_40mv). [doc/design_notes.rst](doc/design_notes.rst) gives
+the cause of each, its attempts and the next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
 Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
 
@@ -143,8 +165,10 @@ the sweep's peak, and compares with the ac gain at f0.
 ## Using it
 
 The project needs these tools on the PATH, with sky130A under `PDK_ROOT`
-(default /opt/pdk): `signoff` (the sign-off command), ngspice, xschem and
-yosys (with read_slang), plus Python 3 with pytest. `signoff run` is the sign-off:
+(default /opt/pdk): `signoff` (the sign-off command), ngspice, xschem,
+yosys (with read_slang), Magic, Netgen, KLayout, Icarus Verilog 13 (iverilog
+and vvp) and OpenROAD, with the stock OpenROAD flow under `FLOW_HOME`, plus
+Python 3 with pytest (and matplotlib for the datasheet's plots). `signoff run` is the sign-off:
 only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failure is on the pending list.
 
@@ -165,13 +189,23 @@ Their results, with the runs that made them, are in
 [doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings).
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-26 minutes on 8 cores (1567 s for `.ci/run` on a clean clone of commit
-aff0086 with an empty HOME and the shared folder beside it), and its runs add
-up to 162 core-minutes. The longest benches are testmode (21 to 22 minutes a
-corner), tran (7 to 9.5) and settle (7 to 7.5). signoff starts the testmode
-runs after tran, noise and idle, so the last testmode corner sets the
-critical path. Each bench's time-out in signoff/channel.toml is three times
-its longest run there.
+28 minutes on 8 cores (1689 s for `.ci/run` on a clean clone of commit
+1f4c050 with an empty HOME and the shared folder beside it), and its runs add
+up to 177 core-minutes, against a budget of 30 minutes and 180
+core-minutes, with no time-out. The longest benches are testmode (22.2 to
+24.1 minutes a corner), tran (6.8 to 10.5) and settle (6.9 to 7.8). The
+model bench takes 1.1 to 1.4 minutes a corner, the flow 1.8 minutes, and the
+logic bench and the reset test seconds. Runs of d8acfcf (1600 s, 165
+core-minutes) and of 379e2bc (1709 s, 177 core-minutes, with other
+simulations sharing the machine) gave the same figures. The last testmode
+corner sets the critical path. Each bench's time-out in
+signoff/channel.toml is at least three times its longest run there.
+
+The datasheet is generated from a signoff run and the long-tone record:
+
+```
+python3 doc/make_datasheet.py --run "the clean-clone CI run of commit d8acfcf" --spec build/signoff/channel/spec
+```
 
 | folder | content |
 |---|---|
@@ -179,12 +213,14 @@ its longest run there.
 | spice/ | hand-written levels above them: preamp, biquad, channel |
 | layout/ | the biquad drawn in Magic from the kit's device generators (`make layout`, checked by signoff/biquad.toml) |
 | rtl/ | the test controller in SystemVerilog |
+| model/ | the channel's real-number model in SystemVerilog, run in Icarus by the model and logic benches |
+| flow/ | the test controller through the stock OpenROAD flow on sky130hd, and its timing at each corner |
 | scripts/ | synthesis to sky130_fd_sc_hd and the SPICE netlister for its cells |
-| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, powerup, long_tone), their fixtures, post-processing and extra.toml |
-| tools/ | the harmonic measurement used by tran and testmode |
+| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, powerup, long_tone), their fixtures, post-processing and extra.toml; the model bench with its block decks (benches/model/), the logic bench and the reset test |
+| tools/ | the harmonic measurement used by tran and testmode, the model's fits and measurements |
 | tests/ | unit tests of the measurements, with their cases in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
-| doc/ | design review, design notes and the settle plots with their script |
+| doc/ | datasheet with its generator and plots, design review, design notes and the settle plots with their script |
 
 The small-signal benches (ac, noise, hpf, loop) hold the test controller in
 its rest state. The transient benches (tran, idle, testmode) simulate its
