@@ -1491,18 +1491,17 @@ Results
 ~~~~~~~
 
 The figures below are from the model bench against the extracted biquad in
-the channel, run with signoff sim at each corner on the tree of commit 379e2bc with the
-changes of commit 63ea9c9, two corners at a time, each on one core. The run
-column is the bench's processor time.
+the channel, in the clean-clone CI run of commit f854baa. The run column is
+the bench's wall time there, with the rest of CI sharing the machine.
 
 ========== ======= ======= ====== ======= ======= ====== ====== ======= ====== ====== ====
 corner     model   trans.  error  model   trans.  model  trans. 1% THD  noise  DR     run
            f0, kHz f0, kHz %      gain dB gain dB Q      Q      mV peak uV rms dB     s
 ========== ======= ======= ====== ======= ======= ====== ====== ======= ====== ====== ====
-tt         0.87009 0.87009 -0.000 20.125  20.131  1.401  1.402  58.4    18.8   66.8   69
-slow       0.80978 0.80924 +0.067 20.122  20.135  1.411  1.411  36.1    18.3   62.9   70
-fast       0.90769 0.90768 +0.001 20.140  20.145  1.403  1.403  86.8    20.1   69.7   69
-slow_cold  0.81603 0.81596 +0.008 20.030  20.038  1.376  1.376  32.3    17.4   62.4   59
+tt         0.87009 0.87009 -0.000 20.125  20.131  1.401  1.402  58.4    18.8   66.8   70
+slow       0.80978 0.80924 +0.067 20.122  20.135  1.411  1.411  36.1    18.3   62.9   74
+fast       0.90769 0.90768 +0.001 20.140  20.145  1.403  1.403  86.8    20.1   69.7   71
+slow_cold  0.81603 0.81596 +0.008 20.030  20.038  1.376  1.376  32.3    17.4   62.4   63
 ========== ======= ======= ====== ======= ======= ====== ====== ======= ====== ====== ====
 
 The small-signal figures are those of the model without its large-signal
@@ -1614,7 +1613,7 @@ readback, code 3      clk at 32 times the model's f0, out tap: the fundamental
                       4-period windows that agree within 0.05 dB
 ===================== =========================================================
 
-In the clean-clone CI run of commit d8acfcf the bench printed failures = 0,
+In the clean-clone CI run of commit f854baa the bench printed failures = 0,
 reading 20.134 dB through test mode at 870.0 Hz against the model's 20.123 dB
 in normal mode, in about 7 s.
 
@@ -1635,7 +1634,7 @@ flow/layout.tcl fails unless exactly one ebufn drives inj in the routed
 block. The routed block is then timed once per corner with only that
 corner's Liberty loaded, the flow's OpenRCX parasitics and a derate of 0.95
 early and 1.05 late. The figures below are from the clean-clone CI run of
-commit d8acfcf, and equal four earlier runs of the flow bench alone:
+commit f854baa, and equal four earlier runs of the flow bench alone:
 
 =================  =========  ==================================================
 figure             value      content
@@ -1679,8 +1678,8 @@ divider_code5_last_count        row logic_bench  the divider's last count at cod
 =============================== ================ =========================================
 
 The code-mirror fault moves the model with the transistors. Run by hand on
-a patched copy at tt (``signoff sim signoff/channel.toml ac`` and ``model``,
-commit 379e2bc), the ac bench reads f0 0.651 kHz and Q 1.04 against 0.870
+a patched copy of commit f854baa at tt (``signoff sim signoff/channel.toml ac``
+and ``model``), the ac bench reads f0 0.651 kHz and Q 1.04 against 0.870
 kHz and 1.40, and the model bench, whose bias deck reads the same bias cell,
 puts the model's f0 at 0.651 kHz and its Q at 1.04, so f0_error_pct stays at
 -0.007%: the model tracks the fault, and the f0 row, under 0.70 kHz,

@@ -142,20 +142,14 @@ def read_model_thd(path):
     return read_csv(path, "amplitude_mv_peak", "thd_pct")
 
 
-def read_long_tone(path):
-    """THD after 300 ms at 25, 40 and 60 mV from the long-tone record's log."""
+def read_tran_thd(spec):
+    """THD at 25 and 40 mV, periods 7 to 10 of the tone, from the tran bench at each corner."""
     record = {}
-    pattern = re.compile(r"^long_tone (\w+): (.*)$")
-    for line in need(path).read_text().splitlines():
-        match = pattern.match(line)
-        if not match:
-            continue
-        figures = dict(item.split("=") for item in match.group(2).split(", "))
-        record[match.group(1)] = [(float(figures[f"pin{level}_peak_mv"]), float(figures[f"thd{level}_steady_pct"]))
-                                  for level in (25, 40, 60)]
-    missing = [corner for corner in CORNERS if corner not in record]
-    if missing:
-        raise InputError(f"{path}: no record at {', '.join(missing)}")
+    for corner in CORNERS:
+        figures = read_printed(spec / "tran" / corner / "post.log",
+                               ["pin_peak_mv", "thd_pct", "pin40_peak_mv", "thd40_pct"])
+        record[corner] = [(figures["pin_peak_mv"], figures["thd_pct"]),
+                          (figures["pin40_peak_mv"], figures["thd40_pct"])]
     return record
 
 
@@ -176,16 +170,17 @@ def plot_bandpass(spec, output, plt):
     plt.close(figure)
 
 
-def plot_thd(spec, long_tone, output, plt):
+def plot_thd(spec, output, plt):
+    transistors = read_tran_thd(spec)
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=90)
     for index, corner in enumerate(CORNERS):
         colour = f"C{index}"
         model = read_model_thd(spec / "model" / corner / "thd_vs_amplitude.csv")
         axis.plot([point[0] for point in model], [point[1] for point in model], color=colour, linewidth=1,
                   label=f"{corner}, model")
-        points = long_tone[corner]
+        points = transistors[corner]
         axis.plot([point[0] for point in points], [point[1] for point in points], "o", color=colour, markersize=4,
-                  label=f"{corner}, transistors, 300 ms")
+                  label=f"{corner}, transistors")
     axis.axhline(1.0, color="0.4", linewidth=0.6, linestyle="--")
     axis.set_yscale("log")
     axis.set_xlabel("tone at the input pin, at f0 (mV peak)", fontsize=8)
@@ -408,9 +403,11 @@ Typical curves
 
    THD at out against the tone at the input pin, at f0. Lines: the
    real-number model with its parameters from the block benches of each
-   corner ({run}). Points: the transistors after 300 ms of the tone, from the
-   long-tone record (make long-tone). The model reaches 1% THD at
-   {model_thd1:.1f} mV peak at tt.
+   corner. Points: the transistors with the extracted biquad at 25 and 40 mV,
+   read over periods 7 to 10 of the tone (tran bench). Both are from {run}.
+   The model reaches 1% THD at {model_thd1:.1f} mV peak at tt. Under a tone
+   held for 300 ms the transistors' THD rises further at slow, as the design
+   notes give (long-tone record).
 
 .. figure:: datasheet_noise.png
 
@@ -476,7 +473,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
     parser.add_argument("--spec", default="build/signoff/channel/spec", help="spec folder of a signoff run")
-    parser.add_argument("--long-tone", default="build/records/long_tone.log", help="log of make long-tone")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
 
@@ -491,12 +487,11 @@ def main():
     entries = join_rows(rows, read_table(spec / "table.md"))
     values = read_values(spec / "values.csv")
     pending = read_pending("signoff/pending")
-    long_tone = read_long_tone(arguments.long_tone)
     model_thd1 = read_printed(spec / "model" / "tt" / "command.log", ["thd1_mv"])["thd1_mv"]
     flow = read_printed(spec / "flow" / "tt" / "command.log", ["area_um2", "clock_period_ns", "cells"])
 
     plot_bandpass(spec, out / "datasheet_bandpass.png", plt)
-    plot_thd(spec, long_tone, out / "datasheet_thd.png", plt)
+    plot_thd(spec, out / "datasheet_thd.png", plt)
     plot_noise(spec, out / "datasheet_noise.png", plt)
     plot_powerup(spec, out / "datasheet_powerup.png", plt)
     write_datasheet(out / "datasheet.rst", entries, values, pending, arguments.run, model_thd1, flow, spec)

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
-// The defaults are the tt figures of the model bench (bench model of the
-// channel's configuration, corner tt, run on the tree of commit 379e2bc with
-// these files changed). The bench overrides every one of them at its own corner.
+// The defaults are the tt figures of the model bench, to six digits (bench
+// model at tt in the clean-clone CI run of commit f854baa). The bench
+// overrides every one of them at its own corner.
 module channel_model #(
     parameter real    STEP_NS = 1000.0,
     parameter real    VDD = 1.8,

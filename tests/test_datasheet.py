@@ -66,19 +66,34 @@ def test_short_record_line_fails(tmp_path):
         datasheet.read_columns(record, 2)
 
 
-def test_long_tone_record(tmp_path):
-    line = ("long_tone {}: fpeak=870.09, pin25_peak_mv=25, thd25_steady_pct=0.1282, pin40_peak_mv=40.001, "
-            "thd40_steady_pct=0.287, pin60_peak_mv=60.06, thd60_steady_pct=2.0835, thd1pct_mv=51.63")
-    log = write(tmp_path / "long_tone.log", "\n".join(line.format(corner) for corner in datasheet.CORNERS) + "\n")
-    record = datasheet.read_long_tone(log)
-    assert record["tt"] == [(25.0, 0.1282), (40.001, 0.287), (60.06, 2.0835)]
+def tran_log(corner_folder, thd25, thd40):
+    corner_folder.mkdir(parents=True)
+    write(corner_folder / "post.log", f"pin_peak_mv = 24.9994\nout_peak_mv = 253.7\ngain_db = 20.13\n"
+          f"thd_pct = {thd25}\npin40_peak_mv = 39.9993\nthd40_pct = {thd40}\n")
 
 
-def test_long_tone_record_without_a_corner_fails(tmp_path):
-    log = write(tmp_path / "long_tone.log", "long_tone tt: pin25_peak_mv=25, thd25_steady_pct=0.1, pin40_peak_mv=40, "
-                "thd40_steady_pct=0.2, pin60_peak_mv=60, thd60_steady_pct=2\n")
+def test_tran_thd_points(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        tran_log(tmp_path / "tran" / corner, 0.1 + index, 0.2 + index)
+    record = datasheet.read_tran_thd(tmp_path)
+    assert record["tt"] == [(24.9994, 0.1), (39.9993, 0.2)]
+    assert record["slow_cold"] == [(24.9994, 3.1), (39.9993, 3.2)]
+
+
+def test_tran_thd_without_a_corner_fails(tmp_path):
+    for corner in datasheet.CORNERS[:-1]:
+        tran_log(tmp_path / "tran" / corner, 0.1, 0.2)
     with pytest.raises(datasheet.InputError):
-        datasheet.read_long_tone(log)
+        datasheet.read_tran_thd(tmp_path)
+
+
+def test_tran_thd_without_the_40mv_figure_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        tran_log(tmp_path / "tran" / corner, 0.1, 0.2)
+    log = tmp_path / "tran" / "fast" / "post.log"
+    log.write_text(log.read_text().replace("thd40_pct = 0.2\n", ""))
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_tran_thd(tmp_path)
 
 
 def test_model_curve_needs_its_columns(tmp_path):

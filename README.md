@@ -36,7 +36,7 @@ when the operating point leaves vcm outside the supply.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit d8acfcf on 2026-12-24 (corners
+`.ci/run` ran it on a clean clone of commit f854baa on 2026-12-25 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
 row has them). The biquad is simulated from its extracted layout and every
 other block from its schematic (signoff's table labels the rows schematic,
@@ -79,7 +79,8 @@ signoff/pending (steady_state). At the other corners the ten-period figure
 lies within 7% of the long record's.
 
 The model reaches 1% THD at 58.4 mV peak at tt, against 51.6 mV for the
-transistors in the long-tone record (make long-tone, 300 ms at period/1024):
+transistors in the long-tone record (make long-tone, 300 ms at period/1024,
+commit 036f972):
 6.8 mV or 13% higher. The model follows the transistors' THD over the first
 ten periods of a tone (1.31% at 60 mV at tt in both), but leaves out the
 slow shift of pre and out by the pseudo-resistors' rectification, which over
@@ -189,22 +190,21 @@ Their results, with the runs that made them, are in
 [doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings).
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-28 minutes on 8 cores (1689 s for `.ci/run` on a clean clone of commit
-1f4c050 with an empty HOME and the shared folder beside it), and its runs add
-up to 177 core-minutes, against a budget of 30 minutes and 180
-core-minutes, with no time-out. The longest benches are testmode (22.2 to
-24.1 minutes a corner), tran (6.8 to 10.5) and settle (6.9 to 7.8). The
-model bench takes 1.1 to 1.4 minutes a corner, the flow 1.8 minutes, and the
-logic bench and the reset test seconds. Runs of d8acfcf (1600 s, 165
-core-minutes) and of 379e2bc (1709 s, 177 core-minutes, with other
-simulations sharing the machine) gave the same figures. The last testmode
-corner sets the critical path. Each bench's time-out in
-signoff/channel.toml is at least three times its longest run there.
+27 minutes on 8 cores (1641 s for `.ci/run` on a clean clone of commit
+f854baa with an empty HOME and the shared folder beside it), and its runs
+add up to 165 core-minutes, against a budget of 30 minutes and 180
+core-minutes, with no time-out. The longest benches are testmode (20.0 to
+23.0 minutes a corner), tran (7.1 to 9.1) and settle (6.2 to 7.4). The
+model bench takes 1.0 to 1.2 minutes a corner, the flow 1.6 minutes, and the
+logic bench and the reset test seconds. The last testmode corner sets the
+critical path. Each bench's time-out in signoff/channel.toml is at least
+three times its longest run in this and earlier clean-clone runs.
 
-The datasheet is generated from a signoff run and the long-tone record:
+The datasheet and its curves are generated from the spec folder of a
+signoff run (matplotlib is needed here only):
 
 ```
-python3 doc/make_datasheet.py --run "the clean-clone CI run of commit d8acfcf" --spec build/signoff/channel/spec
+python3 doc/make_datasheet.py --run "the clean-clone CI run of commit f854baa" --spec build/signoff/channel/spec
 ```
 
 | folder | content |
