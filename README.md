@@ -79,9 +79,8 @@ signoff/pending (steady_state). At the other corners the ten-period figure
 lies within 7% of the long record's.
 
 The model reaches 1% THD at 58.4 mV peak at tt, against 51.6 mV for the
-transistors in the long-tone record (make long-tone, 300 ms at period/1024,
-commit 036f972):
-6.8 mV or 13% higher. The model follows the transistors' THD over the first
+transistors in the long-tone record (make long-tone, 300 ms at
+period/1024, commit 036f972): 6.8 mV or 13% higher. The model follows the transistors' THD over the first
 ten periods of a tone (1.31% at 60 mV at tt in both), but leaves out the
 slow shift of pre and out by the pseudo-resistors' rectification, which over
 300 ms raises the transistors' THD at 60 mV to 2.1%. Its 1% amplitude and
