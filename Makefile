@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/testctl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout typical test unit signoff long-tone crossings flow clean
+.PHONY: all netlists layout typical test unit signoff long-tone settle-tone crossings flow clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -22,8 +22,8 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	grep -q '^\.subckt $* ' $@
 
 # the biquad drawn; the LVS schematic drops the n-well leakage diodes XDR1 and
-# XDR2, which model the junction under each gate pair's well and are no drawn
-# device, and the estimated wire loads, which the extraction replaces
+# XDR2 and the settle switches' drain diodes, which model junctions and are
+# no drawn device, and the estimated wire loads, which the extraction replaces
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/biquad.gds build/netlist/biquad_lvs.spice
@@ -38,9 +38,9 @@ build/layout/biquad.gds: layout/biquad.tcl
 # the biquad with its OTAs expanded, so that its inner nets carry the names
 # of the extracted cell (xo1_g1); the port lists as drawn
 build/netlist/biquad_lvs.spice: build/netlist/bump_ota.spice spice/biquad.spice scripts/flatten_biquad.py
-	grep -q '^\.subckt bump_ota vdd vss inp inn out tail ib rst_n *$$' build/netlist/bump_ota.spice
+	grep -q '^\.subckt bump_ota vdd vss inp inn out tail ib settle_p settle_n *$$' build/netlist/bump_ota.spice
 	python3 scripts/flatten_biquad.py build/netlist/bump_ota.spice spice/biquad.spice $@
-	grep -q '^\.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 rst_n *$$' $@
+	grep -q '^\.subckt biquad vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 settle_p settle_n *$$' $@
 
 # test controller
 build/testctl/testctl.json: rtl/testctl.sv scripts/synth_testctl.ys
@@ -69,6 +69,17 @@ long-tone: netlists layout
 	signoff sim benches/extra.toml long_tone --corner tt,slow --samples 10 -j $(RECORD_CORES) --at divisor=256 \
 	  --out build/records/long_tone_mismatch > build/records/long_tone_mismatch.log 2>&1; \
 	  status=$$?; cat build/records/long_tone_mismatch.log; exit $$status
+
+# power-up under a tone: the CI case at four phases, 5 mV at f0, and 25 mV
+# at code 0's f0 at four phases
+settle-tone: netlists layout
+	@mkdir -p build/records
+	@set -e; run() { out=$$1; shift; \
+	  signoff sim benches/extra.toml settle_tone --samples 0 -j $(RECORD_CORES) --out build/records/$$out "$$@" \
+	    > build/records/$$out.log 2>&1 || status=$$?; cat build/records/$$out.log; test -z "$$status"; }; \
+	run settle_tone_phase --corner tt,slow_cold --at phase=0,90,180,270; \
+	run settle_tone_5mv --corner tt,slow,fast,slow_cold --at level_mv=5; \
+	run settle_tone_code0 --corner tt,slow_cold --at code=0 --at phase=0,90,180,270
 
 crossings: netlists layout
 	@mkdir -p build/records

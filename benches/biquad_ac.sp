@@ -13,7 +13,9 @@ IB1 vdd ib1 66.7n
 IB2 vdd ib2 100n
 IB3 vdd ib3 100n
 
-XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
+* settle switches off: nfet gates at 0, pfet gates at the bias cell's off level
+VSP settle_p 0 {vdd - 0.27}
+XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 settle_p 0 biquad
 CLOAD out 0 2p
 
 .include $ROOT/benches/biquad_holds.spice

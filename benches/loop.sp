@@ -6,15 +6,15 @@
 * the analog path of the channel with the preamplifier's loop opened between
 * the ota output (drive) and pre; instance names as in channel_analog, so
 * that the holds of the other benches reach the same nodes
-.subckt preamp_open vdd vss vcm in x pre inj tail ib vcmf drive
-XN vss vcm in x pre inj vdd vdd preamp_network
+.subckt preamp_open vdd vss vcm in x pre inj tail ib vcmf drive settle_p settle_n settle_in_p settle_in_n
+XN vss vcm in x pre inj vdd settle_p settle_n settle_in_p settle_in_n preamp_network
 XA vdd vss vcmf x drive tail ib preamp_ota
 .ends
 
 .subckt loop_path vdd vss in out iref code0 code1 code2 atest inj
-XB vdd vss iref code0 code1 code2 vss vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf vdd bias
-XP vdd vss vcm in x pre inj tailp ibp vcmf drive preamp_open
-XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 vdd biquad
+XB vdd vss iref code0 code1 code2 vss vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf vdd settle_p settle_n settle_in_p settle_in_n bias
+XP vdd vss vcm in x pre inj tailp ibp vcmf drive settle_p settle_n settle_in_p settle_in_n preamp_open
+XF vdd vss vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 settle_p settle_n biquad
 XM vdd vss pre out lp vcm vss vss vss vss vss mux test_mux
 XS vdd vss mux atest isf sf_buffer
 CWV vcm vss 50f
@@ -24,6 +24,10 @@ CWM mux vss 20f
 CWB tail1 vss 20f
 CWC tail2 vss 20f
 CWD tail3 vss 20f
+CWSP settle_p vss 40f
+CWSN settle_n vss 40f
+CWIP settle_in_p vss 10f
+CWIN settle_in_n vss 10f
 .ends
 
 VDD vdd 0 {vdd}

@@ -33,6 +33,34 @@ XDW21 0 xdut.xa.xf.xo2_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 p
 XDW22 0 xdut.xa.xf.xo2_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDW31 0 xdut.xa.xf.xo3_w1 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
 XDW32 0 xdut.xa.xf.xo3_w2 sky130_fd_pr__model__parasitic__diode_pd2nw area=4.6 perim=9.6
+* drain junctions of the settle switches on each floating gate and middle
+* well, kit diodes of the drawn drain (0.42 x 0.29 um), pfet drain to its
+* well on vdd (spice/drain_diode.spice) and nfet drain to the substrate; the
+* biquad's netlists leave them out
+XDG11P xdut.xa.xf.xo1_g1 vdd drain_pd2nw area=0.1218 perim=1.42
+XDG11N 0 xdut.xa.xf.xo1_g1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDG12P xdut.xa.xf.xo1_g2 vdd drain_pd2nw area=0.1218 perim=1.42
+XDG12N 0 xdut.xa.xf.xo1_g2 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDM11P xdut.xa.xf.xo1_w1 vdd drain_pd2nw area=0.1218 perim=1.42
+XDM11N 0 xdut.xa.xf.xo1_w1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDM12P xdut.xa.xf.xo1_w2 vdd drain_pd2nw area=0.1218 perim=1.42
+XDM12N 0 xdut.xa.xf.xo1_w2 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDG21P xdut.xa.xf.xo2_g1 vdd drain_pd2nw area=0.1218 perim=1.42
+XDG21N 0 xdut.xa.xf.xo2_g1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDG22P xdut.xa.xf.xo2_g2 vdd drain_pd2nw area=0.1218 perim=1.42
+XDG22N 0 xdut.xa.xf.xo2_g2 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDM21P xdut.xa.xf.xo2_w1 vdd drain_pd2nw area=0.1218 perim=1.42
+XDM21N 0 xdut.xa.xf.xo2_w1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDM22P xdut.xa.xf.xo2_w2 vdd drain_pd2nw area=0.1218 perim=1.42
+XDM22N 0 xdut.xa.xf.xo2_w2 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDG31P xdut.xa.xf.xo3_g1 vdd drain_pd2nw area=0.1218 perim=1.42
+XDG31N 0 xdut.xa.xf.xo3_g1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDG32P xdut.xa.xf.xo3_g2 vdd drain_pd2nw area=0.1218 perim=1.42
+XDG32N 0 xdut.xa.xf.xo3_g2 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDM31P xdut.xa.xf.xo3_w1 vdd drain_pd2nw area=0.1218 perim=1.42
+XDM31N 0 xdut.xa.xf.xo3_w1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XDM32P xdut.xa.xf.xo3_w2 vdd drain_pd2nw area=0.1218 perim=1.42
+XDM32N 0 xdut.xa.xf.xo3_w2 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
 CLOAD out 0 2p
 CPAD atest 0 10p
 .option gmin=1e-15 chgtol=1e-16

@@ -9,9 +9,9 @@ VCAR carrier 0 dc 0 sin(0 1 1k)
 
 * probes of 10 ms from 50 ms to 1.3 s after the supply ramp starts, the burst
 * from 1.5 s to 1.52 s, and probes from 50 ms to 1 s after it
-.param p1 = 0.05 p2 = 0.10 p3 = 0.20 p4 = 0.30 p5 = 0.50 p6 = 0.70 p7 = 1.00 p8 = 1.30
+.param p1 = 0.05 p2 = 0.10 p3 = 0.30 p4 = 0.70 p5 = 1.30
 .param burst = 1.50
-.param p10 = 1.57 p11 = 1.62 p12 = 1.72 p13 = 1.82 p14 = 2.02 p15 = 2.22 p16 = 2.52
+.param q1 = 1.57 q2 = 1.62 q3 = 1.72 q4 = 2.02 q5 = 2.52
 .param edge = 50u probe = 10m
 VENV envelope 0 dc 0 pwl(0 0
 + {p1} 0 {p1 + edge} 1 {p1 + probe} 1 {p1 + probe + edge} 0
@@ -19,42 +19,37 @@ VENV envelope 0 dc 0 pwl(0 0
 + {p3} 0 {p3 + edge} 1 {p3 + probe} 1 {p3 + probe + edge} 0
 + {p4} 0 {p4 + edge} 1 {p4 + probe} 1 {p4 + probe + edge} 0
 + {p5} 0 {p5 + edge} 1 {p5 + probe} 1 {p5 + probe + edge} 0
-+ {p6} 0 {p6 + edge} 1 {p6 + probe} 1 {p6 + probe + edge} 0
-+ {p7} 0 {p7 + edge} 1 {p7 + probe} 1 {p7 + probe + edge} 0
-+ {p8} 0 {p8 + edge} 1 {p8 + probe} 1 {p8 + probe + edge} 0
 + {burst} 0 {burst + edge} 4 {burst + 2 * probe} 4 {burst + 2 * probe + edge} 0
-+ {p10} 0 {p10 + edge} 1 {p10 + probe} 1 {p10 + probe + edge} 0
-+ {p11} 0 {p11 + edge} 1 {p11 + probe} 1 {p11 + probe + edge} 0
-+ {p12} 0 {p12 + edge} 1 {p12 + probe} 1 {p12 + probe + edge} 0
-+ {p13} 0 {p13 + edge} 1 {p13 + probe} 1 {p13 + probe + edge} 0
-+ {p14} 0 {p14 + edge} 1 {p14 + probe} 1 {p14 + probe + edge} 0
-+ {p15} 0 {p15 + edge} 1 {p15 + probe} 1 {p15 + probe + edge} 0
-+ {p16} 0 {p16 + edge} 1 {p16 + probe} 1 {p16 + probe + edge} 0)
++ {q1} 0 {q1 + edge} 1 {q1 + probe} 1 {q1 + probe + edge} 0
++ {q2} 0 {q2 + edge} 1 {q2 + probe} 1 {q2 + probe + edge} 0
++ {q3} 0 {q3 + edge} 1 {q3 + probe} 1 {q3 + probe + edge} 0
++ {q4} 0 {q4 + edge} 1 {q4 + probe} 1 {q4 + probe + edge} 0
++ {q5} 0 {q5 + edge} 1 {q5 + probe} 1 {q5 + probe + edge} 0)
 
-* simulation aid, no part of the channel: a breakpoint every 10 us while the
-* tone is on, and every 5 us in the burst. The floating gates carry only
+* simulation aid, no part of the channel: a breakpoint every 5 us while the
+* tone is on, and every 2.5 us in the burst. The floating gates carry only
 * capacitance, and ngspice loses charge on MOS gate capacitance in
-* proportion to its step, so a step of period/32 through seconds of tone
-* moves out by hundreds of millivolts. Between the probes the channel is
-* quiet and the step may grow to 1 ms.
-.param tick = 40u
-.param ticks = 250
+* proportion to its step: at breakpoints twice as far apart each probe
+* pumped out up by about 4 mV at fast and slow_cold.
+* Between the probes the channel is quiet and the step may grow to 1 ms,
+* except from 5 to 15 ms around the release of rst_n: there a step near
+* 0.5 ms rang the biquad at 500 Hz and 3.5 mV (trapezoidal ringing, absent
+* at a 5 us step), and the gates stored that ringing at the release, which
+* put out 38 mV high at fast.
+.param tick = 20u
+.param ticks = 500
+VT0 t0 0 pulse(0 1 5m {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT1 t1 0 pulse(0 1 {p1} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT2 t2 0 pulse(0 1 {p2} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT3 t3 0 pulse(0 1 {p3} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT4 t4 0 pulse(0 1 {p4} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT5 t5 0 pulse(0 1 {p5} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT6 t6 0 pulse(0 1 {p6} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT7 t7 0 pulse(0 1 {p7} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT8 t8 0 pulse(0 1 {p8} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT9 t9 0 pulse(0 1 {burst} {tick / 8} {tick / 8} {tick / 8} {tick / 2} {4 * ticks})
-VT10 t10 0 pulse(0 1 {p10} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT11 t11 0 pulse(0 1 {p11} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT12 t12 0 pulse(0 1 {p12} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT13 t13 0 pulse(0 1 {p13} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT14 t14 0 pulse(0 1 {p14} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT15 t15 0 pulse(0 1 {p15} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT16 t16 0 pulse(0 1 {p16} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT6 t6 0 pulse(0 1 {burst} {tick / 8} {tick / 8} {tick / 8} {tick / 2} {4 * ticks})
+VT7 t7 0 pulse(0 1 {q1} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT8 t8 0 pulse(0 1 {q2} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT9 t9 0 pulse(0 1 {q3} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT10 t10 0 pulse(0 1 {q4} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT11 t11 0 pulse(0 1 {q5} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 
 .control
 set wr_singlescale
@@ -70,6 +65,10 @@ if vcm_level > v(vdd) - 0.4 | vcm_level < 0.2
 end
 let out_op = v(out)
 echo "out_op_v = $&out_op"
+
+* off level of the pfet settle switches, below vdd
+let off_below_vdd_v = v(vdd) - v(xdut.xb.voff)
+echo "off_below_vdd_v = $&off_below_vdd_v"
 set supply = $&v(vdd)
 
 * centre frequency, settled gain and the microphone divider at f0
@@ -92,14 +91,15 @@ set tsample = $&tsample
 
 * charge injection of the settle switches onto pre and out: from the
 * operating point, with the supply settled and no tone, rst_n is low from
-* 0.2 to 1.2 ms
+* 0.2 to 1.2 ms. The bias cell opens the in switch up to 2 ms after the
+* others, so the level after the release is read from 3.4 to 3.8 ms.
 alter @vrst[pwl] = [ 0 $supply 0.2m $supply 0.200001m 0 1.2m 0 1.200001m $supply 10 $supply ]
 save v(xdut.pre) v(out)
-tran 2u 1.8m
+tran 2u 3.8m
 meas tran pre_reset avg v(xdut.pre) from=1m to=1.2m
-meas tran pre_released avg v(xdut.pre) from=1.4m to=1.8m
+meas tran pre_released avg v(xdut.pre) from=3.4m to=3.8m
 meas tran out_reset avg v(out) from=1m to=1.2m
-meas tran out_released avg v(out) from=1.4m to=1.8m
+meas tran out_released avg v(out) from=3.4m to=3.8m
 let inject_pre_mv = 1000 * (pre_released - pre_reset)
 let inject_out_mv = 1000 * (out_released - out_reset)
 echo "inject_pre_mv = $&inject_pre_mv"
@@ -111,9 +111,10 @@ alter @vdd[pwl] = [ 0 0 1m $supply 10 $supply ]
 alter @iref[pwl] = [ 0 0 1m 100n 10 100n ]
 alter @vrst[pwl] = [ 0 0 10m 0 10.000001m $supply 10 $supply ]
 alter @vcar[sin] = [ 0 $amp25 $fsig ]
-save v(in) v(out) v(envelope) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf)
+set nodes = ( in out envelope xdut.pre xdut.x xdut.xf.xo2_g1 xdut.xf.xo2_g2 xdut.xf.xo1_g1 xdut.xf.xo1_g2 xdut.xf.xo3_g1 xdut.xf.xo3_g2 xdut.lp xdut.vcm xdut.vcmf rst_n xdut.settle_p xdut.settle_n xdut.settle_in_p xdut.settle_in_n )
+save $nodes
 tran $tsample 2.54 0 1m uic
-linearize v(in) v(out) v(envelope) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf)
-wrdata settle.txt v(in) v(out) v(envelope) v(xdut.pre) v(xdut.x) v(xdut.xf.xo2_g1) v(xdut.xf.xo2_g2) v(xdut.xf.xo1_g1) v(xdut.xf.xo1_g2) v(xdut.xf.xo3_g1) v(xdut.xf.xo3_g2) v(xdut.lp) v(xdut.vcm) v(xdut.vcmf)
+linearize $nodes
+wrdata settle.txt $nodes
 .endc
 .end

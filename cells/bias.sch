@@ -24,6 +24,10 @@ C {iopin.sym} 0 640 0 0 {name=p17 lab=ib3}
 C {iopin.sym} 0 680 0 0 {name=p18 lab=isf}
 C {iopin.sym} 0 720 0 0 {name=p19 lab=vcmf}
 C {iopin.sym} 0 760 0 0 {name=p20 lab=rst_n}
+C {iopin.sym} 0 800 0 0 {name=p21 lab=settle_p}
+C {iopin.sym} 0 840 0 0 {name=p22 lab=settle_n}
+C {iopin.sym} 0 880 0 0 {name=p23 lab=settle_in_p}
+C {iopin.sym} 0 920 0 0 {name=p24 lab=settle_in_n}
 C {sky130_fd_pr/pfet_01v8.sym} 300 820 0 0 {name=MP0 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 850 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 280 820 0 0 {name=l2 lab=iref}
@@ -374,12 +378,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 4780 0 0 {name=CF0 model=cap_mim_m3_1 W=31
 C {lab_pin.sym} 720 4750 0 1 {name=l273 lab=vcmf}
 C {lab_pin.sym} 720 4810 0 1 {name=l274 lab=vss}
 T {filter capacitor, 8 pf} 790 4730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 4780 0 0 {name=MFS W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 4780 0 0 {name=MFS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 4810 0 1 {name=l275 lab=vcmf}
-C {lab_pin.sym} 1120 4780 0 0 {name=l276 lab=rst_n}
+C {lab_pin.sym} 1120 4780 0 0 {name=l276 lab=settle_p}
 C {lab_pin.sym} 1160 4750 0 1 {name=l277 lab=vcm}
-C {lab_pin.sym} 1160 4780 0 1 {name=l278 lab=vcm}
-T {settle switch, on while rst_n is low: W 2 L 0.15 with its well on vcm, free of body effect, charges the 8 pF to vcm within the 10 ms of reset at slow_cold; its junction on vcmf sees no bias in normal mode} 1210 4730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 4780 0 1 {name=l278 lab=vdd}
+T {settle switch, complementary, early group: the nfet charges the 8 pf at slow_cold, where the pfet passes vcm only in deep subthreshold; the pfet's well on vdd so that its junction on vcmf cancels the nfet's} 1210 4730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4780 0 0 {name=CF1 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 4750 0 1 {name=l279 lab=vcmf}
 C {lab_pin.sym} 1560 4810 0 1 {name=l280 lab=vss}
@@ -441,3 +445,159 @@ C {lab_pin.sym} 1580 5410 0 1 {name=l321 lab=mv2_3}
 C {lab_pin.sym} 1540 5440 0 0 {name=l322 lab=vb}
 C {lab_pin.sym} 1580 5470 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} 1580 5440 0 1 {name=l324 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 5660 0 0 {name=MFSN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 5630 0 1 {name=lMFSNt lab=vcmf}
+C {lab_pin.sym} 280 5660 0 0 {name=lMFSNg lab=settle_n}
+C {lab_pin.sym} 320 5660 0 1 {name=lMFSNb lab=vss}
+C {lab_pin.sym} 320 5690 0 1 {name=lMFSNu lab=vcm}
+T {its nfet, drain equal to the pfet's} 370 5610 0 0 0.2 0.2 {}
+T {settle control: the early group follows rst_n, the in switch opens later} 300 5840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 5920 0 0 {name=MEP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 5890 0 1 {name=lMEPt lab=vdd}
+C {lab_pin.sym} 280 5920 0 0 {name=lMEPg lab=rst_n}
+C {lab_pin.sym} 320 5920 0 1 {name=lMEPb lab=vdd}
+C {lab_pin.sym} 320 5950 0 1 {name=lMEPu lab=settle_n}
+T {inverter} 370 5870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 5920 0 0 {name=MEN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 5890 0 1 {name=lMENt lab=settle_n}
+C {lab_pin.sym} 700 5920 0 0 {name=lMENg lab=rst_n}
+C {lab_pin.sym} 740 5920 0 1 {name=lMENb lab=vss}
+C {lab_pin.sym} 740 5950 0 1 {name=lMENu lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 5920 0 0 {name=MOP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 5890 0 1 {name=lMOPt lab=voff}
+C {lab_pin.sym} 1120 5920 0 0 {name=lMOPg lab=settle_n}
+C {lab_pin.sym} 1160 5920 0 1 {name=lMOPb lab=vdd}
+C {lab_pin.sym} 1160 5950 0 1 {name=lMOPu lab=settle_p}
+T {pull-up on the off level} 1210 5870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 5920 0 0 {name=MON W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 5890 0 1 {name=lMONt lab=settle_p}
+C {lab_pin.sym} 1540 5920 0 0 {name=lMONg lab=settle_n}
+C {lab_pin.sym} 1580 5920 0 1 {name=lMONb lab=vss}
+C {lab_pin.sym} 1580 5950 0 1 {name=lMONu lab=vss}
+T {off level of the pfet switches, below vdd so that their drains see no gate-induced leakage} 300 6060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 6140 0 0 {name=MVOF W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 6110 0 1 {name=lMVOFt lab=vdd}
+C {lab_pin.sym} 280 6140 0 0 {name=lMVOFg lab=voff}
+C {lab_pin.sym} 320 6140 0 1 {name=lMVOFb lab=vdd}
+C {lab_pin.sym} 320 6170 0 1 {name=lMVOFu lab=voff}
+T {low-vt diode at the sink's current, 0.19 to 0.37 v over the corners: a pfet_01v8 drops 0.65 to 0.8 v at 25 na} 370 6090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 6140 0 0 {name=COF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 6110 0 1 {name=lCOFt lab=vdd}
+C {lab_pin.sym} 720 6170 0 1 {name=lCOFb lab=voff}
+T {1 pf to vdd holds voff through the release edge} 790 6090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 6140 0 0 {name=MOF1 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 6110 0 1 {name=lMOF1t lab=voff}
+C {lab_pin.sym} 1120 6140 0 0 {name=lMOF1g lab=vb}
+C {lab_pin.sym} 1160 6140 0 1 {name=lMOF1b lab=vss}
+C {lab_pin.sym} 1160 6170 0 1 {name=lMOF1u lab=of_1}
+T {sink, 8 in series off the vcm sink's gate: 200 / 8 na} 1210 6090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 6140 0 0 {name=MOF2 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 6110 0 1 {name=lMOF2t lab=of_1}
+C {lab_pin.sym} 1540 6140 0 0 {name=lMOF2g lab=vb}
+C {lab_pin.sym} 1580 6140 0 1 {name=lMOF2b lab=vss}
+C {lab_pin.sym} 1580 6170 0 1 {name=lMOF2u lab=of_2}
+C {sky130_fd_pr/nfet_01v8.sym} 300 6360 0 0 {name=MOF3 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 6330 0 1 {name=lMOF3t lab=of_2}
+C {lab_pin.sym} 280 6360 0 0 {name=lMOF3g lab=vb}
+C {lab_pin.sym} 320 6360 0 1 {name=lMOF3b lab=vss}
+C {lab_pin.sym} 320 6390 0 1 {name=lMOF3u lab=of_3}
+C {sky130_fd_pr/nfet_01v8.sym} 720 6360 0 0 {name=MOF4 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 6330 0 1 {name=lMOF4t lab=of_3}
+C {lab_pin.sym} 700 6360 0 0 {name=lMOF4g lab=vb}
+C {lab_pin.sym} 740 6360 0 1 {name=lMOF4b lab=vss}
+C {lab_pin.sym} 740 6390 0 1 {name=lMOF4u lab=of_4}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 6360 0 0 {name=MOF5 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 6330 0 1 {name=lMOF5t lab=of_4}
+C {lab_pin.sym} 1120 6360 0 0 {name=lMOF5g lab=vb}
+C {lab_pin.sym} 1160 6360 0 1 {name=lMOF5b lab=vss}
+C {lab_pin.sym} 1160 6390 0 1 {name=lMOF5u lab=of_5}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 6360 0 0 {name=MOF6 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 6330 0 1 {name=lMOF6t lab=of_5}
+C {lab_pin.sym} 1540 6360 0 0 {name=lMOF6g lab=vb}
+C {lab_pin.sym} 1580 6360 0 1 {name=lMOF6b lab=vss}
+C {lab_pin.sym} 1580 6390 0 1 {name=lMOF6u lab=of_6}
+C {sky130_fd_pr/nfet_01v8.sym} 300 6580 0 0 {name=MOF7 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 6550 0 1 {name=lMOF7t lab=of_6}
+C {lab_pin.sym} 280 6580 0 0 {name=lMOF7g lab=vb}
+C {lab_pin.sym} 320 6580 0 1 {name=lMOF7b lab=vss}
+C {lab_pin.sym} 320 6610 0 1 {name=lMOF7u lab=of_7}
+C {sky130_fd_pr/nfet_01v8.sym} 720 6580 0 0 {name=MOF8 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 6550 0 1 {name=lMOF8t lab=of_7}
+C {lab_pin.sym} 700 6580 0 0 {name=lMOF8g lab=vb}
+C {lab_pin.sym} 740 6580 0 1 {name=lMOF8b lab=vss}
+C {lab_pin.sym} 740 6610 0 1 {name=lMOF8u lab=vss}
+T {in switch delay: a mirrored current charges a mim cap from the release on} 300 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 6800 0 0 {name=MDL1 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 6770 0 1 {name=lMDL1t lab=vdd}
+C {lab_pin.sym} 280 6800 0 0 {name=lMDL1g lab=iref}
+C {lab_pin.sym} 320 6800 0 1 {name=lMDL1b lab=vdd}
+C {lab_pin.sym} 320 6830 0 1 {name=lMDL1u lab=dl_1}
+T {four reference fingers in series: about 1 na} 370 6750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 6800 0 0 {name=MDL2 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 6770 0 1 {name=lMDL2t lab=dl_1}
+C {lab_pin.sym} 700 6800 0 0 {name=lMDL2g lab=iref}
+C {lab_pin.sym} 740 6800 0 1 {name=lMDL2b lab=vdd}
+C {lab_pin.sym} 740 6830 0 1 {name=lMDL2u lab=dl_2}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 6800 0 0 {name=MDL3 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 6770 0 1 {name=lMDL3t lab=dl_2}
+C {lab_pin.sym} 1120 6800 0 0 {name=lMDL3g lab=iref}
+C {lab_pin.sym} 1160 6800 0 1 {name=lMDL3b lab=vdd}
+C {lab_pin.sym} 1160 6830 0 1 {name=lMDL3u lab=dl_3}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 6800 0 0 {name=MDL4 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 6770 0 1 {name=lMDL4t lab=dl_3}
+C {lab_pin.sym} 1540 6800 0 0 {name=lMDL4g lab=iref}
+C {lab_pin.sym} 1580 6800 0 1 {name=lMDL4b lab=vdd}
+C {lab_pin.sym} 1580 6830 0 1 {name=lMDL4u lab=ramp}
+C {sky130_fd_pr/nfet_01v8.sym} 300 7020 0 0 {name=MDR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 6990 0 1 {name=lMDRt lab=ramp}
+C {lab_pin.sym} 280 7020 0 0 {name=lMDRg lab=settle_n}
+C {lab_pin.sym} 320 7020 0 1 {name=lMDRb lab=vss}
+C {lab_pin.sym} 320 7050 0 1 {name=lMDRu lab=vss}
+T {discharge in reset} 370 6970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 7020 0 0 {name=CDL model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 6990 0 1 {name=lCDLt lab=ramp}
+C {lab_pin.sym} 720 7050 0 1 {name=lCDLb lab=vss}
+T {sets the in switch's delay with the ramp current and the trip point} 790 6970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 7020 0 0 {name=MT1P W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 6990 0 1 {name=lMT1Pt lab=vdd}
+C {lab_pin.sym} 1120 7020 0 0 {name=lMT1Pg lab=ramp}
+C {lab_pin.sym} 1160 7020 0 1 {name=lMT1Pb lab=vdd}
+C {lab_pin.sym} 1160 7050 0 1 {name=lMT1Pu lab=dl_a}
+T {long devices keep the crossbar current of the slow input small} 1210 6970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 7020 0 0 {name=MT1N W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 6990 0 1 {name=lMT1Nt lab=dl_a}
+C {lab_pin.sym} 1540 7020 0 0 {name=lMT1Ng lab=ramp}
+C {lab_pin.sym} 1580 7020 0 1 {name=lMT1Nb lab=vss}
+C {lab_pin.sym} 1580 7050 0 1 {name=lMT1Nu lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 7240 0 0 {name=MT2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 7210 0 1 {name=lMT2Pt lab=vdd}
+C {lab_pin.sym} 280 7240 0 0 {name=lMT2Pg lab=dl_a}
+C {lab_pin.sym} 320 7240 0 1 {name=lMT2Pb lab=vdd}
+C {lab_pin.sym} 320 7270 0 1 {name=lMT2Pu lab=dl_b}
+T {edge restored} 370 7190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 7240 0 0 {name=MT2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 7210 0 1 {name=lMT2Nt lab=dl_b}
+C {lab_pin.sym} 700 7240 0 0 {name=lMT2Ng lab=dl_a}
+C {lab_pin.sym} 740 7240 0 1 {name=lMT2Nb lab=vss}
+C {lab_pin.sym} 740 7270 0 1 {name=lMT2Nu lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 7240 0 0 {name=MT3P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 7210 0 1 {name=lMT3Pt lab=vdd}
+C {lab_pin.sym} 1120 7240 0 0 {name=lMT3Pg lab=dl_b}
+C {lab_pin.sym} 1160 7240 0 1 {name=lMT3Pb lab=vdd}
+C {lab_pin.sym} 1160 7270 0 1 {name=lMT3Pu lab=settle_in_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 7240 0 0 {name=MT3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 7210 0 1 {name=lMT3Nt lab=settle_in_n}
+C {lab_pin.sym} 1540 7240 0 0 {name=lMT3Ng lab=dl_b}
+C {lab_pin.sym} 1580 7240 0 1 {name=lMT3Nb lab=vss}
+C {lab_pin.sym} 1580 7270 0 1 {name=lMT3Nu lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 7460 0 0 {name=MT4P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 7430 0 1 {name=lMT4Pt lab=voff}
+C {lab_pin.sym} 280 7460 0 0 {name=lMT4Pg lab=settle_in_n}
+C {lab_pin.sym} 320 7460 0 1 {name=lMT4Pb lab=vdd}
+C {lab_pin.sym} 320 7490 0 1 {name=lMT4Pu lab=settle_in_p}
+T {pull-up on the off level} 370 7410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 7460 0 0 {name=MT4N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 7430 0 1 {name=lMT4Nt lab=settle_in_p}
+C {lab_pin.sym} 700 7460 0 0 {name=lMT4Ng lab=settle_in_n}
+C {lab_pin.sym} 740 7460 0 1 {name=lMT4Nb lab=vss}
+C {lab_pin.sym} 740 7490 0 1 {name=lMT4Nu lab=vss}

@@ -7,7 +7,7 @@ template="name=x1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 420 {}
+B 4 -60 -10 60 500 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7 -77.5 12 {name=vdd dir=inout}
 T {vdd} -55 4 0 0 0.15 0.15 {}
@@ -68,5 +68,17 @@ T {vcmf} -55 364 0 0 0.15 0.15 {}
 L 4 -80 390 -60 390 {}
 B 5 -82.5 387 -77.5 392 {name=rst_n dir=inout}
 T {rst_n} -55 384 0 0 0.15 0.15 {}
+L 4 -80 410 -60 410 {}
+B 5 -82.5 407 -77.5 412 {name=settle_p dir=inout}
+T {settle_p} -55 404 0 0 0.15 0.15 {}
+L 4 -80 430 -60 430 {}
+B 5 -82.5 427 -77.5 432 {name=settle_n dir=inout}
+T {settle_n} -55 424 0 0 0.15 0.15 {}
+L 4 -80 450 -60 450 {}
+B 5 -82.5 447 -77.5 452 {name=settle_in_p dir=inout}
+T {settle_in_p} -55 444 0 0 0.15 0.15 {}
+L 4 -80 470 -60 470 {}
+B 5 -82.5 467 -77.5 472 {name=settle_in_n dir=inout}
+T {settle_in_n} -55 464 0 0 0.15 0.15 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
-T {bias} -60 425 0 0 0.2 0.2 {}
+T {bias} -60 505 0 0 0.2 0.2 {}

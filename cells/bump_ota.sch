@@ -11,11 +11,12 @@ C {iopin.sym} 0 120 0 0 {name=p4 lab=inn}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=out}
 C {iopin.sym} 0 200 0 0 {name=p6 lab=tail}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=ib}
-C {iopin.sym} 0 280 0 0 {name=p8 lab=rst_n}
+C {iopin.sym} 0 280 0 0 {name=p8 lab=settle_p}
+C {iopin.sym} 0 320 0 0 {name=p9 lab=settle_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 380 0 0 {name=C1 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 350 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} 300 410 0 1 {name=l2 lab=g1}
-T {series unit, attenuator of about 8} 370 330 0 0 0.2 0.2 {}
+T {series unit, attenuator of about 7 with eight shunt units} 370 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 380 0 0 {name=C2 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 350 0 1 {name=l3 lab=inp}
 C {lab_pin.sym} 720 410 0 1 {name=l4 lab=g1}
@@ -53,12 +54,6 @@ C {lab_pin.sym} 300 1070 0 1 {name=l26 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1040 0 0 {name=C14 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1010 0 1 {name=l27 lab=g1}
 C {lab_pin.sym} 720 1070 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1040 0 0 {name=C15 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1140 1010 0 1 {name=l29 lab=g1}
-C {lab_pin.sym} 1140 1070 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1040 0 0 {name=C16 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1010 0 1 {name=l31 lab=g1}
-C {lab_pin.sym} 1560 1070 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1260 0 0 {name=C19 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 1230 0 1 {name=l37 lab=g2}
 C {lab_pin.sym} 1140 1290 0 1 {name=l38 lab=vss}
@@ -83,12 +78,6 @@ C {lab_pin.sym} 300 1730 0 1 {name=l50 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1700 0 0 {name=C26 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1670 0 1 {name=l51 lab=g2}
 C {lab_pin.sym} 720 1730 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1700 0 0 {name=C27 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1140 1670 0 1 {name=l53 lab=g2}
-C {lab_pin.sym} 1140 1730 0 1 {name=l54 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1700 0 0 {name=C28 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1670 0 1 {name=l55 lab=g2}
-C {lab_pin.sym} 1560 1730 0 1 {name=l56 lab=vss}
 T {floating gate dc from its own input: one back-to-back pair, each gate on its own drain, source and well shared in the middle} 2000 320 0 0 0.2 0.2 {}
 T {well diodes: leakage of each shared well to the substrate, an estimate for a 1.3 x 3.5 um well} 2000 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 440 0 0 {name=MR1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -567,14 +556,73 @@ C {lab_pin.sym} 740 7310 0 1 {name=l417 lab=f2}
 C {lab_pin.sym} 700 7280 0 0 {name=l418 lab=g2}
 C {lab_pin.sym} 740 7250 0 1 {name=l419 lab=tail}
 C {lab_pin.sym} 740 7280 0 1 {name=l420 lab=tail}
-T {settle switches: each floating gate shorted to its own input while rst_n is low, so that the gates start at their operating level; L 0.15 and W 0.42 keep the channel charge near 0.2 fC on about 1.7 pF of gate (0.1 mV); the well sits on vdd, because a well on the input forward-biases the drain junction on the gate when the input swings 0.6 V below it and pumps the gate in an overload} 3200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 440 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 410 0 1 {name=l501 lab=inp}
-C {lab_pin.sym} 3180 440 0 0 {name=l502 lab=rst_n}
-C {lab_pin.sym} 3220 440 0 1 {name=l503 lab=vdd}
-C {lab_pin.sym} 3220 470 0 1 {name=l504 lab=g1}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 660 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 630 0 1 {name=l505 lab=inn}
-C {lab_pin.sym} 3180 660 0 0 {name=l506 lab=rst_n}
-C {lab_pin.sym} 3220 660 0 1 {name=l507 lab=vdd}
-C {lab_pin.sym} 3220 690 0 1 {name=l508 lab=g2}
+T {settle switches: each floating gate and each gate pair's middle well joined to its own input while settle_p is low and settle_n high} 3200 320 0 0 0.2 0.2 {}
+T {complementary, because a pfet alone passes vcm only in deep subthreshold at ss and 0 C; pfet wells on vdd, so no junction forward-biases when the input swings in an overload} 3200 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 460 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3220 430 0 1 {name=lMS1s lab=inp}
+C {lab_pin.sym} 3180 460 0 0 {name=lMS1g lab=settle_p}
+C {lab_pin.sym} 3220 460 0 1 {name=lMS1b lab=vdd}
+C {lab_pin.sym} 3220 490 0 1 {name=lMS1d lab=g1}
+T {w 0.42 l 0.15: about 0.1 mV of channel charge on the gate} 3270 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 460 0 0 {name=MS1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3640 430 0 1 {name=lMS1Nd lab=g1}
+C {lab_pin.sym} 3600 460 0 0 {name=lMS1Ng lab=settle_n}
+C {lab_pin.sym} 3640 460 0 1 {name=lMS1Nb lab=vss}
+C {lab_pin.sym} 3640 490 0 1 {name=lMS1Ns lab=inp}
+T {drain as the pfet's, so the two junctions' leakage cancels} 3690 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 680 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3220 650 0 1 {name=lMS2s lab=inn}
+C {lab_pin.sym} 3180 680 0 0 {name=lMS2g lab=settle_p}
+C {lab_pin.sym} 3220 680 0 1 {name=lMS2b lab=vdd}
+C {lab_pin.sym} 3220 710 0 1 {name=lMS2d lab=g2}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 680 0 0 {name=MS2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3640 650 0 1 {name=lMS2Nd lab=g2}
+C {lab_pin.sym} 3600 680 0 0 {name=lMS2Ng lab=settle_n}
+C {lab_pin.sym} 3640 680 0 1 {name=lMS2Nb lab=vss}
+C {lab_pin.sym} 3640 710 0 1 {name=lMS2Ns lab=inn}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 900 0 0 {name=MW1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3220 870 0 1 {name=lMW1s lab=inp}
+C {lab_pin.sym} 3180 900 0 0 {name=lMW1g lab=settle_p}
+C {lab_pin.sym} 3220 900 0 1 {name=lMW1b lab=vdd}
+C {lab_pin.sym} 3220 930 0 1 {name=lMW1d lab=w1}
+T {middle well, left by power-up where its elements take minutes at 0 C} 3270 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 900 0 0 {name=MW1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3640 870 0 1 {name=lMW1Nd lab=w1}
+C {lab_pin.sym} 3600 900 0 0 {name=lMW1Ng lab=settle_n}
+C {lab_pin.sym} 3640 900 0 1 {name=lMW1Nb lab=vss}
+C {lab_pin.sym} 3640 930 0 1 {name=lMW1Ns lab=inp}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1120 0 0 {name=MW2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3220 1090 0 1 {name=lMW2s lab=inn}
+C {lab_pin.sym} 3180 1120 0 0 {name=lMW2g lab=settle_p}
+C {lab_pin.sym} 3220 1120 0 1 {name=lMW2b lab=vdd}
+C {lab_pin.sym} 3220 1150 0 1 {name=lMW2d lab=w2}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 1120 0 0 {name=MW2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 ad=1e-6 pd=0 spiceprefix=X}
+C {lab_pin.sym} 3640 1090 0 1 {name=lMW2Nd lab=w2}
+C {lab_pin.sym} 3600 1120 0 0 {name=lMW2Ng lab=settle_n}
+C {lab_pin.sym} 3640 1120 0 1 {name=lMW2Nb lab=vss}
+C {lab_pin.sym} 3640 1150 0 1 {name=lMW2Ns lab=inn}
+T {drain junctions on the floating side, kit diodes of the drawn drain (0.42 x 0.29 um), since the mos junction has no shot noise; the devices' own drain area there is 1e-6 um2, because at zero area and perimeter bsim4 falls back to a 1e-14 a saturation current} 4200 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 4200 460 0 0 {name=DS1P model=diode_pd2nw_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4200 430 0 1 {name=lDS1Pc lab=vdd}
+C {lab_pin.sym} 4200 490 0 1 {name=lDS1Pa lab=g1}
+C {sky130_fd_pr/diode.sym} 4620 460 0 0 {name=DS1N model=diode_pw2nd_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4620 430 0 1 {name=lDS1Nc lab=g1}
+C {lab_pin.sym} 4620 490 0 1 {name=lDS1Na lab=vss}
+C {sky130_fd_pr/diode.sym} 4200 680 0 0 {name=DS2P model=diode_pd2nw_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4200 650 0 1 {name=lDS2Pc lab=vdd}
+C {lab_pin.sym} 4200 710 0 1 {name=lDS2Pa lab=g2}
+C {sky130_fd_pr/diode.sym} 4620 680 0 0 {name=DS2N model=diode_pw2nd_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4620 650 0 1 {name=lDS2Nc lab=g2}
+C {lab_pin.sym} 4620 710 0 1 {name=lDS2Na lab=vss}
+C {sky130_fd_pr/diode.sym} 4200 900 0 0 {name=DW1P model=diode_pd2nw_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4200 870 0 1 {name=lDW1Pc lab=vdd}
+C {lab_pin.sym} 4200 930 0 1 {name=lDW1Pa lab=w1}
+C {sky130_fd_pr/diode.sym} 4620 900 0 0 {name=DW1N model=diode_pw2nd_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4620 870 0 1 {name=lDW1Nc lab=w1}
+C {lab_pin.sym} 4620 930 0 1 {name=lDW1Na lab=vss}
+C {sky130_fd_pr/diode.sym} 4200 1120 0 0 {name=DW2P model=diode_pd2nw_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4200 1090 0 1 {name=lDW2Pc lab=vdd}
+C {lab_pin.sym} 4200 1150 0 1 {name=lDW2Pa lab=w2}
+C {sky130_fd_pr/diode.sym} 4620 1120 0 0 {name=DW2N model=diode_pw2nd_05v5 area=0.1218 perim=1.42 spiceprefix=X}
+C {lab_pin.sym} 4620 1090 0 1 {name=lDW2Nc lab=w2}
+C {lab_pin.sym} 4620 1150 0 1 {name=lDW2Na lab=vss}

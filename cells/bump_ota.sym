@@ -7,7 +7,7 @@ template="name=x1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 180 {}
+B 4 -60 -10 60 200 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7 -77.5 12 {name=vdd dir=inout}
 T {vdd} -55 4 0 0 0.15 0.15 {}
@@ -30,7 +30,10 @@ L 4 -80 130 -60 130 {}
 B 5 -82.5 127 -77.5 132 {name=ib dir=inout}
 T {ib} -55 124 0 0 0.15 0.15 {}
 L 4 -80 150 -60 150 {}
-B 5 -82.5 147 -77.5 152 {name=rst_n dir=inout}
-T {rst_n} -55 144 0 0 0.15 0.15 {}
+B 5 -82.5 147 -77.5 152 {name=settle_p dir=inout}
+T {settle_p} -55 144 0 0 0.15 0.15 {}
+L 4 -80 170 -60 170 {}
+B 5 -82.5 167 -77.5 172 {name=settle_n dir=inout}
+T {settle_n} -55 164 0 0 0.15 0.15 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
-T {bump_ota} -60 185 0 0 0.2 0.2 {}
+T {bump_ota} -60 205 0 0 0.2 0.2 {}

@@ -77,10 +77,10 @@ proc ring_n {x1 y1 x2 y2 {strap 1}} {
     if {$strap} { ring_strap $x1 $y1 $x2 $y2 }
 }
 
-proc ring_p {x1 y1 x2 y2} {
+proc ring_p {x1 y1 x2 y2 {strap 1}} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     sky130::subconn_guard_draw
-    ring_strap $x1 $y1 $x2 $y2
+    if {$strap} { ring_strap $x1 $y1 $x2 $y2 }
 }
 
 # first metal and contacts over a whole guard ring
@@ -111,6 +111,7 @@ device bump_mirror_p sky130_fd_pr__pfet_01v8 {w 0.84 l 16 nf 2 guard 0 topc 1 bo
 device bump_bias_p sky130_fd_pr__pfet_01v8 {w 0.42 l 16 nf 3 guard 0 topc 1 botc 0}
 device bump_gate_pair sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 2 guard 0 topc 1 botc 0}
 device bump_settle sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
+device bump_settle_n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
 
 # The top-plate contacts cover a strip of each plate, not all of it. Magic
 # counts metal4 over metal3 as wiring capacitance even where the cap's own top
@@ -151,6 +152,19 @@ proc string_gate {cell x_end y x_stop} {
 proc bump_ota {} {
     global strings
     load bump_ota -silent
+
+    # Lines above the small wells and risers up to the attenuators. Each gate
+    # runs beside its own input and away from the other gate and its input,
+    # because a femtofarad to its own input acts as part of the series units
+    # and raises f0 several times as much as a femtofarad to vss lowers it,
+    # and one to the other input lowers f0 as much. The settle lines run in the
+    # middle, behind the inputs: beside a gate, settle_p put 3.1 fF on g1 and
+    # settle_n 1.8 fF on g2, so the release stepped g1 up and g2 down by 2 to
+    # 5 mV and out by -66 mV at tt.
+    set lines {g2 62.3 inn 63.2 settle_n 64.1 settle_p 65.0 inp 65.9 g1 66.8}
+    set conn {inp 116.0 g1 116.9 vss 117.8 g2 118.7 inn 119.6}
+    set xa 36.6
+    set ya 71.0
 
     # nfet strings, source ends on the left ring, drains to buses on the right
     set xl 20.0
@@ -316,11 +330,11 @@ proc bump_ota {} {
     # g1 from M3's bar and the pair's top bar, g2 from M4's bar and the bottom bar
     stack 86.5 [expr {$ybump + 4.215}] m1 m3
     stack 86.5 [expr {$ypair + 4.395}] m2 m3
-    vwire m3 86.5 [expr {$ybump + 4.215}] 65.0
+    vwire m3 86.5 [expr {$ybump + 4.215}] [dict get $lines g1]
     stack 100.0 [expr {$ybump + 4.215}] m1 m2
     vwire m2 100.0 [expr {$ybump + 4.215}] [expr {$ypair - 4.395}]
     stack 104.0 [expr {$ypair - 4.395}] m2 m3
-    vwire m3 104.0 [expr {$ypair - 4.395}] 65.9
+    vwire m3 104.0 [expr {$ypair - 4.395}] [dict get $lines g2]
 
     # tail: both rows and the ring, out on a vertical to the cell's edge
     ring_n 79.0 34.6 114.0 56.0
@@ -330,23 +344,64 @@ proc bump_ota {} {
     }
     vwire m3 78.3 0.0 [expr {$ypair - 2.4}]
 
-    # small wells: MS1 and MS2 on vdd, gate pairs MR1 MR2 on w1 and MR3 MR4 on w2
+    # settle switches: pfets in a well on vdd, nfets in a substrate ring beside
+    # it, one switch of each kind on every floating gate and middle well
     set yw 60.0
-    foreach xc {84.0 107.0} {
-        place bump_settle $xc $yw
-        ring_n [expr {$xc - 1.3}] [expr {$yw - 1.2}] [expr {$xc + 1.3}] [expr {$yw + 1.3}] 0
+    set switches {
+        bump_settle_n 74.6 w1 inp settle_n
+        bump_settle_n 77.4 inp g1 settle_n
+        bump_settle 81.2 g1 inp settle_p
+        bump_settle 84.0 inp w1 settle_p
+        bump_settle 107.0 w2 inn settle_p
+        bump_settle 109.8 g2 inn settle_p
+        bump_settle_n 113.5 g2 inn settle_n
+        bump_settle_n 116.3 inn w2 settle_n
+    }
+    set taps {}
+    set wells {}
+    foreach {cell xc left right gate} $switches {
+        place $cell $xc $yw
         rect m1 [expr {$xc - 0.335}] [expr {$yw - 0.94}] [expr {$xc - 0.105}] [expr {$yw + 0.03}]
         rect m1 [expr {$xc - 1.2}] [expr {$yw - 0.94}] [expr {$xc - 0.105}] [expr {$yw - 0.56}]
-        stack [expr {$xc - 1.0}] [expr {$yw - 0.75}] m1 m3
         rect m1 [expr {$xc + 0.105}] [expr {$yw - 0.6}] [expr {$xc + 0.335}] [expr {$yw + 0.03}]
-        tap [expr {$xc + 0.4}] [expr {$yw - 1.2}]
-        vwire m1 [expr {$xc + 0.4}] 57.4 [expr {$yw - 1.2}] 0.38
         rect m1 [expr {$xc + 0.105}] [expr {$yw - 0.75}] [expr {$xc + 1.19}] [expr {$yw - 0.56}]
-        stack [expr {$xc + 1.0}] [expr {$yw - 0.75}] m1 m3
         rect m1 [expr {$xc - 0.19}] [expr {$yw + 0.235}] [expr {$xc + 0.19}] [expr {$yw + 0.94}]
         stack $xc [expr {$yw + 0.75}] m1 m3
+        lappend taps $gate $xc [expr {$yw + 0.75}]
+        foreach {net x} [list $left [expr {$xc - 1.0}] $right [expr {$xc + 1.0}]] {
+            if {$net in {w1 w2}} {
+                stack $x [expr {$yw - 0.75}] m1 m2
+                vwire m2 $x 58.2 [expr {$yw - 0.75}]
+                dict lappend wells $net $x
+            } else {
+                stack $x [expr {$yw - 0.75}] m1 m3
+                lappend taps $net $x [expr {$yw - 0.75}]
+            }
+        }
     }
-    foreach xc {91.0 100.0} {
+    foreach {x1 x2} {79.9 85.3 105.7 111.1} {
+        ring_n $x1 [expr {$yw - 1.2}] $x2 [expr {$yw + 1.3}] 0
+    }
+    foreach x {84.4 107.4} {
+        tap $x [expr {$yw - 1.2}]
+        vwire m1 $x 57.4 [expr {$yw - 1.2}] 0.38
+    }
+
+    # substrate rings to vss: the left one up to a dummy attenuator plate, the
+    # right one onto the vss riser
+    foreach {x1 x2} {73.3 78.7 112.2 117.6} {
+        ring_p $x1 [expr {$yw - 1.2}] $x2 [expr {$yw + 1.3}] 0
+    }
+    tap 73.3 $yw
+    hwire m1 72.1 73.3 $yw 0.38
+    stack 72.1 $yw m1 m3
+    vwire m3 72.1 $yw $ya
+    tap 117.6 60.6
+    hwire m1 117.6 117.8 60.6 0.38
+    stack 117.8 60.6 m1 m3
+
+    # gate pairs MR1 MR2 on w1 and MR3 MR4 on w2, each well tapped to its bus
+    foreach {xc well} {91.0 w1 100.0 w2} {
         place bump_gate_pair $xc $yw
         ring_n [expr {$xc - 2.4}] [expr {$yw - 1.2}] [expr {$xc + 2.4}] [expr {$yw + 1.3}] 0
         rect m1 [expr {$xc - 1.405}] [expr {$yw + 0.0}] [expr {$xc - 0.95}] [expr {$yw + 0.465}]
@@ -357,57 +412,60 @@ proc bump_ota {} {
         stack [expr {$xc + 1.75}] [expr {$yw - 0.18}] m1 m3
         rect m1 [expr {$xc - 0.115}] [expr {$yw - 1.2}] [expr {$xc + 0.115}] [expr {$yw + 0.03}]
         tap $xc [expr {$yw - 1.2}]
+        stack $xc [expr {$yw - 1.2}] m1 m2
+        vwire m2 $xc 58.2 [expr {$yw - 1.2}]
+        dict lappend wells $well $xc
+    }
+    dict for {net xs} $wells {
+        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 58.2
     }
 
     # well taps round the tail ring to the pfet block
     hwire m1 70.1 107.59 57.4
     vwire m1 70.3 49.6 57.6
 
-    # lines above the small wells
-    set lines {rst_n 62.3 inp 63.2 inn 64.1 g1 65.0 g2 65.9}
-    set taps {
-        rst_n 84.0 60.75   rst_n 107.0 60.75
-        inp 85.0 59.25     inp 92.75 59.82
-        inn 101.75 59.82   inn 108.0 59.25
-        g1 83.0 59.25      g1 89.25 59.82
-        g2 98.25 59.82     g2 106.0 59.25
-    }
+    # lines above the small wells, each from its leftmost tap to its riser
+    set ends [dict create settle_p 132.8 settle_n 133.7 inp 131.0 inn 131.9 \
+        g1 [dict get $conn g1] g2 [dict get $conn g2]]
+    lappend taps inp 92.75 59.82 inn 101.75 59.82 g1 89.25 59.82 g2 98.25 59.82
+    set starts {}
     foreach {net x y} $taps {
         set yl [dict get $lines $net]
         vwire m3 $x $y $yl
         stack $x $yl m2 m3
+        if {![dict exists $starts $net] || $x < [dict get $starts $net]} { dict set starts $net $x }
     }
-    stack 86.5 65.0 m2 m3
-    stack 104.0 65.9 m2 m3
-    hwire m2 83.5 132.8 62.3
-    hwire m2 85.0 131.0 63.2
-    hwire m2 101.75 131.9 64.1
-    hwire m2 83.0 116.0 65.0
-    hwire m2 98.25 116.9 65.9
-    foreach {x y} {132.8 62.3 131.0 63.2 131.9 64.1 116.0 65.0 116.9 65.9} {
-        stack $x $y m2 m3
+    stack 86.5 [dict get $lines g1] m2 m3
+    stack 104.0 [dict get $lines g2] m2 m3
+    dict for {net yl} $lines {
+        hwire m2 [dict get $starts $net] [dict get $ends $net] $yl
+        stack [dict get $ends $net] $yl m2 m3
     }
-    foreach x {131.0 131.9 132.8} {
-        vwire m3 $x 0.0 [expr {$x == 131.0 ? 63.2 : ($x == 131.9 ? 64.1 : 62.3)}]
+    foreach net {inp inn settle_p settle_n} {
+        vwire m3 [dict get $ends $net] 0.0 [dict get $lines $net]
     }
 
-    # attenuators: 8 by 3 units in common centroid inside a ring of dummies.
-    # The floating gates run in the channels between rows, not under the
-    # plates, where their tracks picked up 18 fF a gate from the vss plates.
-    set xa 36.6
-    set ya 70.5
-    set track {inn -1.2 vss 0.0 inp 1.2 g1 3.3 g2 -3.3}
-    set conn {g1 116.0 g2 116.9 vss 117.8 inp 118.7 inn 119.6}
+    # attenuators: 8 by 3 sites in common centroid inside a ring of dummies,
+    # 10 units a gate. The floating gates run in the channels between rows, not
+    # under the plates, where their tracks picked up 18 fF a gate from the vss
+    # plates. The middle row is flipped (g1 and inp below, g2 and inn above),
+    # so two rows share each gate track, no channel carries both gates, and
+    # each gate track runs beside its own input. The two shunt sites that each
+    # gate gave up are dummies at opposite corners, which keeps both centroids
+    # at the centre, at the left end of the rows whose gate track is their own.
     set top_y {}
     for {set r 0} {$r < 5} {incr r} {
         set y [expr {$ya + 8.0 * $r}]
+        set flip [expr {$r == 2 ? -1 : 1}]
+        set track [dict create inn [expr {-1.2 * $flip}] vss 0.0 inp [expr {1.2 * $flip}] \
+            g1 [expr {4.0 * $flip}] g2 [expr {-4.0 * $flip}]]
         set start {}
         for {set c 0} {$c < 10} {incr c} {
             set x [expr {$xa + 8.4 * $c}]
             place bump_att_unit $x $y
             set cc [expr {$c - 1}]
             set rr [expr {$r - 1}]
-            if {$cc < 0 || $cc > 7 || $rr < 0 || $rr > 2} {
+            if {$cc < 0 || $cc > 7 || $rr < 0 || $rr > 2 || [list $rr $cc] in {{2 0} {0 7} {0 1} {2 6}}} {
                 set top vss
                 set bottom vss
             } else {
@@ -452,14 +510,12 @@ proc bump_ota {} {
             dict set top_y $net $ty
         }
     }
-    vwire m3 116.0 65.0 [dict get $top_y g1]
-    vwire m3 116.9 65.9 [dict get $top_y g2]
+    foreach net {g1 g2 inp inn} {
+        vwire m3 [dict get $conn $net] [dict get $lines $net] [dict get $top_y $net]
+        stack [dict get $conn $net] [dict get $lines $net] m2 m3
+    }
     vwire m3 117.8 28.0 [dict get $top_y vss]
-    vwire m3 118.7 63.2 [dict get $top_y inp]
-    vwire m3 119.6 64.1 [dict get $top_y inn]
     stack 117.8 28.0 m1 m3
-    stack 118.7 63.2 m2 m3
-    stack 119.6 64.1 m2 m3
 
     # ports on the bottom edge
     stack 60.0 1.2 m1 m3
@@ -467,7 +523,7 @@ proc bump_ota {} {
     stack 16.5 40.0 m1 m3
     hwire m1 16.5 18.5 40.0 0.4
     vwire m3 16.5 0.0 40.0
-    foreach {net x} {vss 60.0 vdd 16.5 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9 rst_n 132.8} {
+    foreach {net x} {vss 60.0 vdd 16.5 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9 settle_p 132.8 settle_n 133.7} {
         label_at $net m3 $x 0.2
     }
 }
@@ -476,7 +532,7 @@ proc biquad {} {
     load biquad -silent
 
     # three OTAs on a 120 um pitch, ports on m3 stubs at their bottom edge
-    set ota_ports {vdd 16.5 vss 60.0 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9 rst_n 132.8}
+    set ota_ports {vdd 16.5 vss 60.0 tail 78.3 ib 121.8 out 128.0 inp 131.0 inn 131.9 settle_p 132.8 settle_n 133.7}
     set otas {
         xo1 {inp pre inn out out out tail tail1 ib ib1}
         xo2 {inp out inn vcm out lp tail tail2 ib ib2}
@@ -486,7 +542,7 @@ proc biquad {} {
     # routing band under the OTAs, one m4 line a net
     set band {}
     set y -2.0
-    foreach net {vdd rst_n pre vcm tail1 tail2 tail3 ib1 ib2 ib3} {
+    foreach net {vdd settle_p settle_n pre vcm tail1 tail2 tail3 ib1 ib2 ib3} {
         dict set band $net $y
         set y [expr {$y - 1.6}]
     }
@@ -524,7 +580,7 @@ proc biquad {} {
     set units {}
     for {set r 0} {$r < 3} {incr r} {
         for {set c 0} {$c < 14} {incr c} {
-            if {$r == 2 && ($c == 0 || $c == 13)} {
+            if {$r == 2 && $c == 13} {
                 set net dummy
             } elseif {$r == 0 || ($r == 1 && $c >= 7)} {
                 set net lp

@@ -8,7 +8,7 @@ gate pairs' wells.
 import re
 import sys
 
-DROPPED = ("XDR",)      # well diodes: no drawn device, the benches add them
+DROPPED = ("XDR", "XDS", "XDW")    # well and switch drain diodes: no drawn device, the benches add them
 WIRE_LOADS = ("CW",)    # estimated loads, gone once the block is drawn
 
 

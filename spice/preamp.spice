@@ -1,4 +1,6 @@
-.subckt preamp_network vss vcm in x pre inj vdd rst_n
+.include $ROOT/spice/drain_diode.spice
+
+.subckt preamp_network vss vcm in x pre inj vdd settle_p settle_n settle_in_p settle_in_n
 
 * input coupling, 100 units in ten groups of ten
 XCI0 in x sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=10 m=10
@@ -26,11 +28,22 @@ XRF4 cf3 pre pseudo_res
 XRI1 in cin1 pseudo_res
 XRI2 cin1 vcm pseudo_res
 
-* settle switches, on while rst_n is low
-* the in switch has its well on vcm, so that its junction on in neither
-* leaks into in nor loses drive to the body effect at slow_cold
-XSF pre rst_n x vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XSI vcm rst_n in vcm sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* settle switches, complementary: the x switch opens with the floating gates,
+* the in switch last, so that it holds in at vcm while the others open
+* under a tone. Drains face the floating node and both wells sit on vdd, so
+* that the two drain junctions on x and on in leak against each other; those
+* junctions are kit diodes (the p+ one without its series resistance, see
+* drain_diode.spice), since the mos junction carries no shot noise.
+* The mos drain area there is 1e-6 um2, not zero: at zero area and perimeter
+* bsim4 falls back to a 1e-14 A saturation current.
+XSF x settle_p pre vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=1e-6 as=0.1218 pd=0 ps=1.42 nrd=0.69 nrs=0.69
+XSFN x settle_n pre vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=1e-6 as=0.1218 pd=0 ps=1.42 nrd=0.69 nrs=0.69
+XDSFP x vdd drain_pd2nw area=0.1218 perim=1.42
+XDSFN vss x sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
+XSI in settle_in_p vcm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=1e-6 as=0.1218 pd=0 ps=1.42 nrd=0.69 nrs=0.69
+XSIN in settle_in_n vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=1e-6 as=0.1218 pd=0 ps=1.42 nrd=0.69 nrs=0.69
+XDSIP in vdd drain_pd2nw area=0.1218 perim=1.42
+XDSIN vss in sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42
 
 * estimated wire loads
 CWX x vss 10f
@@ -38,7 +51,7 @@ CWP pre vss 20f
 .ends
 
 * the loop bench opens the loop between the ota and pre, with this same network
-.subckt preamp vdd vss vcm in x pre inj tail ib vcmf rst_n
-XN vss vcm in x pre inj vdd rst_n preamp_network
+.subckt preamp vdd vss vcm in x pre inj tail ib vcmf settle_p settle_n settle_in_p settle_in_n
+XN vss vcm in x pre inj vdd settle_p settle_n settle_in_p settle_in_n preamp_network
 XA vdd vss vcmf x pre tail ib preamp_ota
 .ends

@@ -6,7 +6,7 @@ VC1 code1 0 {vdd}
 VC2 code2 0 0
 VTE test_en 0 0
 VRST rst_n 0 {vdd}
-XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n bias
+XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n settle_p settle_n settle_in_p settle_in_n bias
 
 * every output into a source at its level in the channel's operating point
 VTP tailp 0 {level_tailp}

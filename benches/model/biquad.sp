@@ -1,6 +1,8 @@
 * dapple-band model: the biquad's transconductors and node capacitances, out and lp held
 VDD vdd 0 {vdd}
-VRST rst_n 0 {vdd}
+* settle switches off: nfet gates at 0, pfet gates at the bias cell's off level
+VSP settle_p 0 {vdd - 0.27}
+VSN settle_n 0 0
 VCM vcm 0 {level_vcm}
 
 * held ports: dc at the channel's operating levels, an ac drive each, and
@@ -21,7 +23,7 @@ IB1 vdd ib1 {current_ib1}
 IB2 vdd ib2 {current_ib2}
 IB3 vdd ib3 {current_ib3}
 
-XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 rst_n biquad
+XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 settle_p settle_n biquad
 CLOAD out 0 2p
 
 * the off test mux and follower on pre, out, lp and vcm

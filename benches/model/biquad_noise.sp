@@ -6,8 +6,8 @@ VC1 code1 0 {vdd}
 VC2 code2 0 0
 VTE test_en 0 0
 VRST rst_n 0 {vdd}
-XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n bias
-XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 rst_n biquad
+XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n settle_p settle_n settle_in_p settle_in_n bias
+XDUT vdd 0 vcm pre out lp tail1 tail2 tail3 ib1 ib2 ib3 settle_p settle_n biquad
 CLOAD out 0 2p
 XM vdd 0 pre out lp vcm 0 0 0 0 0 mux test_mux
 XS vdd 0 mux atest isf sf_buffer

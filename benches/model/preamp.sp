@@ -7,8 +7,8 @@ VC1 code1 0 {vdd}
 VC2 code2 0 0
 VTE test_en 0 0
 VRST rst_n 0 {vdd}
-XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n bias
-XP vdd 0 vcm in x pre inj tailp ibp vcmf rst_n preamp
+XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n settle_p settle_n settle_in_p settle_in_n bias
+XP vdd 0 vcm in x pre inj tailp ibp vcmf settle_p settle_n settle_in_p settle_in_n preamp
 
 * the pin driven at its rest level; the biquad's legs into their working levels
 VIN in 0 dc {level_vcm} ac 1 sin({level_vcm} {tone_amplitude} {tone_hz})

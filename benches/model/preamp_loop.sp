@@ -2,8 +2,8 @@
 .include $ROOT/spice/preamp.spice
 
 * the loop opened between the ota output (drive) and pre, as in the loop bench
-.subckt preamp_open vdd vss vcm in x pre inj tail ib vcmf drive
-XN vss vcm in x pre inj vdd vdd preamp_network
+.subckt preamp_open vdd vss vcm in x pre inj tail ib vcmf drive settle_p settle_n settle_in_p settle_in_n
+XN vss vcm in x pre inj vdd settle_p settle_n settle_in_p settle_in_n preamp_network
 XA vdd vss vcmf x drive tail ib preamp_ota
 .ends
 
@@ -14,8 +14,8 @@ VC1 code1 0 {vdd}
 VC2 code2 0 0
 VTE test_en 0 0
 VRST rst_n 0 {vdd}
-XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n bias
-XP vdd 0 vcm in x pre inj tailp ibp vcmf drive preamp_open
+XB vdd 0 iref code0 code1 code2 test_en vcm inj tailp ibp tail1 tail2 tail3 ib1 ib2 ib3 isf vcmf rst_n settle_p settle_n settle_in_p settle_in_n bias
+XP vdd 0 vcm in x pre inj tailp ibp vcmf drive settle_p settle_n settle_in_p settle_in_n preamp_open
 VIN in 0 {level_vcm}
 VT1 tail1 0 {level_tail1}
 VT2 tail2 0 {level_tail2}
