@@ -806,20 +806,14 @@ slow_cold   0.554 V   0.140 V, -3.8 to 1.7 dB         none        none        (r
 
 The settled gain from .ac is 20.12 to 20.14 dB.
 
-The plots show every node that only a pseudo-resistor holds, from the supply
-ramp through the burst to the end of the record, as the mean over each quiet
-period: out, pre, in, x, vcmf and vcm above, and each floating gate against
-the net that its element pair returns it to below (doc/plot_settle.py on the
-settle.txt of ``signoff sim signoff/channel.toml settle --corner
-tt,slow_cold`` on commit 036f972, extracted biquad). That run read the same
-settle_s and recover_s at tt (0.06 s each) and again no figure at slow_cold,
-where out sits at 0.22 V before the burst and the probes read 9.8 to 13.8 dB.
+The run ``signoff sim signoff/channel.toml settle --corner tt,slow_cold`` on
+commit 036f972 (extracted biquad) read the same settle_s and recover_s at tt
+(0.06 s each) and again no figure at slow_cold, where out sat at 0.22 V
+before the burst and the probes read 9.8 to 13.8 dB. Its plots, drawn with
+doc/plot_settle.py from its settle.txt, have since been redrawn for the
+complementary switches below.
 
-.. image:: settle_tt.png
-
-.. image:: settle_slow_cold.png
-
-At tt the waveforms show three things that the printed figures do not.
+At tt those waveforms showed three things that the printed figures did not.
 Out steps 18 mV down at the release of rst_n and stays there, while the two
 gates on out keep the level they had in reset, so both read 20 mV above out
 for the rest of the power-up. OTA3's gate on lp gains about 5 mV in each

@@ -451,17 +451,23 @@ Power-up and overload recovery
 ------------------------------
 
 Every node that takes its DC through a pseudo-resistor (the input, the
-preamplifier's summing node, the filtered vcm and every floating gate) is
-shorted to its level by a settle switch while rst_n is low. Hold rst_n low
-for at least 10 ms after the supply is within range, with no tone at the
-pin. The channel then settles within the settle_s row and recovers from a
-20 ms overload of 100 mV peak within the recover_s row, where those rows are
-met; the corners where they are not are given in the table above.
+preamplifier's summing node, the filtered vcm, every floating gate and every
+gate pair's middle well) is shorted to its level by a complementary settle
+switch while rst_n is low. Hold rst_n low for at least 10 ms after the
+supply is within range. When rst_n rises, every switch but the input's opens
+within 5 us and the input's about 0.7 ms later, so the release ends within
+1 ms. The channel then settles within the settle_s row, also with a tone at
+the pin during power-up (settle_tone_s), and recovers from a 20 ms overload
+of 100 mV peak within the recover_s row. A tone present at the release
+leaves the input's DC at the tone's value at that instant, which the
+preamplifier carries for as long as the input stack takes to discharge it
+(seconds at 27 C, minutes at 0 C); at 0 C and code 0 it can take up to
+1.2 dB of gain for that time.
 
 Area
 ----
 
-The biquad is drawn at 79,344 um2. The test controller, placed and routed
+The biquad is drawn at 79,534 um2. The test controller, placed and routed
 by the stock OpenROAD flow on sky130hd, holds {controller_cells} cells in
 {controller_area:,.0f} um2 of cell area and closes at a {period:.0f} ns clock
 at the slow and fast corners with a 5% derate ({run}). The preamplifier,

@@ -26,9 +26,12 @@ read the channel's gain on every die.
 
 Every floating node takes its DC from a pseudo-resistor built of MOS-bipolar
 elements (a pfet_01v8 with its gate on its drain and its own well on its
-source) in back-to-back pairs. While rst_n is low, settle switches short the
-input stack, the feedback stack, the vcm low-pass and every floating gate to
-its input. Below 70 C an element conducts less than ngspice's gmin, so every
+source) in back-to-back pairs. While rst_n is low, complementary settle
+switches (a pfet_01v8 and an nfet_01v8 each) short the feedback stack, the
+vcm low-pass, every floating gate and every gate pair's middle well to its
+input, and the input stack to vcm. When rst_n rises, the bias cell opens all
+of them within 5 us except the input stack's, which opens about 0.7 ms later,
+so that no switch opens while its node swings with a tone at the pin. Below 70 C an element conducts less than ngspice's gmin, so every
 bench that takes an operating point holds each such node at its stack's
 level through 1 ohm and 1e15 H (benches/holds.spice), and gives no figure
 when the operating point leaves vcm outside the supply.
@@ -142,7 +145,7 @@ Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
 | iref | input | 100 nA reference current sunk from the pin, excluded from the supply current |
 | code[2:0] | input, static | f0 code, biquad bias of (code + 1) units, nominal 3'b011 |
 | clk | input | controller clock, 32.768 kHz in normal mode |
-| rst_n | input | active-low reset of the test controller, the only exit from test mode, and while low it joins vcmf to vcm |
+| rst_n | input | active-low reset of the test controller, the only exit from test mode; while low it closes every settle switch of the analog path |
 | key | input | serial key, sampled on the rising edge of clk |
 | atest | output | shared analog test pad, high impedance unless test mode is on |
 
@@ -177,16 +180,17 @@ make typical    # netlists, then the channel at the typical corner (ac and tran)
 make test       # netlists, unit tests, signoff run on every configuration, pending list
 ```
 
-Two records run outside CI from benches/extra.toml, which adds the crossing
+Records run outside CI from benches/extra.toml, which adds the crossing
 corners and the long-tone bench to the channel's configuration:
 
 ```
 make long-tone  # 300 ms of 25, 40 and 60 mV at f0, every corner at period/1024, then 10 mismatch samples at tt and slow at period/256
 make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fast_passives_high, slow_cold
+make settle-tone  # power-up under a tone: 25 mV at f0 at four phases, 5 mV at f0, 25 mV at code 0 at four phases
 ```
 
 Their results, with the runs that made them, are in
-[doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings).
+[doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings, power-up under a tone).
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
 27 minutes on 8 cores (1641 s for `.ci/run` on a clean clone of commit
@@ -215,7 +219,7 @@ python3 doc/make_datasheet.py --run "the clean-clone CI run of commit f854baa" -
 | model/ | the channel's real-number model in SystemVerilog, run in Icarus by the model and logic benches |
 | flow/ | the test controller through the stock OpenROAD flow on sky130hd, and its timing at each corner |
 | scripts/ | synthesis to sky130_fd_sc_hd and the SPICE netlister for its cells |
-| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, powerup, long_tone), their fixtures, post-processing and extra.toml; the model bench with its block decks (benches/model/), the logic bench and the reset test |
+| benches/ | ngspice decks (ac, tran, noise, idle, testmode, hpf, loop, settle, settle_tone, powerup, long_tone), their fixtures, post-processing and extra.toml; the model bench with its block decks (benches/model/), the logic bench and the reset test |
 | tools/ | the harmonic measurement used by tran and testmode, the model's fits and measurements |
 | tests/ | unit tests of the measurements, with their cases in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
@@ -232,5 +236,6 @@ reads, because a clocked record costs seconds of cell transistors a clock
 (doc/design_notes.rst, THD of the tran bench). The settle bench runs the
 analog path from a supply ramp with the controller at rest and reads the
 gain in probes of 10 ms of 25 mV at f0 before and after a 100 mV burst, and
-the powerup bench runs the whole channel with its controller for 4 ms from a
-supply ramp.
+the settle_tone bench runs the same power-up with 25 mV at f0 on the pin
+from t = 0 through the release. The powerup bench runs the whole channel with
+its controller for 4 ms from a supply ramp.
