@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/testctl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout typical test unit signoff long-tone settle-tone crossings flow clean
+.PHONY: all netlists layout typical test unit signoff long-tone settle-tone unheld crossings flow clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -80,6 +80,19 @@ settle-tone: netlists layout
 	run settle_tone_phase --corner tt,slow_cold --at phase=0,90,180,270; \
 	run settle_tone_5mv --corner tt,slow,fast,slow_cold --at level_mv=5; \
 	run settle_tone_code0 --corner tt,slow_cold --at code=0 --at phase=0,90,180,270
+
+# one bump OTA with its floating gates and middle wells unheld for 1e6 s
+unheld: netlists layout build/netlist/bump_ota_drawn.spice
+	@mkdir -p build/records
+	signoff sim benches/extra.toml unheld --corner tt,fast,slow_cold --samples 0 -j $(RECORD_CORES) \
+	  --out build/records/unheld > build/records/unheld.log 2>&1; \
+	  status=$$?; cat build/records/unheld.log; exit $$status
+
+# the bump OTA's drawn devices alone; its well and switch drain diodes stand
+# in the bench, as the biquad's benches place them
+build/netlist/bump_ota_drawn.spice: build/netlist/bump_ota.spice
+	grep -v '^X\(DR\|DS\|DW\)' $< > $@
+	grep -q '^\.subckt bump_ota ' $@
 
 crossings: netlists layout
 	@mkdir -p build/records

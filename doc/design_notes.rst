@@ -829,6 +829,299 @@ The next steps are a low-threshold or complementary switch for slow_cold, and fo
 fast a switch that also returns each gate pair's middle well to its input in
 reset.
 
+Complementary settle switches and the release sequence
+------------------------------------------------------
+
+Every settle switch is now a pfet_01v8 and an nfet_01v8 in parallel, both
+W 0.42 L 0.15, with their drains on the floating node and their wells on vdd
+and vss. The pfet alone passed a node at vcm only in deep subthreshold at
+slow_cold (34 pA at 10 mV across, against 738 nA for the nfet). The pairs
+are:
+
+==================  =========================  ==================  ===============
+switch              nodes                      control lines       opens
+==================  =========================  ==================  ===============
+gate (6)            each floating gate, input  settle_p, settle_n  first
+middle well (6)     each gate pair's well,     settle_p, settle_n  first
+                    input
+x (Cf stack)        x, pre                     settle_p, settle_n  first
+vcm low-pass        vcmf, vcm                  settle_p, settle_n  first
+in                  in, vcm                    settle_in_p,        last
+                                               settle_in_n
+==================  =========================  ==================  ===============
+
+The bias cell makes the four lines from rst_n alone. settle_n is rst_n
+inverted (MEP, MEN). settle_p is pulled to 0 by MON while settle_n is high
+and to the off level voff by MOP. voff sits one Vsg of a pfet_01v8_lvt diode
+(MVOF, W 4 L 0.5) below vdd, biased by about 25 nA from eight series nfets
+on vb and decoupled by 1 pF to vdd, so that an off pfet's gate sits below
+vdd and its gate-induced drain leakage stays below the nfet's junction
+leakage at 0 C. The in pair waits for a ramp: four series pfets on iref
+(about 1 nA) charge a 1.4 pF plate that MDR holds at 0 while settle_n is
+high, and an inverter with L 2 and two more inverters turn that ramp into
+settle_in_n, and MT4P and MT4N into settle_in_p at voff.
+
+The settle bench prints the off level below vdd, and the settle_tone bench
+the time from rst_n's rise to each line's mid-rail crossing (extracted
+biquad, ``signoff sim signoff/channel.toml settle settle_tone`` at each
+corner):
+
+==========  ==================  ===================  =================
+corner      voff below vdd      early lines open     in switch opens
+==========  ==================  ===================  =================
+tt          0.219 V             2.2 us               0.69 ms
+slow        0.219 V             3.0 us               0.78 ms
+fast        0.187 V             1.6 us               0.63 ms
+slow_cold   0.367 V             4.9 us               0.71 ms
+==========  ==================  ===================  =================
+
+The whole sequence ends within 0.8 ms of rst_n rising, before the first
+record of any bench, and the controller keeps rst_n as its only reset
+output. The off level misses the intended 0.25 to 0.3 V at fast (0.187 V)
+and at slow_cold (0.367 V), because it follows the lvt device's threshold
+over process.
+
+Injection at the release
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the switches ran settle_p beside g1's line and settle_n
+beside g2's above the small wells, 0.9 um apart over 20 to 35 um. The
+extraction put 3.1 fF from settle_p on g1 and 1.8 fF from settle_n on g2, so
+the release stepped each g1 up and each g2 down by 2 to 5 mV, and the settle
+bench read out 66 mV low at tt, 47 mV low at slow_cold and 88 mV low at fast
+after a 1 ms reset from the operating point. The schematic read 0.03 mV. The
+lines now run g2, inn, settle_n, settle_p, inp, g1, so each gate lies beside
+its own input and the settle lines sit behind the inputs, and the injection
+reads -2.9 mV at tt, -1.1 mV at slow, -6.2 mV at fast and -0.25 mV at
+slow_cold. Each gate now couples a few femtofarads more to its own input,
+which raised f0 at tt from 0.999 to 1.019 kHz. C1 went from 19 to 20 units
+(one of the two dummy sites), which brought f0 at tt to 0.996 kHz and Q from
+1.40 to 1.43, and f0 reads 0.925 kHz at slow, 1.041 kHz at fast and
+0.933 kHz at slow_cold.
+
+Ringing stored at the release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the injection gone the settle bench still read out 38 mV high at fast
+from the release on. Between the supply ramp and the release the bench had
+no breakpoints, so ngspice stepped about 0.5 ms and the biquad rang at
+500 Hz with 3.5 mV at out through the whole reset, which a run of the same
+deck at a 5 us step does not show. The gates took out's level at the
+instant of the release, and the offset between OTA2's gates showed about
+eight times over at out. The bench now places breakpoints from 5 to 15 ms,
+as it does in the probes, and the release then reads -0.2 to -6.1 mV at
+out at every corner.
+
+Junction leakage of the off switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each switch's drain on a floating node is simulated as a kit diode sized
+from the drawn drain (0.42 by 0.29 um, area 0.1218 um2, perimeter 1.42 um),
+because ngspice's MOS junctions carry no shot noise: the pfet's as
+drain_pd2nw (spice/drain_diode.spice, the kit's pd2nw card without its
+series resistance) and the nfet's as sky130_fd_pr__diode_pw2nd_05v5. The
+schematic gives the floating-side MOS drain 1e-6 um2, so the diodes alone
+carry the junction there. The extracted biquad keeps the drawn drain on
+its devices as well, so it counts each of those junctions twice at DC.
+
+With their own junctions the two devices leak against each other, as the
+plan expects: into a 0.775 V node at tt and 70 C the pfet gives +67 fA and
+the nfet -72 fA (gmin 1e-15). The kit's diode cards do not: the p+ drain
+leaks 236 fA and the n+ drain 134 fA at 70 C, 0.73 fA and 0.80 fA at
+27 C, and 8 and 18 aA at 0 C (gmin 1e-20), with the perimeter term
+dominant in both. So every floating node gains about 100 fA at 70 C, and the
+hpf bench, which takes the holds out at 70 C, reads every gate 198 mV
+above its input at tt, 207 mV at slow and slow_cold and 188 mV at fast (66
+to 69 mV with the pfet switches alone). With the gates that high the tails
+keep 0.09 to 0.12 V at slow in the same operating point, against 0.25 V
+with the holds, which the ac bench, holding every gate on its input, does
+not see.
+
+No one nfet size cancels the pfet's diode from 0 to 70 C, because the two
+cards follow temperature differently. One floating gate with its pair of
+elements, its middle well and both switch pairs, every switch drain a kit
+diode and the nfet's drain scaled with its width, settles at (tt, gmin
+1e-18, one run of a deck of its own):
+
+=========  ========  ========  ========  ========
+nfet W     0 C       27 C      50 C      70 C
+=========  ========  ========  ========  ========
+0.42 um    -45 mV    -15 mV    +90 mV    +204 mV
+0.64 um    -76 mV    -63 mV    -5 mV     +143 mV
+0.84 um    -97 mV    -114 mV   -57 mV    +18 mV
+1.00 um    -97 mV    -144 mV   -108 mV   -34 mV
+=========  ========  ========  ========  ========
+
+The switches stay at equal size and the fault is listed in signoff/pending
+(switch_leakage). An nfet drain about twice the pfet's balances the cards
+at 70 C, but moves the gates about 110 mV down at 27 C, and how far the
+tails and pairs tolerate either shift over the corners has not been run.
+
+Floating gates left to their own leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench that takes an operating point holds the floating nodes on their
+inputs, so the level that the leakage sets is read from one bump OTA with
+nothing but its elements, its switches and its diodes on them
+(benches/unheld.sp, make unheld): inputs and out at vcm, the nominal tail
+and bias currents, the switches closed for the operating point and then
+off, with the pfet gates at vdd - 0.27 V, and a transient of 1e6 s at gmin
+1e-21. At tt both gates settle 14.5 to 14.7 mV and both middle wells about
+10 mV below their inputs within 1e3 s and stay there to 1e6 s, and the tail
+keeps 0.27 V. The runs at fast and slow_cold had not finished when this was
+written. The ac bench with every biquad gate held 14.5 to 14.7 mV and every
+middle well 10.1 mV below its input (benches/ac_offset.sp, the holds of
+benches/holds_offset.spice, ``signoff sim benches/extra.toml ac_offset
+--corner tt``) reads f0 0.996 kHz, gain 20.12 dB and Q 1.43, within 0.03%
+of the plain ac bench. The same bench at slow with the gates 207 mV above
+their inputs, the level that the hpf bench reads at 70 C, and the wells on
+their inputs, reads f0 0.907 kHz against 0.925 kHz, gain 20.18 dB and Q
+1.44, with the biquad's tails at 0.09 to 0.11 V.
+
+Power-up under a tone
+~~~~~~~~~~~~~~~~~~~~~
+
+The settle_tone bench (benches/settle_tone.sp, benches/settle_tone_post.py)
+ramps the supply from zero as the settle bench does, with a tone at the pin
+from t = 0 through the release to 40 ms, then probes of ten periods at 0.1,
+0.3, 0.6 and 0.99 s. Its parameters are the level at the pin, the code and
+the tone's phase at t = 0, CI runs 25 mV at f0 at phase 0 for the row
+settle_tone_s, and make settle-tone adds the other phases, 5 mV, and code 0.
+The post prints the swing on each floating node and across each switch over
+the two periods before the early lines open, the level of each floating
+node against its input over the period after the sequence and the period
+that ends at 1 s, and settle_tone_s: from the supply ramp until out stays
+within 50 mV of its operating level and every probe reads the gain within
+1 dB, read as settle_s is.
+
+Before the early lines open, every node swings with the tone (about 6 mV
+at pre and out) but no node moves against its input by more than 0.23 uV,
+because the in switch still holds in at vcm (40 to 50 uV across it). So the
+gates, x and vcmf leave reset at their inputs' levels whatever the tone.
+The in switch then opens under the tone and in keeps the tone's value at
+that instant, which pre takes ten times over. The band-pass blocks pre's
+DC, so at f0 out stays within 50 mV and settle_tone_s reads 0.04 s, the
+end of the first tone, at every phase and corner run. But pre carries the offset
+for as long as the in stack takes to discharge it, which at 0 C is
+minutes, and that offset takes headroom from the preamplifier.
+
+The record below is make settle-tone on commit 2ee6eef (extracted biquad),
+with each node's level in mV against its operating level (in against vcm),
+over the period after the sequence and the period that ends at 1 s, and the
+largest difference of any probe's gain from the .ac gain. Code 0 puts f0 at
+0.297 kHz at tt and 0.309 kHz at slow_cold. The 5 mV run at slow passed the
+20 minutes that the record then allowed, with three runs alongside, and has
+no figure.
+
+=============  =========  =======  ===========  ============  ========  ============  ========  ==========  =============
+case           corner     phase    in, release  pre, release  pre, 1 s  out, release  out, 1 s  gain error  settle_tone_s
+=============  =========  =======  ===========  ============  ========  ============  ========  ==========  =============
+25 mV, f0      tt         0 deg    -14.5 mV     +94 mV        +37 mV    +44.6 mV      +20.8 mV  0.01 dB     0.04 s
+25 mV, f0      tt         90 deg   -19.1 mV     +160 mV       +44 mV    -11.0 mV      +15.3 mV  0.00 dB     0.04 s
+25 mV, f0      tt         180 deg  +14.7 mV     -87 mV        -26 mV    -49.6 mV      +16.7 mV  0.01 dB     0.04 s
+25 mV, f0      tt         270 deg  +19.1 mV     -151 mV       -33 mV    +6.2 mV       +18.2 mV  0.02 dB     0.04 s
+25 mV, f0      slow_cold  0 deg    -9.7 mV      +110 mV       +109 mV   -31.1 mV      +15.7 mV  0.01 dB     0.04 s
+25 mV, f0      slow_cold  90 deg   +22.2 mV     -150 mV       -154 mV   -33.5 mV      +9.2 mV   0.83 dB     0.04 s
+25 mV, f0      slow_cold  180 deg  +9.9 mV      -108 mV       -109 mV   +29.6 mV      +20.9 mV  0.51 dB     0.04 s
+25 mV, f0      slow_cold  270 deg  -22.0 mV     +158 mV       +157 mV   +32.7 mV      +20.3 mV  0.01 dB     0.04 s
+5 mV, f0       tt         0 deg    -2.9 mV      +22 mV        +10 mV    +7.0 mV       -1.2 mV   0.00 dB     0.04 s
+5 mV, f0       fast       0 deg    +1.0 mV      +9 mV         +6 mV     -14.1 mV      -5.1 mV   0.00 dB     0.04 s
+5 mV, f0       slow_cold  0 deg    -2.0 mV      +23 mV        +22 mV    -6.4 mV       +0.9 mV   0.00 dB     0.04 s
+25 mV, code 0  tt         0 deg    +24.1 mV     -255 mV       -37 mV    -16.4 mV      +0.3 mV   0.08 dB     0.04 s
+25 mV, code 0  tt         90 deg   -5.9 mV      +73 mV        +20 mV    +36.6 mV      +3.2 mV   0.00 dB     0.04 s
+25 mV, code 0  tt         180 deg  -24.2 mV     +265 mV       +53 mV    +10.6 mV      +7.0 mV   0.01 dB     0.04 s
+25 mV, code 0  tt         270 deg  +6.0 mV      -65 mV        -3 mV     -43.7 mV      +4.4 mV   0.01 dB     0.04 s
+25 mV, code 0  slow_cold  0 deg    +21.5 mV     -216 mV       -226 mV   -35.4 mV      +5.9 mV   1.24 dB     none
+25 mV, code 0  slow_cold  90 deg   +13.2 mV     -133 mV       -135 mV   +17.4 mV      +11.0 mV  0.34 dB     0.04 s
+25 mV, code 0  slow_cold  180 deg  -21.2 mV     +232 mV       +229 mV   +38.7 mV      +11.4 mV  0.01 dB     0.04 s
+25 mV, code 0  slow_cold  270 deg  -13.1 mV     +138 mV       +136 mV   -18.7 mV      +10.3 mV  0.00 dB     0.04 s
+=============  =========  =======  ===========  ============  ========  ============  ========  ==========  =============
+
+Where the trapped offset drives pre more than about 130 mV below vcm at
+slow_cold, the preamplifier loses swing and the gain reads 0.3 to 1.2 dB
+low for the whole second. At code 0 and phase 0 it stays 1.24 dB low, so
+that case gives no settle_tone_s.
+
+A release that leaves in at vcm under a tone needs the in node to pass the
+tone with its DC at vcm before it floats: for example a second stage of the
+in switch, a resistance whose corner with in's capacitance lies well below
+code 0's f0, which stays closed for several of its time constants after the
+hard switch opens and then opens in turn. The node then carries the tone
+around vcm, and opening the second stage changes its charge by only the
+current that it carries at that instant. With a corner near 15 Hz that
+stage needs some 50 ms, against the 2 ms within which the release must end
+before the clocked benches' records, so the benches would have to start
+later. This has not been built, and power_up_under_tone stays in
+signoff/pending with these figures.
+
+Settling with the new switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts continue the numbering of the settle switch's record above;
+each was run with ``signoff sim signoff/channel.toml settle`` at every
+corner on the extracted biquad:
+
+====  ===========================================================  ==================================================================
+no.   change                                                       result
+====  ===========================================================  ==================================================================
+16    complementary switches on every floating node, middle wells  settle_s 0.06 s at tt and fast, 0.52 s at slow_cold; recover_s
+      returned, sequenced release, settle lines beside the gates   0.06 s at all three (slow not run); out 66 mV low after a 1 ms
+                                                                   reset at tt
+17    settle lines behind the inputs, C1 at 20 units               release within 6.2 mV of out's level from the operating point;
+                                                                   at fast no settle_s or recover_s, out 38 mV high from the
+                                                                   release of the power-up on
+18    breakpoints from 5 to 15 ms in the settle bench              settle_s 0.06 s at every corner; recover_s 0.06 s at tt and
+                                                                   0.32 s at slow, none at fast and slow_cold (out 76 and 58 mV
+                                                                   high at the end)
+19    breakpoints every 5 us in the probes and 2.5 us in the       settle_s and recover_s met at every corner (table below)
+      burst, five probes on each side of the burst
+====  ===========================================================  ==================================================================
+
+Attempt 18's misses came from the bench. With a breakpoint every 2.5 us in
+the probes and the burst, four times finer, the deck read recover_s 0.06 s
+at fast and slow_cold, with out 23 to 28 mV high at the end with its sixteen
+probes and 15 mV high with five. With every 5 us and five probes, as kept,
+out ends 28 mV high at fast and 26 mV at slow_cold, and a run takes about 11
+minutes a corner with other runs alongside, against 7 before.
+
+The clean-clone CI run of commit 2ee6eef (extracted biquad) read, with out
+against its operating level:
+
+==========  ============  ==================  ===============  ==========  ==========  ==========
+corner      out .op       release from .op    before burst     end         settle_s    recover_s
+==========  ============  ==================  ===============  ==========  ==========  ==========
+tt          0.775 V       -2.9 mV             +7.1 mV          +10.7 mV    0.06 s      0.06 s
+slow        0.630 V       -1.1 mV             +3.5 mV          +38.5 mV    0.06 s      0.23 s
+fast        0.932 V       -6.2 mV             +11.5 mV         +27.6 mV    0.06 s      0.06 s
+slow_cold   0.554 V       -0.2 mV             +9.7 mV          +26.0 mV    0.06 s      0.06 s
+==========  ============  ==================  ===============  ==========  ==========  ==========
+
+The same run read settle_tone_s 0.04 s at every corner, with out 50.0 mV
+low over the period after the release at fast and within 26 mV at 1 s
+everywhere. The release from the operating point moves pre by +4.2 mV at
+tt, +1.2 mV at slow, +11.1 mV at fast and +0.4 mV at slow_cold (the pfet
+switch alone moved it by -0.5 to -0.8 mV), mostly the charge of the
+stronger nfet on x; the band-pass blocks it.
+
+.. image:: settle_tt.png
+
+.. image:: settle_slow_cold.png
+
+The plots show every node that only a pseudo-resistor holds, from the
+supply ramp through the burst to the end of the record, as the mean over
+each quiet period: out, pre, in, x, vcmf and vcm at the top, each floating
+node against the net that its elements return it to in the middle, and the
+control lines around the release at the bottom (doc/plot_settle.py on the settle.txt of the clean-clone CI run of commit
+2ee6eef at tt and slow_cold).
+Every gate and x leave the reset within 7 mV of their inputs. OTA3's gate
+on lp still gains a few millivolts in each probe, 29 mV at tt and 17 mV at
+slow_cold before the burst, which is mostly the step error described above.
+The burst drives pre 111 mV below vcm at tt and 50 mV below at slow_cold,
+with x and OTA1's gate on pre holding their levels above it. At tt pre comes
+back to 36 mV low by the end of the record, while at slow_cold it stays 50
+to 62 mV low, because the Cf stack hardly conducts at 0 C. Out stays within
+27 mV of its level throughout.
+
 Operating point at 0 C
 ----------------------
 

@@ -4,10 +4,15 @@ Design review
 The channel plan was reviewed against the specification before design work,
 by hand calculation of concrete failing cases at the worst corner. Each
 finding below has its fix and the run that covers it. A second review of the
-plan added A1, the review of the first channel added L1 to L10, and the review
-of the revised plan added V1 to V5. Figures are from the schematic with estimated wire loads,
-taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
-30 mismatch samples where a row has them) unless the entry says otherwise.
+plan added A1, the review of the first channel added L1 to L10, the review
+of the revised plan V1 to V5, the review of the corners and the drawn biquad
+P1 to P5, and the review of the revised settle path Q1 to Q5. The figures
+of R1 to R11 and of P1 to Q5 are from the clean-clone CI run of commit
+2ee6eef (``signoff run signoff/channel.toml``: tt, slow, fast and slow_cold,
+30 mismatch samples where a row has them, the biquad extracted from its
+layout and every other block from its schematic) unless the entry says
+otherwise. The entries from A1 to V5 give the figures of the runs that
+closed them.
 
 .. list-table::
    :header-rows: 1
@@ -25,16 +30,17 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        out of range.
      - f0 centred at 0.99 kHz on the extracted biquad, C1 and C2 drawn as
        plates 22.4 um wide, mismatch sigma of 1.5% or less.
-     - Rows f0 and f0_mismatch. Met: 0.922 to 1.144 kHz over corners,
-       0.895 to 1.224 kHz with mismatch.
+     - Rows f0 and f0_mismatch. Met: 0.925 to 1.041 kHz over corners
+       (0.996 kHz at tt), 0.908 to 1.056 kHz with mismatch.
    * - R2
      - high
      - With G3 larger than G1, lp swings Q times out and OTA3's gates see
        75 mV, which gives up to 3.6% HD3.
-     - C1 = C2 and G2 = G3, so lp swings no more than out. Attenuation of
-       about 8. At most 31 mV at any pair's gates.
-     - Rows thd (met, 0.62% worst at slow) and thd_40mv (stretch, met,
-       0.36% worst at tt).
+     - C1 = C2 and G2 = G3, so lp swings no more than out (C1 is now one
+       unit above C2, which recentred f0). Attenuation of about 8. At most
+       31 mV at any pair's gates.
+     - Rows thd (met, 0.334% worst at fast) and thd_40mv (stretch, missed:
+       2.10% at slow_cold and 1.02% at slow, listed in signoff/pending).
    * - R3
      - high
      - Each floating-gate attenuator is a lag network. Poles of 30 Hz raise
@@ -43,16 +49,19 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - Every floating-gate pole at 0.5 Hz or below at fast and 70 C. Every
        transient starts from its operating point.
      - Rows gain and hpf_corner. The hpf bench reads every floating-gate
-       pole (0.41 to 0.46 Hz at tt and 70 C). The fast-and-hot crossing at
-       1.62 V has not been run and is listed in signoff/pending.
+       pole at 70 C: 0.30 to 0.54 Hz at tt and 0.28 to 0.62 Hz over the
+       corners, above 0.5 Hz on some gate at every corner, because the
+       switches' drain diodes hold every gate about 200 mV above its input
+       at 70 C, where its elements conduct more (switch_leakage in
+       signoff/pending). The gain row is met at every corner.
    * - R4
      - high
      - Plain OTA outputs load the biquad and take up to 1.8 dB off its
        peak.
      - Cascoded OTA outputs with G1 at least 100 times the loading of out
        and lp. The ac bench prints the biquad's own peak.
-     - Rows gain (met, 19.92 to 20.00 dB) and gain_mismatch (met, 19.89 to
-       20.03 dB). Biquad peak -0.02 dB at tt.
+     - Rows gain (met, 20.04 to 20.13 dB) and gain_mismatch (met, 20.01 to
+       20.15 dB). Biquad peak 0.13 dB at tt.
    * - R5
      - high
      - PMOS tails run out of headroom at slow_cold and 1.62 V, where the pfet
@@ -60,15 +69,15 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - vcm from a replica of the input pairs, bump-pair polarity chosen for
        headroom, every tail keeps 4 UT + 50 mV. The ac bench prints the
        drain-source voltage of every tail.
-     - Every row at slow_cold (met). Tail VSD at tt 0.256 V (preamp), 0.226,
-       0.206 and 0.206 V (biquad). The slow-and-cold crossing has not been
-       run and is listed.
+     - Every row at slow_cold (met). Tail VSD at tt 0.254 V (preamp), 0.276,
+       0.258 and 0.259 V (biquad), at slow_cold 0.215, 0.247, 0.229 and
+       0.229 V.
    * - R6
      - high
      - Cinj on the input pin shares its charge with Cin, the microphone and
        the pad, so test mode reads 1.2 dB low.
      - Cinj on the summing node x (spice/preamp.spice).
-     - Row testmode_gain.
+     - Row testmode_gain (met, -0.005 to +0.002 dB).
    * - R7
      - high
      - inj resting at 0 V steps pre by 0.18 V on entry, which takes seconds
@@ -76,17 +85,21 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - inj tri-stated in normal mode and held at mid-supply. Ten biquad time
        constants of settling before readback.
      - Row testmode_gain. The testmode bench prints the DC step of pre on
-       entry (pre_entry_mv) and after the reset exit (pre_exit_mv): 0.06 and
-       0.05 mV at tt, 2.4 and 2.7 mV at slow, against 5 mV.
+       entry (pre_entry_mv) and after the reset exit (pre_exit_mv), both
+       against pre at the start of the record: 5.0 and 6.7 mV at tt, 2.6 and
+       3.3 mV at slow, 12.7 and 14.4 mV at fast, 1.7 and 2.3 mV at
+       slow_cold. The record now starts before the in switch has opened,
+       so both include the release's own step of pre (+4.2 mV at tt and
+       +11.1 mV at fast in the settle bench), and they pass the plan's 5 mV
+       at tt and fast. The test gain error stays within 0.005 dB.
    * - R8
      - high
      - At fast, a fixed 1.024 kHz tone sits on the skirt of the response,
        where G3 compression and the f0 shift move the test gain by up to
        0.7 dB.
      - Fixes of R2 and R7, and A1. Injection of 11.5 mV input equivalent.
-     - Row testmode_gain at every corner. Met in the testmode runs outside
-       CI with the breakpoint sources of the transient benches: 0.0017 dB at
-       fast, 0.0036 dB at tt, 0.0645 dB at slow, 0.0025 dB at slow_cold.
+     - Row testmode_gain at every corner: 0.0013 dB at tt, -0.0050 dB at
+       slow, 0.0023 dB at fast, -0.0004 dB at slow_cold.
    * - R9
      - medium
      - The biquad gives about 16 uV at slow instead of 10 uV, and
@@ -94,22 +107,23 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
      - C of about 12 pF, floating-gate poles of 0.5 Hz or below, 15 uV
        budget. C is now 21 pF, with strong-inversion sinks and mirrors and
        a low-passed vcm (design notes, noise above its limit).
-     - Row noise. Missed in the CI run, 84.0 uV at slow. After the changes,
-       18.3 uV at slow from ``signoff sim`` outside CI, not yet from a CI
-       run.
+     - Row noise: 19.3 uV at slow and 70 C, with every settle switch's
+       drain a kit diode (Q5).
    * - R10
      - medium
      - A floating gate's ac response is a shelf from 1 to 1/8 with no -3 dB
        point, so a corner cannot be read there.
      - The hpf bench reports the pole of each shelf, and the -3 dB corner of
        in and pre.
-     - Row hpf_corner (met, 0.76 Hz worst at fast and 70 C).
+     - Row hpf_corner (met, 31.3 Hz worst, the Cf stack's corner at fast
+       and 70 C), and every gate's pole (R3).
    * - R11
      - medium
      - A fixed divide by 32 puts inj at 0.4 to 0.53 f0 at code 7, where its
        third harmonic dominates out.
      - inj at clk / round(128 / (code + 1)) (rtl/testctl.sv).
-     - The logic bench at every code, not built yet and listed.
+     - The logic bench checks the divider's period at every code: row
+       logic_bench, 0 failures.
    * - A1
      - high
      - Injection at a fixed 1.024 kHz, compared with the ac gain at that same
@@ -258,3 +272,92 @@ taken from ``signoff run signoff/channel.toml`` (tt, slow, fast and slow_cold,
        at tt and 12.3 to 29.7 mV at slow, and up to 47.8 mV under 60 mV,
        against the 20 mV budget under 40 mV; the 1% amplitude is 33.1 to
        39.1 mV.
+   * - P1
+     - high
+     - The pfet settle switch, its well on vdd, passes a node at vcm only in
+       deep subthreshold at slow_cold (34 pA at 10 mV across), so the gates
+       stored the reset's error and out sat at 0.08 to 0.14 V there.
+     - Complementary switches: an nfet_01v8 beside each pfet_01v8, W 0.42
+       L 0.15, its gate on settle_n, the inverse of rst_n from the bias cell.
+     - settle_s at every corner: 0.06 s. The hpf bench's levels
+       at 70 C show that the two switches' kit drain diodes do not cancel:
+       every gate 188 to 207 mV above its input (switch_leakage in
+       signoff/pending).
+   * - P2
+     - medium
+     - At fast out sat 55 mV high from the release on.
+     - Each gate pair's middle well returned to its input by a switch pair
+       while rst_n is low; the settle lines drawn behind the inputs; the
+       settle bench steps finely around the release.
+     - settle_s at fast: 0.06 s, out 6.2 mV low after a release from the
+       operating point.
+   * - P3
+     - high
+     - A tone present at power-up was trapped: in 24 mV below vcm and pre
+       230 mV off at tt.
+     - Superseded by Q1: a sequenced release in place of a slow one.
+     - Row settle_tone_s, 25 mV at f0 from t = 0: 0.04 s at every corner. The record
+       make settle-tone reads 0.04 s at four phases at tt and slow_cold, at
+       5 mV at tt, fast and slow_cold, and at code 0 except one phase at
+       slow_cold. in still
+       keeps the tone's value at the in switch's release
+       (power_up_under_tone in signoff/pending).
+   * - P4
+     - medium
+     - The code does not scale f0 at the top: code 7 reads 1.19 kHz and Q
+       1.14 at slow.
+     - Not mended yet.
+     - Listed in signoff/pending (code_scaling).
+   * - P5
+     - high
+     - CI took 44 minutes on 8 cores elsewhere, about 330 core-minutes.
+     - Each bench's time-out three times its run under a full CI load; the
+       run times measured on a clean clone.
+     - README's CI line: 53 minutes and about 356 core-minutes for the run
+       of b060abf, with another job's simulations alongside; the budget is
+       not met yet.
+   * - Q1
+     - high
+     - A slow release rectifies a tone instead of averaging it.
+     - A sequenced release: gate, middle-well, x and vcm low-pass switches
+       open within 5 us of rst_n, while the in switch still holds in at vcm;
+       the in switch opens 0.63 to 0.78 ms later.
+     - settle_tone bench at every corner (row settle_tone_s), printing each
+       floating node against its input at the release and at 1 s; make
+       settle-tone adds 5 mV at tt, fast and slow_cold (the slow run passed
+       the record's time-out). No node moves against its input by more than 0.42 uV before the
+       early switches open (0.17 uV at tt), while pre swings 6 mV.
+   * - Q2
+     - medium
+     - A switch opening under a swing averages over a window set by its
+       gate's slope, not by the edge.
+     - Only the in switch opens under a tone, and it opens hard (two logic
+       inverters after the ramp).
+     - make settle-tone: 25 mV at f0 and at code 0's f0, four phases, tt
+       and slow_cold. Every case reads settle_tone_s 0.04 s except code 0 at
+       slow_cold and phase 0, where pre keeps 216 mV below vcm and the gain
+       reads 1.24 dB low (power_up_under_tone).
+   * - Q3
+     - medium
+     - Below 70 C an off pfet with its gate at vdd leaks by gate-induced
+       drain leakage and lifts every floating gate.
+     - The pfet switches' off level from a pfet_01v8_lvt diode below vdd.
+     - The settle bench prints it: 0.219 V below vdd at tt and slow,
+       0.187 V at fast and 0.367 V at slow_cold, outside the intended 0.25 to
+       0.3 V there. make unheld, one bump OTA without holds for 1e6 s with
+       the pfet gates at vdd - 0.27 V: both gates 14.5 to 14.7 mV below
+       their inputs at tt from 1e3 s on, and the ac bench with the holds
+       offset to that level within 0.03% of f0. fast and slow_cold had not
+       finished (design notes, floating gates left to their own leakage).
+   * - Q4
+     - high
+     - A slow release would put every clocked record inside it.
+     - The release ends within 0.8 ms of rst_n rising; the controller keeps
+       rst_n alone.
+     - settle_tone bench's release times; README's CI line.
+   * - Q5
+     - medium
+     - ngspice's MOS junctions carry no shot noise.
+     - Every switch drain on a floating node as a kit diode sized from the
+       drawn drain (0.1218 um2, 1.42 um).
+     - Row noise at slow and 70 C with those diodes: 19.3 uV against 30 uV (18.9 uV before).

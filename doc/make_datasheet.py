@@ -24,6 +24,7 @@ VIEWS = {
     "hpf": "transistors, biquad extracted",
     "loop": "transistors, biquad extracted",
     "settle": "transistors, biquad extracted, controller at rest",
+    "settle_tone": "transistors, biquad extracted, controller at rest",
     "model": "real-number model, parameters from the transistors",
     "logic": "RTL in Icarus, around the model",
     "reset": "RTL and gate netlist in Icarus",

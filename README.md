@@ -39,7 +39,7 @@ when the operating point leaves vcm outside the supply.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit f854baa on 2026-12-25 (corners
+`.ci/run` ran it on a clean clone of commit 2ee6eef on 2026-12-25 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
 row has them). The biquad is simulated from its extracted layout and every
 other block from its schematic (signoff's table labels the rows schematic,
@@ -51,24 +51,25 @@ The same figures, with the main curves, are in the
 
 | row | limit | worst figure | where | margin | source |
 |---|---|---|---|---|---|
-| f0 | 0.70 to 1.35 kHz | 0.809 kHz (0.809 to 0.908) | slow | 0.109 kHz | extracted biquad |
-| f0_mismatch | 0.70 to 1.35 kHz | 0.801 kHz (0.801 to 0.921 over 120 runs) | slow, sample 15 | 0.101 kHz | extracted biquad |
-| gain | 18.5 to 21.5 dB | 20.15 dB (20.04 to 20.15) | fast | 1.35 dB | extracted biquad |
-| gain_mismatch | 18.5 to 21.5 dB | 20.17 dB (20.02 to 20.17 over 120 runs) | fast, sample 1 | 1.33 dB | extracted biquad |
-| thd | at most 1% | 0.179% (0.076 to 0.179), periods 7 to 10 of the tone | fast | 0.82% | extracted biquad |
-| thd_40mv (stretch) | at most 1% | 2.40%, missed (1.35% at slow) | slow_cold | missed | extracted biquad, clock stopped |
-| function_typical | 18.5 to 21.5 dB | 20.13 dB | tt | 1.37 dB | extracted biquad, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.98 dB (19.98 to 20.14) | slow_cold | 1.48 dB | extracted biquad, logic as cell transistors |
-| noise | at most 30 uV | 18.9 uV | slow, 70 C | 11.1 uV | extracted biquad, .noise |
-| supply_current | at most 6 uA | 2.59 uA | tt | 3.41 uA | extracted biquad, logic as cell transistors |
-| testmode_gain | -0.5 to 0.5 dB | -0.007 dB (-0.007 to 0.001) | slow | 0.49 dB | extracted biquad, logic as cell transistors |
-| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 20.15 dB (20.04 to 20.15) | fast | 1.35 dB | extracted biquad, logic as cell transistors |
+| f0 | 0.70 to 1.35 kHz | 0.925 kHz (0.925 to 1.041) | slow | 0.225 kHz | extracted biquad |
+| f0_mismatch | 0.70 to 1.35 kHz | 0.908 kHz (0.908 to 1.056 over 120 runs) | slow, sample 15 | 0.208 kHz | extracted biquad |
+| gain | 18.5 to 21.5 dB | 20.13 dB (20.04 to 20.13) | fast | 1.37 dB | extracted biquad |
+| gain_mismatch | 18.5 to 21.5 dB | 20.15 dB (20.01 to 20.15 over 120 runs) | fast, sample 17 | 1.35 dB | extracted biquad |
+| thd | at most 1% | 0.334% (0.057 to 0.334), periods 7 to 10 of the tone | fast | 0.67% | extracted biquad |
+| thd_40mv (stretch) | at most 1% | 2.10%, missed (1.02% at slow) | slow_cold | missed | extracted biquad, clock stopped |
+| function_typical | 18.5 to 21.5 dB | 20.12 dB | tt | 1.38 dB | extracted biquad, logic as cell transistors |
+| function_corners | 18.5 to 21.5 dB | 19.99 dB (19.99 to 20.13) | slow_cold | 1.49 dB | extracted biquad, logic as cell transistors |
+| noise | at most 30 uV | 19.3 uV | slow, 70 C | 10.7 uV | extracted biquad, .noise, switch drains as kit diodes |
+| supply_current | at most 6 uA | 2.70 uA | tt | 3.30 uA | extracted biquad, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | -0.005 dB (-0.005 to 0.002) | slow | 0.495 dB | extracted biquad, logic as cell transistors |
+| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 20.13 dB (20.04 to 20.13) | fast | 1.37 dB | extracted biquad, logic as cell transistors |
 | hpf_corner | at most 100 Hz | 31.3 Hz | fast, 70 C | 68.7 Hz | extracted biquad |
 | preamp_stability | at least 45 deg | 80.4 deg | fast | 35.4 deg | extracted biquad |
-| settle_s (project row) | at most 1 s | 0.06 s at tt and slow; no figure at fast (out 70 mV high) and slow_cold (out 0.34 V low) | fast, slow_cold | missed | extracted biquad |
-| recover_s (project row) | at most 0.5 s | 0.06 s at tt and slow; no figure at fast and slow_cold | fast, slow_cold | missed | extracted biquad |
-| model_f0 | -5 to 5% | +0.067% (-0.0002 to +0.067) | slow | 4.93% | model against the extracted biquad in the channel |
-| dynamic_range (stretch) | at least 60 dB | 66.8 dB, an upper bound (see below) | tt | 6.8 dB | model |
+| settle_s (project row) | at most 1 s | 0.06 s at every corner, the first probe | all | 0.94 s | extracted biquad |
+| recover_s (project row) | at most 0.5 s | 0.23 s (0.06 at tt, fast and slow_cold) | slow | 0.27 s | extracted biquad |
+| settle_tone_s (project row) | at most 1 s | 0.04 s at every corner, the end of the first tone | all | 0.96 s | extracted biquad |
+| model_f0 | -5 to 5% | +0.059% (+0.009 to +0.059) | slow | 4.94% | model against the extracted biquad in the channel |
+| dynamic_range (stretch) | at least 60 dB | 67.7 dB, an upper bound (see below) | tt | 7.7 dB | model |
 | logic_bench | 0 failures | 0 | | | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | RTL and gate netlist in Icarus |
 | flow_violations | 0 | 0 | | | routed controller, OpenROAD |
@@ -81,9 +82,10 @@ record, which CI cannot afford to reach, so that corner is listed in
 signoff/pending (steady_state). At the other corners the ten-period figure
 lies within 7% of the long record's.
 
-The model reaches 1% THD at 58.4 mV peak at tt, against 51.6 mV for the
+The model reaches 1% THD at 59.8 mV peak at tt, against 51.6 mV for the
 transistors in the long-tone record (make long-tone, 300 ms at
-period/1024, commit 036f972): 6.8 mV or 13% higher. The model follows the transistors' THD over the first
+period/1024, commit 036f972, made before the complementary settle
+switches and not run since): 8.2 mV or 16% higher. The model follows the transistors' THD over the first
 ten periods of a tone (1.31% at 60 mV at tt in both), but leaves out the
 slow shift of pre and out by the pseudo-resistors' rectification, which over
 300 ms raises the transistors' THD at 60 mV to 2.1%. Its 1% amplitude and
@@ -100,24 +102,27 @@ Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 
 | figure | value | bench |
 |---|---|---|
-| f0 | 0.870 kHz (0.99 kHz is the target; the extracted biquad reads 11% below its schematic) | ac |
-| gain at f0, out over the input pin | 20.13 dB | ac |
-| Q | 1.40 | ac |
-| biquad peak gain | 0.14 dB | ac |
-| THD at 25 mV peak, at f0 | 0.132% | tran |
-| THD at 40 mV peak, at f0, clock stopped | 0.260% | tran |
-| supply current, reference excluded | 2.59 uA | idle |
-| test-mode gain error | 0.0008 dB (20.13 dB read through test mode) | testmode |
+| f0 | 0.996 kHz | ac |
+| gain at f0, out over the input pin | 20.12 dB | ac |
+| Q | 1.43 | ac |
+| biquad peak gain | 0.13 dB | ac |
+| THD at 25 mV peak, at f0 | 0.174% | tran |
+| THD at 40 mV peak, at f0, clock stopped | 0.347% | tran |
+| supply current, reference excluded | 2.70 uA | idle |
+| test-mode gain error | 0.0013 dB (20.12 dB read through test mode) | testmode |
 | settle_s and recover_s | 0.06 s each, the first probe | settle |
-| highest pseudo-resistor pole at 70 C | 7.59 Hz (the Cf stack's high-pass corner), floating gates 0.10 to 0.17 Hz | hpf |
-| floating gates against their inputs at 70 C | +67.8 mV, the same on all six gates, from the off settle switches' junction leakage (held on their inputs below 70 C in the benches that take an operating point) | hpf |
-| preamplifier phase margin | 81.0 deg, unity gain at 140 kHz | loop |
+| settle_tone_s | 0.04 s, the end of the first tone | settle_tone |
+| release of rst_n | every settle switch but the input's opens in 2.2 us, the input's at 0.69 ms; the pfet switches' off level 0.219 V below vdd | settle_tone, settle |
+| highest pseudo-resistor pole at 70 C | 7.58 Hz (the Cf stack's high-pass corner), floating gates 0.30 to 0.54 Hz | hpf |
+| floating gates against their inputs at 70 C | +198 mV, the same on all six gates, from the off settle switches' drain diodes (switch_leakage in signoff/pending; held on their inputs in the benches that take an operating point) | hpf |
+| preamplifier phase margin | 81.0 deg, unity gain at 139 kHz | loop |
 
 The biquad is drawn (layout/biquad.tcl, [doc/layout_biquad.png](doc/layout_biquad.png)):
-79,344 um2. signoff/biquad.toml signs it off on its own with zero DRC errors
+79,534 um2. signoff/biquad.toml signs it off on its own with zero DRC errors
 in both decks, an LVS match, and f0 of out over pre on the extracted netlist
-of 0.808 to 0.908 kHz in the same run, about 90 fF of wiring on each floating
-gate lowering it.
+of 0.924 to 1.041 kHz in the same run (0.996 kHz at tt). The settle lines
+run behind the OTAs' inputs, away from the floating gates, and C1 has one
+unit more than C2 to bring f0 back to 0.99 kHz after the gate wiring.
 
 The test controller is placed and routed by the stock OpenROAD flow on
 sky130hd (flow/run.sh): 183 cells and 2,031 um2 of cell area in a core of
@@ -126,12 +131,15 @@ slow and fast Liberty corners with a 5% derate, with no routing, antenna,
 slew or capacitance violation.
 
 Noise is specified at slow and 70 C only. Every part of the specification
-is built. The rows that are not met are listed with their best figures and
-reasons in [signoff/pending](signoff/pending): settle_s and recover_s, which
-miss at fast and slow_cold after fifteen recorded attempts, and four design
-faults found on the way (steady_state, dc_shift, power_up_under_tone and the
-stretch row thd_40mv). [doc/design_notes.rst](doc/design_notes.rst) gives
-the cause of each, its attempts and the next steps. The microphone model takes 18 pF and a 200 V
+is built, and every locked and project row is met, so the channel's
+signoff run ends SIGNOFF PASS. [signoff/pending](signoff/pending) lists the
+design faults found on the way and not mended yet, each with its figure:
+steady_state, dc_shift, power_up_under_tone (a tone at power-up still leaves
+the input's DC at the tone's value, which the preamplifier carries for
+minutes at 0 C), switch_leakage (the settle switches' drain diodes lift
+every floating gate about 200 mV at 70 C), code_scaling and the stretch row
+thd_40mv. [doc/design_notes.rst](doc/design_notes.rst) gives the cause of
+each, its attempts and the next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
 Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
 
@@ -187,27 +195,32 @@ corners and the long-tone bench to the channel's configuration:
 make long-tone  # 300 ms of 25, 40 and 60 mV at f0, every corner at period/1024, then 10 mismatch samples at tt and slow at period/256
 make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fast_passives_high, slow_cold
 make settle-tone  # power-up under a tone: 25 mV at f0 at four phases, 5 mV at f0, 25 mV at code 0 at four phases
+make unheld     # one bump OTA without holds for 1e6 s at tt, fast and slow_cold: where leakage leaves its floating gates
 ```
 
 Their results, with the runs that made them, are in
 [doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings, power-up under a tone).
 
 `.ci/run` installs pytest and runs `make test`. A whole CI run took
-27 minutes on 8 cores (1641 s for `.ci/run` on a clean clone of commit
-f854baa with an empty HOME and the shared folder beside it), and its runs
-add up to 165 core-minutes, against a budget of 30 minutes and 180
-core-minutes, with no time-out. The longest benches are testmode (20.0 to
-23.0 minutes a corner), tran (7.1 to 9.1) and settle (6.2 to 7.4). The
-model bench takes 1.0 to 1.2 minutes a corner, the flow 1.6 minutes, and the
-logic bench and the reset test seconds. The last testmode corner sets the
-critical path. Each bench's time-out in signoff/channel.toml is at least
-three times its longest run in this and earlier clean-clone runs.
+53 minutes on 8 cores (3182 s for `.ci/run` on a clean clone of commit
+b060abf with an empty HOME and the shared folder beside it, ending SIGNOFF
+PASS for the biquad and the channel), with another job's three simulations
+running alongside throughout, and its runs add up to about 356
+core-minutes. The run of commit 2ee6eef, with such runs alongside for part
+of its time, took 51 minutes (3035 s) and about 283 core-minutes. Both
+miss the budget of 30 minutes and 180 core-minutes; no bench timed out.
+The longest benches are testmode (34.3 to 36.9 minutes a corner),
+settle_tone (6.8 to 24.8, the longest at slow), settle (14.1 to 18.1) and
+tran (14.5 to 15.3). The model bench takes 1.4 to 1.6 minutes a corner, the
+flow 2.5 minutes, and the logic bench and the reset test seconds. Each
+bench's time-out in signoff/channel.toml is at least three times its
+longest run in that run.
 
 The datasheet and its curves are generated from the spec folder of a
 signoff run (matplotlib is needed here only):
 
 ```
-python3 doc/make_datasheet.py --run "the clean-clone CI run of commit f854baa" --spec build/signoff/channel/spec
+python3 doc/make_datasheet.py --run "the clean-clone CI run of commit b060abf" --spec build/signoff/channel/spec
 ```
 
 | folder | content |
