@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/testctl.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout typical test unit signoff long-tone settle-tone unheld crossings flow clean
+.PHONY: all netlists layout typical test unit signoff long-tone settle-tone unheld codes crossings flow clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -87,6 +87,18 @@ unheld: netlists layout build/netlist/bump_ota_drawn.spice
 	signoff sim benches/extra.toml unheld --corner tt,fast,slow_cold --samples 0 -j $(RECORD_CORES) \
 	  --out build/records/unheld > build/records/unheld.log 2>&1; \
 	  status=$$?; cat build/records/unheld.log; exit $$status
+
+# f0, Q, gain and tail headroom at every code and corner, tabled in
+# doc/code_table.txt. signoff sim exits non-zero here because it judges the
+# nominal code's f0 row at every code, so its status is ignored. The table
+# script fails instead on a run folder without its figures or with an ngspice
+# error.
+codes: netlists layout
+	@mkdir -p build/records
+	-signoff sim benches/extra.toml ac --corner tt,slow,fast,slow_cold --samples 0 --at code=0,1,2,3,4,5,6,7 \
+	  -j $(RECORD_CORES) --out build/records/codes > build/records/codes.log 2>&1
+	@cat build/records/codes.log
+	python3 doc/code_table.py build/records/codes doc/code_table.txt
 
 # the bump OTA's drawn devices alone; its well and switch drain diodes stand
 # in the bench, as the biquad's benches place them

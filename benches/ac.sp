@@ -23,7 +23,9 @@ echo "vsd_tail1_v = $&vsd_tail1"
 echo "vsd_tail2_v = $&vsd_tail2"
 echo "vsd_tail3_v = $&vsd_tail3"
 
-ac dec 400 200 5k
+* from 20 Hz, so that code 0's lower band edge (near 0.16 kHz) lies in the
+* sweep. Starting a whole decade below 200 Hz keeps the earlier points.
+ac dec 400 20 5k
 let gain = mag(v(out) / v(in))
 let gain_db_curve = db(v(out) / v(in))
 wrdata ac_response.txt gain_db_curve

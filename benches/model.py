@@ -292,6 +292,8 @@ def characterise(setting, cells):
         parameters[f"EVEN_SQUARE{ota}"] = evens[ota]["square"]
         parameters[f"EVEN_FOURTH{ota}"] = evens[ota]["fourth"]
     parameters["OUT_WEIGHT"] = out_weight
+    for code in codes:
+        parameters[f"SHARE{code}"] = bias[f"tail2_a_{code}"] / bias["tail2_a_3"]
 
     record = {
         "corner": setting["SIGNOFF_CORNER"], "vdd": vdd, "temp": float(setting["SIGNOFF_TEMP"]),
@@ -315,7 +317,7 @@ def characterise(setting, cells):
 
 
 def small_signal(parameters, code=3):
-    scale = (code + 1) / 4
+    scale = parameters[f"SHARE{code}"]
     gms = {}
     for ota in (1, 2, 3):
         tail = parameters[f"TAIL{ota}"] * scale

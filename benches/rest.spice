@@ -18,10 +18,11 @@ IREF iref 0 dc 100n pwl(0 100n 1 100n)
 VRST rst_s 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 RRST rst_s rst_n 1k
 
-* static code 3'b011
-VC0 code0_s 0 {vdd}
-VC1 code1_s 0 {vdd}
-VC2 code2_s 0 0
+* static code, 3'b011 unless --at code=N sets it
+.param code = 3
+VC0 code0_s 0 {vdd * (code - 2 * floor(code / 2))}
+VC1 code1_s 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+VC2 code2_s 0 {vdd * floor(code / 4)}
 RC0 code0_s code0 1k
 RC1 code1_s code1 1k
 RC2 code2_s code2 1k

@@ -1,10 +1,10 @@
 * dapple-band settle under tone: power-up from zero with a tone at the pin from t = 0, analog path with the controller at rest
 .include $ROOT/benches/rest.spice
 
-* the case: peak level at the pin in mV, the f0 code, whose f0 the .ac
-* below finds, and the tone's phase at t = 0 in degrees
+* the case: peak level at the pin in mV and the tone's phase at t = 0 in
+* degrees. The f0 code is the one that rest.spice sets, and the .ac below
+* finds its f0.
 .param level_mv = 25
-.param code = 3
 .param phase = 0
 .csparam level_mv = {level_mv}
 .csparam code = {code}
@@ -38,17 +38,6 @@ VT4 t4 0 pulse(0 1 0 1u 1u 1u 4u 1)
 .control
 set wr_singlescale
 option trtol = $&trtol
-
-* static code
-let bit0 = code - 2 * floor(code / 2)
-let bit1 = floor(code / 2) - 2 * floor(code / 4)
-let bit2 = floor(code / 4)
-let code0_v = bit0 * supply
-let code1_v = bit1 * supply
-let code2_v = bit2 * supply
-alter @vc0[dc] = $&code0_v
-alter @vc1[dc] = $&code1_v
-alter @vc2[dc] = $&code2_v
 
 * operating level of out, rst_n high and the supply settled
 * gmin and source stepping can end on a point with vcm outside the supply,

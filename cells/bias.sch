@@ -50,12 +50,12 @@ C {lab_pin.sym} 1540 820 0 0 {name=l12 lab=iref}
 C {lab_pin.sym} 1580 790 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1580 820 0 1 {name=l14 lab=vdd}
 T {preamp cascode bias, 100 nA} 1630 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MT1a W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MT1a W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l15 lab=tail1}
 C {lab_pin.sym} 280 1040 0 0 {name=l16 lab=iref}
 C {lab_pin.sym} 320 1010 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 320 1040 0 1 {name=l18 lab=vdd}
-T {ota1 unit 33.3 nA: q = 1.5 against tail2 and tail3} 370 990 0 0 0.2 0.2 {}
+T {ota1 legs are 2/3 of tail2's, so q = 1.5 against tail2 and tail3. Fixed leg 0.75 unit (25 nA)} 370 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1040 0 0 {name=MT10 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1070 0 1 {name=l19 lab=tail1_b0}
 C {lab_pin.sym} 700 1040 0 0 {name=l20 lab=iref}
@@ -68,34 +68,34 @@ C {lab_pin.sym} 1120 1040 0 0 {name=l24 lab=code0_n}
 C {lab_pin.sym} 1160 1010 0 1 {name=l25 lab=tail1_b0}
 C {lab_pin.sym} 1160 1040 0 1 {name=l26 lab=vdd}
 T {code switch} 1210 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=MT11 W=64 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=MT11 W=72 L=4 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1070 0 1 {name=l27 lab=tail1_b1}
 C {lab_pin.sym} 1540 1040 0 0 {name=l28 lab=iref}
 C {lab_pin.sym} 1580 1010 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1580 1040 0 1 {name=l30 lab=vdd}
-T {2 units on code1} 1630 990 0 0 0.2 0.2 {}
+T {2.25 units on code1} 1630 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1260 0 0 {name=ST11 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1290 0 1 {name=l31 lab=tail1}
 C {lab_pin.sym} 280 1260 0 0 {name=l32 lab=code1_n}
 C {lab_pin.sym} 320 1230 0 1 {name=l33 lab=tail1_b1}
 C {lab_pin.sym} 320 1260 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1260 0 0 {name=MT12 W=128 L=4 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1260 0 0 {name=MT12 W=152 L=4 nf=38 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1290 0 1 {name=l35 lab=tail1_b2}
 C {lab_pin.sym} 700 1260 0 0 {name=l36 lab=iref}
 C {lab_pin.sym} 740 1230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 740 1260 0 1 {name=l38 lab=vdd}
-T {4 units on code2} 790 1210 0 0 0.2 0.2 {}
+T {4.75 units on code2} 790 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 1260 0 0 {name=ST12 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1290 0 1 {name=l39 lab=tail1}
 C {lab_pin.sym} 1120 1260 0 0 {name=l40 lab=code2_n}
 C {lab_pin.sym} 1160 1230 0 1 {name=l41 lab=tail1_b2}
 C {lab_pin.sym} 1160 1260 0 1 {name=l42 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1260 0 0 {name=MT2a W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1260 0 0 {name=MT2a W=36 L=4 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1290 0 1 {name=l43 lab=tail2}
 C {lab_pin.sym} 1540 1260 0 0 {name=l44 lab=iref}
 C {lab_pin.sym} 1580 1230 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1580 1260 0 1 {name=l46 lab=vdd}
-T {unit 50 nA, 200 nA at code 3: f0 = g / 2 pi c} 1630 1210 0 0 0.2 0.2 {}
+T {unit 50 nA, fixed leg 0.75 unit, 200 nA at code 3: f0 = g / 2 pi c} 1630 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1480 0 0 {name=MT20 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1510 0 1 {name=l47 lab=tail2_b0}
 C {lab_pin.sym} 280 1480 0 0 {name=l48 lab=iref}
@@ -106,32 +106,34 @@ C {lab_pin.sym} 740 1510 0 1 {name=l51 lab=tail2}
 C {lab_pin.sym} 700 1480 0 0 {name=l52 lab=code0_n}
 C {lab_pin.sym} 740 1450 0 1 {name=l53 lab=tail2_b0}
 C {lab_pin.sym} 740 1480 0 1 {name=l54 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1480 0 0 {name=MT21 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1480 0 0 {name=MT21 W=108 L=4 nf=27 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1510 0 1 {name=l55 lab=tail2_b1}
 C {lab_pin.sym} 1120 1480 0 0 {name=l56 lab=iref}
 C {lab_pin.sym} 1160 1450 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1160 1480 0 1 {name=l58 lab=vdd}
+T {2.25 units on code1} 1210 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1480 0 0 {name=ST21 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1510 0 1 {name=l59 lab=tail2}
 C {lab_pin.sym} 1540 1480 0 0 {name=l60 lab=code1_n}
 C {lab_pin.sym} 1580 1450 0 1 {name=l61 lab=tail2_b1}
 C {lab_pin.sym} 1580 1480 0 1 {name=l62 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MT22 W=192 L=4 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MT22 W=228 L=4 nf=57 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 1 {name=l63 lab=tail2_b2}
 C {lab_pin.sym} 280 1700 0 0 {name=l64 lab=iref}
 C {lab_pin.sym} 320 1670 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 320 1700 0 1 {name=l66 lab=vdd}
+T {4.75 units on code2. f0 grows as about the 0.83 power of the tail current, because the pair's gm/id falls and its gate capacitance rises with current. Legs of 0.75, 1, 2.25 and 4.75 units put f0 within 6% of (code + 1) / 4 of code 3's at tt, and code 3 keeps its 4 units} 370 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1700 0 0 {name=ST22 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1730 0 1 {name=l67 lab=tail2}
 C {lab_pin.sym} 700 1700 0 0 {name=l68 lab=code2_n}
 C {lab_pin.sym} 740 1670 0 1 {name=l69 lab=tail2_b2}
 C {lab_pin.sym} 740 1700 0 1 {name=l70 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 1700 0 0 {name=MT3a W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1700 0 0 {name=MT3a W=36 L=4 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1730 0 1 {name=l71 lab=tail3}
 C {lab_pin.sym} 1120 1700 0 0 {name=l72 lab=iref}
 C {lab_pin.sym} 1160 1670 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1160 1700 0 1 {name=l74 lab=vdd}
-T {matched to tail2} 1210 1650 0 0 0.2 0.2 {}
+T {matched to tail2: fixed leg 0.75 unit} 1210 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1700 0 0 {name=MT30 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1730 0 1 {name=l75 lab=tail3_b0}
 C {lab_pin.sym} 1540 1700 0 0 {name=l76 lab=iref}
@@ -142,32 +144,34 @@ C {lab_pin.sym} 320 1950 0 1 {name=l79 lab=tail3}
 C {lab_pin.sym} 280 1920 0 0 {name=l80 lab=code0_n}
 C {lab_pin.sym} 320 1890 0 1 {name=l81 lab=tail3_b0}
 C {lab_pin.sym} 320 1920 0 1 {name=l82 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1920 0 0 {name=MT31 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1920 0 0 {name=MT31 W=108 L=4 nf=27 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1950 0 1 {name=l83 lab=tail3_b1}
 C {lab_pin.sym} 700 1920 0 0 {name=l84 lab=iref}
 C {lab_pin.sym} 740 1890 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 740 1920 0 1 {name=l86 lab=vdd}
+T {2.25 units on code1} 790 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 1920 0 0 {name=ST31 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 1950 0 1 {name=l87 lab=tail3}
 C {lab_pin.sym} 1120 1920 0 0 {name=l88 lab=code1_n}
 C {lab_pin.sym} 1160 1890 0 1 {name=l89 lab=tail3_b1}
 C {lab_pin.sym} 1160 1920 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1920 0 0 {name=MT32 W=192 L=4 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1920 0 0 {name=MT32 W=228 L=4 nf=57 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1950 0 1 {name=l91 lab=tail3_b2}
 C {lab_pin.sym} 1540 1920 0 0 {name=l92 lab=iref}
 C {lab_pin.sym} 1580 1890 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1580 1920 0 1 {name=l94 lab=vdd}
+T {4.75 units on code2} 1630 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2140 0 0 {name=ST32 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2170 0 1 {name=l95 lab=tail3}
 C {lab_pin.sym} 280 2140 0 0 {name=l96 lab=code2_n}
 C {lab_pin.sym} 320 2110 0 1 {name=l97 lab=tail3_b2}
 C {lab_pin.sym} 320 2140 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2140 0 0 {name=MB1a W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2140 0 0 {name=MB1a W=12 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2170 0 1 {name=l99 lab=ib1}
 C {lab_pin.sym} 700 2140 0 0 {name=l100 lab=iref}
 C {lab_pin.sym} 740 2110 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 740 2140 0 1 {name=l102 lab=vdd}
-T {half of tail1 for the ota cascode bias} 790 2090 0 0 0.2 0.2 {}
+T {half of each tail1 leg for the ota cascode bias} 790 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 2140 0 0 {name=MB10 W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2170 0 1 {name=l103 lab=ib1_b0}
 C {lab_pin.sym} 1120 2140 0 0 {name=l104 lab=iref}
@@ -178,32 +182,34 @@ C {lab_pin.sym} 1580 2170 0 1 {name=l107 lab=ib1}
 C {lab_pin.sym} 1540 2140 0 0 {name=l108 lab=code0_n}
 C {lab_pin.sym} 1580 2110 0 1 {name=l109 lab=ib1_b0}
 C {lab_pin.sym} 1580 2140 0 1 {name=l110 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2360 0 0 {name=MB11 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2360 0 0 {name=MB11 W=36 L=4 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2390 0 1 {name=l111 lab=ib1_b1}
 C {lab_pin.sym} 280 2360 0 0 {name=l112 lab=iref}
 C {lab_pin.sym} 320 2330 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 320 2360 0 1 {name=l114 lab=vdd}
+T {half of MT11} 370 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2360 0 0 {name=SB11 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2390 0 1 {name=l115 lab=ib1}
 C {lab_pin.sym} 700 2360 0 0 {name=l116 lab=code1_n}
 C {lab_pin.sym} 740 2330 0 1 {name=l117 lab=ib1_b1}
 C {lab_pin.sym} 740 2360 0 1 {name=l118 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 2360 0 0 {name=MB12 W=64 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 2360 0 0 {name=MB12 W=76 L=4 nf=19 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2390 0 1 {name=l119 lab=ib1_b2}
 C {lab_pin.sym} 1120 2360 0 0 {name=l120 lab=iref}
 C {lab_pin.sym} 1160 2330 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1160 2360 0 1 {name=l122 lab=vdd}
+T {half of MT12} 1210 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 2360 0 0 {name=SB12 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2390 0 1 {name=l123 lab=ib1}
 C {lab_pin.sym} 1540 2360 0 0 {name=l124 lab=code2_n}
 C {lab_pin.sym} 1580 2330 0 1 {name=l125 lab=ib1_b2}
 C {lab_pin.sym} 1580 2360 0 1 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2580 0 0 {name=MB2a W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2580 0 0 {name=MB2a W=20 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2610 0 1 {name=l127 lab=ib2}
 C {lab_pin.sym} 280 2580 0 0 {name=l128 lab=iref}
 C {lab_pin.sym} 320 2550 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 320 2580 0 1 {name=l130 lab=vdd}
-T {half of tail2} 370 2530 0 0 0.2 0.2 {}
+T {half of each tail2 leg, odd counts rounded to keep 24 fingers at code 3} 370 2530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2580 0 0 {name=MB20 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2610 0 1 {name=l131 lab=ib2_b0}
 C {lab_pin.sym} 700 2580 0 0 {name=l132 lab=iref}
@@ -214,32 +220,34 @@ C {lab_pin.sym} 1160 2610 0 1 {name=l135 lab=ib2}
 C {lab_pin.sym} 1120 2580 0 0 {name=l136 lab=code0_n}
 C {lab_pin.sym} 1160 2550 0 1 {name=l137 lab=ib2_b0}
 C {lab_pin.sym} 1160 2580 0 1 {name=l138 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2580 0 0 {name=MB21 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2580 0 0 {name=MB21 W=52 L=4 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2610 0 1 {name=l139 lab=ib2_b1}
 C {lab_pin.sym} 1540 2580 0 0 {name=l140 lab=iref}
 C {lab_pin.sym} 1580 2550 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 1580 2580 0 1 {name=l142 lab=vdd}
+T {half of MT21, rounded down} 1630 2530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2800 0 0 {name=SB21 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2830 0 1 {name=l143 lab=ib2}
 C {lab_pin.sym} 280 2800 0 0 {name=l144 lab=code1_n}
 C {lab_pin.sym} 320 2770 0 1 {name=l145 lab=ib2_b1}
 C {lab_pin.sym} 320 2800 0 1 {name=l146 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2800 0 0 {name=MB22 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2800 0 0 {name=MB22 W=112 L=4 nf=28 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2830 0 1 {name=l147 lab=ib2_b2}
 C {lab_pin.sym} 700 2800 0 0 {name=l148 lab=iref}
 C {lab_pin.sym} 740 2770 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 740 2800 0 1 {name=l150 lab=vdd}
+T {half of MT22, rounded down} 790 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 2800 0 0 {name=SB22 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2830 0 1 {name=l151 lab=ib2}
 C {lab_pin.sym} 1120 2800 0 0 {name=l152 lab=code2_n}
 C {lab_pin.sym} 1160 2770 0 1 {name=l153 lab=ib2_b2}
 C {lab_pin.sym} 1160 2800 0 1 {name=l154 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2800 0 0 {name=MB3a W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2800 0 0 {name=MB3a W=20 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2830 0 1 {name=l155 lab=ib3}
 C {lab_pin.sym} 1540 2800 0 0 {name=l156 lab=iref}
 C {lab_pin.sym} 1580 2770 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1580 2800 0 1 {name=l158 lab=vdd}
-T {half of tail3} 1630 2750 0 0 0.2 0.2 {}
+T {half of each tail3 leg, rounded as ib2} 1630 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 3020 0 0 {name=MB30 W=24 L=4 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 3050 0 1 {name=l159 lab=ib3_b0}
 C {lab_pin.sym} 280 3020 0 0 {name=l160 lab=iref}
@@ -250,21 +258,23 @@ C {lab_pin.sym} 740 3050 0 1 {name=l163 lab=ib3}
 C {lab_pin.sym} 700 3020 0 0 {name=l164 lab=code0_n}
 C {lab_pin.sym} 740 2990 0 1 {name=l165 lab=ib3_b0}
 C {lab_pin.sym} 740 3020 0 1 {name=l166 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 3020 0 0 {name=MB31 W=48 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 3020 0 0 {name=MB31 W=52 L=4 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 3050 0 1 {name=l167 lab=ib3_b1}
 C {lab_pin.sym} 1120 3020 0 0 {name=l168 lab=iref}
 C {lab_pin.sym} 1160 2990 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 1160 3020 0 1 {name=l170 lab=vdd}
+T {half of MT31, rounded down} 1210 2970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 3020 0 0 {name=SB31 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 3050 0 1 {name=l171 lab=ib3}
 C {lab_pin.sym} 1540 3020 0 0 {name=l172 lab=code1_n}
 C {lab_pin.sym} 1580 2990 0 1 {name=l173 lab=ib3_b1}
 C {lab_pin.sym} 1580 3020 0 1 {name=l174 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3240 0 0 {name=MB32 W=96 L=4 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3240 0 0 {name=MB32 W=112 L=4 nf=28 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 3270 0 1 {name=l175 lab=ib3_b2}
 C {lab_pin.sym} 280 3240 0 0 {name=l176 lab=iref}
 C {lab_pin.sym} 320 3210 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 320 3240 0 1 {name=l178 lab=vdd}
+T {half of MT32, rounded down} 370 3190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 3240 0 0 {name=SB32 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 3270 0 1 {name=l179 lab=ib3}
 C {lab_pin.sym} 700 3240 0 0 {name=l180 lab=code2_n}

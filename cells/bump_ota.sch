@@ -429,28 +429,30 @@ C {lab_pin.sym} 740 5930 0 1 {name=l321 lab=mb2_5}
 C {lab_pin.sym} 700 5960 0 0 {name=l322 lab=ib}
 C {lab_pin.sym} 740 5990 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} 740 5960 0 1 {name=l324 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 5960 0 0 {name=M91 W=0.84 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 5960 0 0 {name=M91 W=2.52 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 5990 0 1 {name=l325 lab=t1}
 C {lab_pin.sym} 1120 5960 0 0 {name=l326 lab=a1}
 C {lab_pin.sym} 1160 5930 0 1 {name=l327 lab=m9_1}
 C {lab_pin.sym} 1160 5960 0 1 {name=l328 lab=vdd}
-T {top mirror, strong inversion} 1210 5910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 5960 0 0 {name=M92 W=0.84 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top mirror, strong inversion, W 2.52. With W 0.84 its vsg at 8 units of code 7 left a1 at 0.19 to 0.27 V at 1.62 V, which put the cascode M7 in triode and cut f0 by a quarter} 1210 5910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 5960 0 0 {name=M92 W=2.52 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 5990 0 1 {name=l329 lab=m9_1}
 C {lab_pin.sym} 1540 5960 0 0 {name=l330 lab=a1}
 C {lab_pin.sym} 1580 5930 0 1 {name=l331 lab=vdd}
 C {lab_pin.sym} 1580 5960 0 1 {name=l332 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 6180 0 0 {name=M101 W=0.84 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W 2.52 as M91} 1630 5910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 6180 0 0 {name=M101 W=2.52 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 6210 0 1 {name=l333 lab=t2}
 C {lab_pin.sym} 280 6180 0 0 {name=l334 lab=a1}
 C {lab_pin.sym} 320 6150 0 1 {name=l335 lab=m10_1}
 C {lab_pin.sym} 320 6180 0 1 {name=l336 lab=vdd}
-T {top mirror} 370 6130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 6180 0 0 {name=M102 W=0.84 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {top mirror, W 2.52 as M91} 370 6130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 6180 0 0 {name=M102 W=2.52 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 6210 0 1 {name=l337 lab=m10_1}
 C {lab_pin.sym} 700 6180 0 0 {name=l338 lab=a1}
 C {lab_pin.sym} 740 6150 0 1 {name=l339 lab=vdd}
 C {lab_pin.sym} 740 6180 0 1 {name=l340 lab=vdd}
+T {W 2.52 as M91} 790 6130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 6180 0 0 {name=MB31 W=0.42 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 6210 0 1 {name=l341 lab=vcp}
 C {lab_pin.sym} 1120 6180 0 0 {name=l342 lab=vcp}

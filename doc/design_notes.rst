@@ -1573,6 +1573,65 @@ high-pass corner 31.3 Hz and the phase margin 80.4 to 81.8 deg. At slow_cold
 one of 30 mismatch samples finds no operating point (7 with the first holds,
 23 with the holds as committed, in the CI run of 02f41bb).
 
+Code scaling
+------------
+
+The code sets every biquad tail and sink bias through binary-weighted legs of
+pfet_01v8 fingers of W 4 L 4 (4.17 nA a finger). The legs are weighted, not
+made (code + 1) units, because f0 grows only as about the 0.83 power of the
+tail current. Over codes 0 to 7 of equal units, the pair's gm/id falls from
+25 to 20 per volt (17 to 134 nA a side, tt) and its gate capacitance raises
+the attenuation from 9.1 to 9.8, so code 0 read 1.24 and code 7 0.88 of
+(code + 1) / 4 times code 3's f0 at tt. The legs are now:
+
+========  =================  ======  ==============  =====
+leg       tail2, tail3       tail1   ib2, ib3        ib1
+========  =================  ======  ==============  =====
+fixed     9 (0.75 unit)      6       5               3
+code0     12 (1 unit)        8       6               4
+code1     27 (2.25 units)    18      13              9
+code2     57 (4.75 units)    38      28              19
+========  =================  ======  ==============  =====
+
+tail1 keeps 2/3 of tail2 in every leg, so Q does not move with the code. The
+ib legs are half of their tails, rounded where the count is odd, and every
+tail and ib line keeps its code-3 finger count. The headroom fault below
+is mended in the OTA, not in the legs.
+
+At 1.62 V the top code also ran out of headroom in the bump OTA. The top
+mirror M9/M10 runs in strong inversion, and at 8 units its vsg (1.36 V at
+slow, 1.43 V at slow_cold, W 0.84) left a1, its gate and the drain of the
+folding cascode M7, at 0.26 and 0.19 V. f1 sat at 0.25 and 0.19 V because the
+sinks need about 0.3 V at that current, so M7 kept 13 and 6 mV across it
+(gds/id 64 and 144 per volt, against 0.46 at code 3) and the sinks went
+deeper into triode. The signal current of the mirror side then split into
+the sinks: OTA2's transconductance at its gates fell to 0.78 of its pair's
+gm at slow (0.94 at tt), and code 7 read 1.35 kHz and Q 1.17 at slow and
+1.32 kHz and Q 1.14 at slow_cold (extracted). The fault follows the supply,
+because a1 sits a fixed vsg below vdd. The top mirrors are now W 2.52, three
+times as wide, which lowers their overdrive by about the square root of 3
+and to first order keeps their flicker noise, which goes as the current
+over L squared in strong inversion. At
+code 7 (8.75 units) a1 is then at 0.40 V at slow and 0.31 V at slow_cold,
+and M7 keeps 103 and 67 mV against a vdsat of 54 and 43 mV (schematic). The
+thin margin at slow_cold is the next limit if the top code rises. A lower ib
+at the top codes also frees M7, but it takes the cascodes' current headroom
+from the largest signals, so it was not used.
+
+At code 3 the ac bench moved by 0.2 to 1.0% in f0 and 0.5 to 1.4% in Q, the
+most at slow_cold, where the old top mirror already took some of OTA2's
+signal. Noise at slow rose from 19.33 to 19.78 uV, from the mirrors' wider
+channel (gm and thermal noise up by the square root of 3). ``make codes``
+runs the ac bench at every code and corner and writes doc/code_table.txt.
+Every row now meets f0 within 10% of (code + 1) / 4 of the corner's code-3
+f0 and Q from 1.3 to 1.6; the closest are code 0 at slow (0.911) and code 7
+at slow_cold (0.939).
+
+At slow_cold the ac bench's operating point is solved only to about 1% of f0
+with ngspice's default tolerances. Two bias cells with the same fingers at
+code 3, split differently between legs, read 1.008 and 0.997 kHz
+(schematic), and both read 0.997 kHz with reltol 1e-6.
+
 Real-number model
 -----------------
 
@@ -1652,11 +1711,12 @@ The value and tangent at the level are taken off, because the ac leak already
 holds them. Beyond CURVE_SPAN the current continues along its tangent, which
 keeps Heun's step stable. Below 1 nA exp(-10) the exponential is left out.
 
-The code scales every tail by (code + 1) / 4. The pairs leave weak inversion
-as their current rises, so Gm grows as the tail current to the power
-EXPONENT (0.72 to 0.89), and each SLOPE is scaled by ((code + 1) / 4) to the
-power EXPONENT - 1. f0 therefore moves as (code + 1) / 4 to the power 0.84
-at tt rather than in proportion to it. OUT_WEIGHT (0.984 at tt) is OTA1's gain from
+The code scales every tail by its share of the code-3 current (SHARE0 to
+SHARE7, read from the bias cell's legs at the corner). The pairs leave weak
+inversion as their current rises, so Gm grows as the tail current to the
+power EXPONENT (0.72 to 0.89), and each SLOPE is scaled by the share to the
+power EXPONENT - 1. The legs are weighted for that exponent (code scaling
+above), so f0 moves nearly in proportion to code + 1. OUT_WEIGHT (0.984 at tt) is OTA1's gain from
 out over its gain from pre, which sets the biquad's peak of 0.14 dB. The
 LAG terms are each transconductance's excess phase at 1 kHz, written as a
 delay and applied as its first-order term with the rate of the last step.
@@ -1958,8 +2018,8 @@ patch                           caught by        effect
 =============================== ================ =========================================
 feedback_units_doubled          row gain         Cf of 20 units: the gain falls by 6 dB
 ota2_bias_on_ib1                biquad LVS       OTA2's sink bias drawn on the ib1 line
-tail2_leg_on_code2              row f0           the switch of tail2's two-unit leg on
-                                                 code2_n: at code 3 OTA2 has half its tail
+tail2_leg_on_code2              row f0           the switch of tail2's code1 leg on
+                                                 code2_n: at code 3 OTA2 has 21 of 48 fingers
 divider_code5_last_count        row logic_bench  the divider's last count at code 5 is the
                                                  period, 21, so inj runs at clk / 22
 =============================== ================ =========================================

@@ -306,8 +306,12 @@ closed them.
      - medium
      - The code does not scale f0 at the top: code 7 reads 1.19 kHz and Q
        1.14 at slow.
-     - Not mended yet.
-     - Listed in signoff/pending (code_scaling).
+     - The top mirrors of the bump OTA are W 2.52, so the folding cascode
+       keeps its headroom at 8 units and 1.62 V, and the code legs are
+       weighted for the pairs' Gm, which grows as about the 0.83 power of
+       the tail current.
+     - make codes (doc/code_table.txt): f0 within 10% of (code + 1) / 4 of
+       code 3's and Q 1.40 to 1.51 at every code and corner.
    * - P5
      - high
      - CI took 44 minutes on 8 cores elsewhere, about 330 core-minutes.

@@ -359,7 +359,7 @@ vdd, vss    supply         1.62 to 1.98 V, one supply for analog and logic
 in          input          microphone pin, AC coupled, DC set to vcm inside
 out         output         band-pass output, DC at vcm, into 2 pF
 iref        input          100 nA reference current sunk from the pin
-code[2:0]   input, static  f0 code, biquad bias (code + 1) units, nominal 3
+code[2:0]   input, static  f0 code, f0 near (code + 1) / 4 of code 3's, nominal 3
 clk         input          tester clock, 32.768 kHz nominal
 rst_n       input          active-low reset, closes the settle switches
 key         input          serial key, sampled on the rising edge of clk

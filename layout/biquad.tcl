@@ -107,7 +107,7 @@ device bump_cascode_n sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 
 device bump_sink sky130_fd_pr__nfet_01v8 {w 0.84 l 16 nf 6 guard 0 topc 1 botc 0}
 device bump_sink_narrow sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 6 guard 0 topc 1 botc 0}
 device bump_diode_narrow sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 4 guard 0 topc 1 botc 0}
-device bump_mirror_p sky130_fd_pr__pfet_01v8 {w 0.84 l 16 nf 2 guard 0 topc 1 botc 0}
+device bump_mirror_p sky130_fd_pr__pfet_01v8 {w 2.52 l 16 nf 2 guard 0 topc 1 botc 0}
 device bump_bias_p sky130_fd_pr__pfet_01v8 {w 0.42 l 16 nf 3 guard 0 topc 1 botc 0}
 device bump_gate_pair sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 2 guard 0 topc 1 botc 0}
 device bump_settle sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
@@ -124,7 +124,7 @@ set strings {
     bump_sink         {nf 6 l 16 dc -0.155 pad 0.425}
     bump_sink_narrow  {nf 6 l 16 dc -0.155 pad 0.215}
     bump_diode_narrow {nf 4 l 16 dc -0.155 pad 0.215}
-    bump_mirror_p     {nf 2 l 16 dc -0.18 pad 0.445}
+    bump_mirror_p     {nf 2 l 16 dc -0.18 pad 1.285}
     bump_bias_p       {nf 3 l 16 dc -0.18 pad 0.235}
 }
 
@@ -223,33 +223,39 @@ proc bump_ota {} {
     vwire m3 123.6 [expr {9.0 + 2.5}] 29.9
     ring_p 18.5 1.2 129.5 28.0
 
-    # pfet block on vdd: MB3, MB4, M10, M9 with M11, M12
+    # pfet block on vdd: MB3, MB4, M10, M9 with M11, M12. The wide top mirror
+    # rows sit further apart, and M9's gate reaches the a1 line through M10's
+    # gate stack on a metal2 riser, clear of the vcp line above.
     set pbus {vcp 72.0 vcn 72.9 a1 73.8 out 74.7}
     set rows {
-        bump_bias_p vcp vcp
-        bump_bias_p vcn vcp
-        bump_mirror_p t2 a1
-        bump_mirror_p t1 a1
+        bump_bias_p vcp vcp 36.2
+        bump_bias_p vcn vcp 38.8
+        bump_mirror_p t2 a1 42.4
+        bump_mirror_p t1 a1 46.6
     }
-    set k 0
     set ends {}
-    foreach {cell drain gate} $rows {
-        set y [expr {36.2 + 2.6 * $k}]
-        set dc [dict get [dict get $strings $cell] dc]
+    set gate_y {}
+    foreach {cell drain gate y} $rows {
+        set s [dict get $strings $cell]
+        set dc [dict get $s dc]
         set xr [string_row $cell $xl $y]
         hwire m1 18.5 $xl [expr {$y + $dc}] 0.3
         string_gate $cell $xl $y [expr {$xr + 0.99}]
-        set yg [expr {$y + $dc + 0.75}]
+        set yg [expr {max($y + $dc + 0.75, $y + [dict get $s pad] + 0.115)}]
         stack [expr {$xr + 0.8}] $yg m1 m2
-        hwire m2 [expr {$xr + 0.8}] [dict get $pbus $gate] $yg
-        stack [dict get $pbus $gate] $yg m2 m3
+        if {$drain eq "t1"} {
+            vwire m2 [expr {$xr + 0.8}] [dict get $gate_y t2] $yg
+        } else {
+            hwire m2 [expr {$xr + 0.8}] [dict get $pbus $gate] $yg
+            stack [dict get $pbus $gate] $yg m2 m3
+        }
+        dict set gate_y $drain $yg
         if {[dict exists $pbus $drain]} {
             stack $xr [expr {$y + $dc}] m1 m2
             hwire m2 $xr [dict get $pbus $drain] [expr {$y + $dc}]
             stack [dict get $pbus $drain] [expr {$y + $dc}] m2 m3
         }
         dict set ends $drain [list $xr [expr {$y + $dc}]]
-        incr k
     }
     place bump_cascode_p 55.5 44.2
     place bump_cascode_p 58.5 44.2

@@ -24,6 +24,14 @@ module biquad #(
     parameter real EXPONENT1 = 1.0,    // Gm against tail current, Gm ~ I^EXPONENT
     parameter real EXPONENT2 = 1.0,
     parameter real EXPONENT3 = 1.0,
+    parameter real SHARE0 = 0.25,      // tail current at each code over code 3's
+    parameter real SHARE1 = 0.5,
+    parameter real SHARE2 = 0.75,
+    parameter real SHARE3 = 1.0,
+    parameter real SHARE4 = 1.25,
+    parameter real SHARE5 = 1.5,
+    parameter real SHARE6 = 1.75,
+    parameter real SHARE7 = 2.0,
     parameter real LAG1 = 0.0,         // excess phase of each transconductance as a delay, s
     parameter real LAG2 = 0.0,
     parameter real LAG3 = 0.0,
@@ -109,11 +117,21 @@ module biquad #(
         lp = vcm;
     end
 
-    // code scaling: every tail by (code + 1) / 4, and the slope by what the
-    // pairs lose of weak inversion as their current rises
+    // code scaling: every tail by its code's share of the code-3 current, and
+    // the slope by what the pairs lose of weak inversion as their current rises
     task automatic apply_code();
         real scale;
-        scale = (code + 1.0) / 4.0;
+        case (code)
+            3'd0: scale = SHARE0;
+            3'd1: scale = SHARE1;
+            3'd2: scale = SHARE2;
+            3'd3: scale = SHARE3;
+            3'd4: scale = SHARE4;
+            3'd5: scale = SHARE5;
+            3'd6: scale = SHARE6;
+            3'd7: scale = SHARE7;
+            default: scale = 0.0;
+        endcase
         tail1 = TAIL1 * scale;
         tail2 = TAIL2 * scale;
         tail3 = TAIL3 * scale;

@@ -46,6 +46,14 @@ module channel_model #(
     parameter real    EXPONENT1 = 0.858542,
     parameter real    EXPONENT2 = 0.836696,
     parameter real    EXPONENT3 = 0.836742,
+    parameter real    SHARE0 = 0.1875,    // tail current at each code over code 3's, from the bias cell
+    parameter real    SHARE1 = 0.4375,
+    parameter real    SHARE2 = 0.75,
+    parameter real    SHARE3 = 1.0,
+    parameter real    SHARE4 = 1.375,
+    parameter real    SHARE5 = 1.625,
+    parameter real    SHARE6 = 1.9375,
+    parameter real    SHARE7 = 2.1875,
     parameter real    LAG1 = 5.27975e-07,
     parameter real    LAG2 = 4.72657e-07,
     parameter real    LAG3 = 6.72702e-07,
@@ -173,6 +181,8 @@ module channel_model #(
              .CURVE_SPAN(CURVE_SPAN), .OUT_CLAMP_DEPTH(OUT_CLAMP_DEPTH), .OUT_CLAMP_SLOPE(OUT_CLAMP_SLOPE),
              .LP_CLAMP_DEPTH(LP_CLAMP_DEPTH), .LP_CLAMP_SLOPE(LP_CLAMP_SLOPE),
              .EXPONENT1(EXPONENT1), .EXPONENT2(EXPONENT2), .EXPONENT3(EXPONENT3),
+             .SHARE0(SHARE0), .SHARE1(SHARE1), .SHARE2(SHARE2), .SHARE3(SHARE3),
+             .SHARE4(SHARE4), .SHARE5(SHARE5), .SHARE6(SHARE6), .SHARE7(SHARE7),
              .LAG1(LAG1), .LAG2(LAG2), .LAG3(LAG3),
              .OUT_WEIGHT(OUT_WEIGHT), .OUT_LEAK(OUT_LEAK), .LP_LEAK(LP_LEAK),
              .C1(C1), .C2(C2), .STEP_NS(STEP_NS))

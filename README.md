@@ -94,8 +94,9 @@ the dynamic range built on it are therefore upper bounds
 
 The four planted faults are caught: the preamplifier's feedback given twice
 its units by the gain row, OTA2's bias drawn onto the ib1 line by the
-biquad's LVS, the switch of tail2's two-unit code leg wired to code2 by the
-f0 row (0.651 kHz at tt, where the model follows to 0.651 kHz), and the
+biquad's LVS, the switch of tail2's code1 leg wired to code2 by the
+f0 row (0.646 kHz at slow and 0.706 kHz at tt, and the model's block benches
+read the same bias cell, so the model's f0 moves with it), and the
 divider's last count at code 5 written as the period by the logic bench.
 
 Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
@@ -137,8 +138,7 @@ design faults found on the way and not mended yet, each with its figure:
 steady_state, dc_shift, power_up_under_tone (a tone at power-up still leaves
 the input's DC at the tone's value, which the preamplifier carries for
 minutes at 0 C), switch_leakage (the settle switches' drain diodes lift
-every floating gate about 200 mV at 70 C), code_scaling and the stretch row
-thd_40mv. [doc/design_notes.rst](doc/design_notes.rst) gives the cause of
+every floating gate about 200 mV at 70 C) and the stretch row thd_40mv. [doc/design_notes.rst](doc/design_notes.rst) gives the cause of
 each, its attempts and the next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
 Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
@@ -151,7 +151,7 @@ Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
 | in | input | microphone pin, AC coupled through Cin, DC from a pseudo-resistor to vcm |
 | out | output | band-pass output, DC at vcm, specified into 2 pF |
 | iref | input | 100 nA reference current sunk from the pin, excluded from the supply current |
-| code[2:0] | input, static | f0 code, biquad bias of (code + 1) units, nominal 3'b011 |
+| code[2:0] | input, static | f0 code, nominal 3'b011; f0 is within 10% of (code + 1) / 4 of the nominal's at every corner ([doc/code_table.txt](doc/code_table.txt)) |
 | clk | input | controller clock, 32.768 kHz in normal mode |
 | rst_n | input | active-low reset of the test controller, the only exit from test mode; while low it closes every settle switch of the analog path |
 | key | input | serial key, sampled on the rising edge of clk |
@@ -196,6 +196,7 @@ make long-tone  # 300 ms of 25, 40 and 60 mV at f0, every corner at period/1024,
 make crossings  # ac, hpf, loop and noise at fast_hot_low, slow_passives_low, fast_passives_high, slow_cold
 make settle-tone  # power-up under a tone: 25 mV at f0 at four phases, 5 mV at f0, 25 mV at code 0 at four phases
 make unheld     # one bump OTA without holds for 1e6 s at tt, fast and slow_cold: where leakage leaves its floating gates
+make codes      # the ac bench at codes 0 to 7 at tt, slow, fast and slow_cold, tabled in doc/code_table.txt
 ```
 
 Their results, with the runs that made them, are in
