@@ -154,6 +154,45 @@ def read_tran_thd(spec):
     return record
 
 
+CODE_CORNERS = ("tt", "slow", "fast", "slow_cold")
+
+
+def read_code_table(path):
+    # rows of doc/code_table.txt: corner, code, f0, ratio, Q, gain, three tails
+    found = {}
+    for number, line in enumerate(need(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or line.startswith("#") or fields[0] == "corner" or line.startswith("Rows that miss"):
+            continue
+        if len(fields) != 9 or fields[0] not in CODE_CORNERS:
+            raise InputError(f"{path}:{number}: not a row of the code table")
+        try:
+            code = int(fields[1])
+            f0, ratio, q, gain = (float(field) for field in fields[2:6])
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a row of numbers") from None
+        found[(fields[0], code)] = {"f0": f0, "ratio": ratio, "q": q, "gain": gain}
+    missing = [f"{corner} code {code}" for corner in CODE_CORNERS for code in range(8)
+               if (corner, code) not in found]
+    if missing:
+        raise InputError(f"{path}: no row for {', '.join(missing)}")
+    return found
+
+
+def code_table(codes):
+    lines = []
+    for code in range(8):
+        row = [codes[(corner, code)] for corner in CODE_CORNERS]
+        ratios = [entry["ratio"] for entry in row]
+        qs = [entry["q"] for entry in row]
+        gains = [entry["gain"] for entry in row]
+        lines.append([str(code)] + [f"{entry['f0']:.3f}" for entry in row]
+                     + [f"{min(ratios):.3f} to {max(ratios):.3f}", f"{min(qs):.2f} to {max(qs):.2f}",
+                        f"{min(gains):.2f} to {max(gains):.2f}"])
+    return table(["code", "f0 tt (kHz)", "f0 slow", "f0 fast", "f0 slow_cold", "f0 / scaled code 3", "Q",
+                  "gain at f0 (dB)"], lines)
+
+
 def plot_bandpass(spec, output, plt):
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=90)
     for corner in CORNERS:
@@ -308,7 +347,7 @@ def value_of(values, row, where="tt"):
     raise InputError(f"no figure of row {row} at {where}")
 
 
-def write_datasheet(path, entries, values, pending, run, model_thd1, flow, spec):
+def write_datasheet(path, entries, values, pending, run, model_thd1, flow, spec, codes, codes_run):
     rows = []
     for entry in entries:
         name = entry["name"] + (" (stretch)" if entry["stretch"] else "")
@@ -324,7 +363,8 @@ def write_datasheet(path, entries, values, pending, run, model_thd1, flow, spec)
     text = TEMPLATE.format(
         run=run, **CORNER_WORDS, f0=f0, gain=gain, current=current, thd=thd, noise=noise, model_thd1=model_thd1,
         controller_area=flow["area_um2"], controller_cells=int(flow["cells"]), period=flow["clock_period_ns"],
-        rows=table(["row", "limit", "figure", "worst at", "view", "status"], rows))
+        rows=table(["row", "limit", "figure", "worst at", "view", "status"], rows),
+        codes=code_table(codes), codes_run=codes_run)
     Path(path).write_text(text)
 
 
@@ -429,6 +469,19 @@ Typical curves
    The drawn biquad: three bump OTAs with their attenuators in common
    centroid and the two integrating capacitors.
 
+f0 code
+-------
+
+The static code sets f0 in eight steps. Its legs are weighted so that f0
+follows (code + 1) / 4 of the nominal code's f0 within 10%, with Q between
+1.3 and 1.6, at every code and corner. The figures below come from the ac
+bench on the transistors with the extracted biquad ({codes_run}). The ratio
+column is f0 over (code + 1) / 4 times the same corner's f0 at code 3, and
+the Q and gain columns give the least and greatest over the four corners.
+Only the nominal code is held to the specification's rows.
+
+{codes}
+
 Test mode
 ---------
 
@@ -480,6 +533,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
     parser.add_argument("--spec", default="build/signoff/channel/spec", help="spec folder of a signoff run")
+    parser.add_argument("--codes", default="doc/code_table.txt", help="code table written by make codes")
+    parser.add_argument("--codes-run", required=True, help="the run that made the code table, in words")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
 
@@ -501,7 +556,9 @@ def main():
     plot_thd(spec, out / "datasheet_thd.png", plt)
     plot_noise(spec, out / "datasheet_noise.png", plt)
     plot_powerup(spec, out / "datasheet_powerup.png", plt)
-    write_datasheet(out / "datasheet.rst", entries, values, pending, arguments.run, model_thd1, flow, spec)
+    codes = read_code_table(arguments.codes)
+    write_datasheet(out / "datasheet.rst", entries, values, pending, arguments.run, model_thd1, flow, spec, codes,
+                    arguments.codes_run)
 
 
 def read_printed(path, names):
