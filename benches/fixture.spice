@@ -17,21 +17,19 @@ RC2 code2_s code2 1k
 
 * clock, reset and key through 1 kohm, with the 1 ns edges of on-chip logic
 * reset is released after three clocks and asserted again at texit
+* a bench that needs no clock moves clock_from past its end
 .param tclk = {1 / 32768}
 .param texit = 1
-VCLK clk_s 0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
+.param clock_from = 0
+VCLK clk_s 0 pulse(0 {vdd} {clock_from + tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 RCLK clk_s clk 1k
 
-* simulation aid, no part of the channel: breakpoints every 0.1 ns from 0.2
-* to 1.3 ns after each clock edge make ngspice take short steps while the
+* simulation aid, no part of the channel: breakpoints at 0.2, 0.5, 0.8 and
+* 1.1 ns after each clock edge make ngspice take short steps while the
 * flip-flops switch, else it can solve a whole shift in one step and a
 * register races through
-VBREAK1 tick1 0 pulse(0 1 {tclk / 2 + 0.2n} 0.1n 0.1n 0.1n {tclk / 2})
-VBREAK2 tick2 0 pulse(0 1 {tclk / 2 + 0.6n} 0.1n 0.1n 0.1n {tclk / 2})
-VBREAK3 tick3 0 pulse(0 1 {tclk / 2 + 1.0n} 0.1n 0.1n 0.1n {tclk / 2})
-RBREAK1 tick1 0 1k
-RBREAK2 tick2 0 1k
-RBREAK3 tick3 0 1k
+VBREAK tick 0 pulse(0 1 {clock_from + tclk / 2 + 0.2n} 0.3n 0.3n 0.3n {tclk / 2})
+RBREAK tick 0 1k
 VRST rst_s 0 dc {vdd} pwl(0 0 {3 * tclk} 0 {3 * tclk + 1n} {vdd} {texit} {vdd} {texit + 1n} 0
 + {texit + 3 * tclk} 0 {texit + 3 * tclk + 1n} {vdd})
 RRST rst_s rst_n 1k

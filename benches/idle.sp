@@ -12,11 +12,9 @@ set tfrom = $&tfrom
 set tto = $&tto
 
 * in normal mode every register holds zero after reset and no data moves at
-* a clock edge, so the fixture's breakpoint sources are stopped, as in the
-* tran bench; test_en is recorded, and a run in which it rises gives no figure
-alter @vbreak1[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vbreak2[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vbreak3[pulse] = [ 0 0 0 1n 1n 1 2 ]
+* a clock edge, so the fixture's breakpoint source is stopped. test_en is
+* recorded, and a run in which it rises gives no figure.
+alter @vbreak[pulse] = [ 0 0 0 1n 1n 1 2 ]
 tran 1u $tto 0 2u
 * gmin and source stepping can end on a point with vcm outside the supply,
 * which is not the channel's: such a run gives no figure

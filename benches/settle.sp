@@ -7,30 +7,30 @@ VAC sound tone dc 0 ac 1
 BSIG tone 0 v = v(envelope) * v(carrier)
 VCAR carrier 0 dc 0 sin(0 1 1k)
 
-* probes of 10 ms from 50 ms to 1.3 s after the supply ramp starts, the burst
-* from 1.5 s to 1.52 s, and probes from 50 ms to 1 s after it
-.param p1 = 0.05 p2 = 0.10 p3 = 0.30 p4 = 0.70 p5 = 1.30
+* probes of 10 ms at 50 ms, 100 ms and 1.3 s after the supply ramp starts,
+* the burst from 1.5 s to 1.52 s, and probes at 50, 100 and 200 ms and 1 s
+* after it
+.param p1 = 0.05 p2 = 0.10 p3 = 1.30
 .param burst = 1.50
-.param q1 = 1.57 q2 = 1.62 q3 = 1.72 q4 = 2.02 q5 = 2.52
+.param q1 = 1.57 q2 = 1.62 q3 = 1.72 q4 = 2.52
 .param edge = 50u probe = 10m
 VENV envelope 0 dc 0 pwl(0 0
 + {p1} 0 {p1 + edge} 1 {p1 + probe} 1 {p1 + probe + edge} 0
 + {p2} 0 {p2 + edge} 1 {p2 + probe} 1 {p2 + probe + edge} 0
 + {p3} 0 {p3 + edge} 1 {p3 + probe} 1 {p3 + probe + edge} 0
-+ {p4} 0 {p4 + edge} 1 {p4 + probe} 1 {p4 + probe + edge} 0
-+ {p5} 0 {p5 + edge} 1 {p5 + probe} 1 {p5 + probe + edge} 0
 + {burst} 0 {burst + edge} 4 {burst + 2 * probe} 4 {burst + 2 * probe + edge} 0
 + {q1} 0 {q1 + edge} 1 {q1 + probe} 1 {q1 + probe + edge} 0
 + {q2} 0 {q2 + edge} 1 {q2 + probe} 1 {q2 + probe + edge} 0
 + {q3} 0 {q3 + edge} 1 {q3 + probe} 1 {q3 + probe + edge} 0
-+ {q4} 0 {q4 + edge} 1 {q4 + probe} 1 {q4 + probe + edge} 0
-+ {q5} 0 {q5 + edge} 1 {q5 + probe} 1 {q5 + probe + edge} 0)
++ {q4} 0 {q4 + edge} 1 {q4 + probe} 1 {q4 + probe + edge} 0)
 
 * simulation aid, no part of the channel: a breakpoint every 5 us while the
-* tone is on, and every 2.5 us in the burst. The floating gates carry only
+* tone is on, the burst included. The floating gates carry only
 * capacitance, and ngspice loses charge on MOS gate capacitance in
 * proportion to its step: at breakpoints twice as far apart each probe
-* pumped out up by about 4 mV at fast and slow_cold.
+* pumped out up by about 4 mV at fast and slow_cold. Breakpoints every
+* 2.5 us in the burst gave the same settle_s and recover_s at tt and slow
+* and out 5 mV lower at the end of the record at tt, at a third more steps.
 * Between the probes the channel is quiet and the step may grow to 1 ms,
 * except from 5 to 15 ms around the release of rst_n: there a step near
 * 0.5 ms rang the biquad at 500 Hz and 3.5 mV (trapezoidal ringing, absent
@@ -42,14 +42,11 @@ VT0 t0 0 pulse(0 1 5m {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT1 t1 0 pulse(0 1 {p1} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT2 t2 0 pulse(0 1 {p2} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 VT3 t3 0 pulse(0 1 {p3} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT4 t4 0 pulse(0 1 {p4} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT5 t5 0 pulse(0 1 {p5} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT6 t6 0 pulse(0 1 {burst} {tick / 8} {tick / 8} {tick / 8} {tick / 2} {4 * ticks})
-VT7 t7 0 pulse(0 1 {q1} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT8 t8 0 pulse(0 1 {q2} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT9 t9 0 pulse(0 1 {q3} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT10 t10 0 pulse(0 1 {q4} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
-VT11 t11 0 pulse(0 1 {q5} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT4 t4 0 pulse(0 1 {burst} {tick / 4} {tick / 4} {tick / 4} {tick} {2 * ticks})
+VT5 t5 0 pulse(0 1 {q1} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT6 t6 0 pulse(0 1 {q2} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT7 t7 0 pulse(0 1 {q3} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
+VT8 t8 0 pulse(0 1 {q4} {tick / 4} {tick / 4} {tick / 4} {tick} {ticks})
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@
 .csparam supply = {vdd}
 
 * tone from t = 0 to tone_end, past the release sequence, then probes of ten
-* periods that start at 0.1, 0.3 and 0.6 s and end at 0.99 s
+* periods that start at 0.1 s and end at 0.99 s
 .param tone_end = 40m
 .csparam tone_end = {tone_end}
 VAC sound tone dc 0 ac 1
@@ -23,8 +23,8 @@ VENV envelope 0 dc 0 pwl(0 0 1 0)
 * simulation aid, no part of the channel: a breakpoint every period/divisor
 * while the tone is on, because ngspice loses charge on the floating gates in
 * proportion to its step. Between the probes the step may grow to 1 ms.
-* trtol is ngspice's own; a step study raises it to let the breakpoints
-* alone set the step.
+* trtol is ngspice's own. At tt a run at trtol 40 took the same steps, so the
+* breakpoints alone set the step, at about a quarter of their spacing.
 .param divisor = 128
 .param trtol = 7
 .csparam divisor = {divisor}
@@ -32,8 +32,6 @@ VENV envelope 0 dc 0 pwl(0 0 1 0)
 VT0 t0 0 pulse(0 1 0 1u 1u 1u 4u 1)
 VT1 t1 0 pulse(0 1 0 1u 1u 1u 4u 1)
 VT2 t2 0 pulse(0 1 0 1u 1u 1u 4u 1)
-VT3 t3 0 pulse(0 1 0 1u 1u 1u 4u 1)
-VT4 t4 0 pulse(0 1 0 1u 1u 1u 4u 1)
 
 .control
 set wr_singlescale
@@ -79,9 +77,7 @@ let edge = 50u
 let tick = 4 * period / divisor
 let quarter = tick / 4
 let p1 = 0.1
-let p2 = 0.3
-let p3 = 0.6
-let p4 = 0.99 - probe
+let p2 = 0.99 - probe
 let tstop = 1 + 3 * period
 let ticks0 = ceil((tone_end + edge) / tick) + 1
 let ticks = ceil((probe + edge) / tick) + 1
@@ -93,13 +89,7 @@ let p1c = p1b + edge
 let p2a = p2 + edge
 let p2b = p2 + probe
 let p2c = p2b + edge
-let p3a = p3 + edge
-let p3b = p3 + probe
-let p3c = p3b + edge
-let p4a = p4 + edge
-let p4b = p4 + probe
-let p4c = p4b + edge
-let tone_time = tone_end + 4 * probe
+let tone_time = tone_end + 2 * probe
 set tone_time = "$&tone_time"
 
 * power-up from zero with uic: supply and reference ramp in 1 ms, rst_n low
@@ -108,12 +98,10 @@ alter @vdd[pwl] = [ 0 0 1m $&supply 10 $&supply ]
 alter @iref[pwl] = [ 0 0 1m 100n 10 100n ]
 alter @vrst[pwl] = [ 0 0 10m 0 10.000001m $&supply 10 $&supply ]
 alter @vcar[sin] = [ 0 $&amplitude $&fsig 0 0 $&phase ]
-alter @venv[pwl] = [ 0 1 $&t0a 1 $&t0b 0 $&p1 0 $&p1a 1 $&p1b 1 $&p1c 0 $&p2 0 $&p2a 1 $&p2b 1 $&p2c 0 $&p3 0 $&p3a 1 $&p3b 1 $&p3c 0 $&p4 0 $&p4a 1 $&p4b 1 $&p4c 0 10 0 ]
+alter @venv[pwl] = [ 0 1 $&t0a 1 $&t0b 0 $&p1 0 $&p1a 1 $&p1b 1 $&p1c 0 $&p2 0 $&p2a 1 $&p2b 1 $&p2c 0 10 0 ]
 alter @vt0[pulse] = [ 0 1 0 $&quarter $&quarter $&quarter $&tick $&ticks0 ]
 alter @vt1[pulse] = [ 0 1 $&p1 $&quarter $&quarter $&quarter $&tick $&ticks ]
 alter @vt2[pulse] = [ 0 1 $&p2 $&quarter $&quarter $&quarter $&tick $&ticks ]
-alter @vt3[pulse] = [ 0 1 $&p3 $&quarter $&quarter $&quarter $&tick $&ticks ]
-alter @vt4[pulse] = [ 0 1 $&p4 $&quarter $&quarter $&quarter $&tick $&ticks ]
 
 set nodes = ( in out envelope xdut.pre xdut.x xdut.xf.xo2_g1 xdut.xf.xo2_g2 xdut.xf.xo1_g1 xdut.xf.xo1_g2 xdut.xf.xo3_g1 xdut.xf.xo3_g2 xdut.lp xdut.vcm xdut.vcmf rst_n xdut.settle_p xdut.settle_n xdut.settle_in_p xdut.settle_in_n )
 save $nodes

@@ -33,7 +33,10 @@ echo "gain_normal_db = $&gain_normal_db"
 let tclk = 1 / (32 * fpeak)
 let finj = fpeak
 let tentry = 20.5 * tclk
-let tmeasure = tentry + 32 * 5 * tclk
+* the post reads the fourth period after entry, where the band-pass has
+* settled: in the CI run of commit b060abf that period read within 0.03% of
+* the sixth at every corner, and the third 0.2% low
+let tmeasure = tentry + 32 * 3 * tclk
 let texit = tmeasure + 32 * tclk
 let tstop = texit + 16 * tclk
 let tsample = tclk / 8

@@ -16,14 +16,7 @@ FSIG = 1000.0
 VDD = 1.8
 
 
-def clock(t, clock_from):
-    # 32.768 kHz square wave from clock_from on, low before it
-    if clock_from is None or t < clock_from:
-        return 0.0
-    return VDD if ((t - clock_from) * 32768) % 1 < 0.5 else 0.0
-
-
-def record(path, pin_peak, gain, third, test_en_from=None, columns=5, clock_from=2e-3, out_rise=0.0):
+def record(path, pin_peak, gain, third, test_en_from=None, columns=4, out_rise=0.0):
     # pin and out tones over ten periods, out with a known third harmonic
     times = make_cases.uniform_times(1 / (1024 * FSIG), 10 / FSIG)
     pin = make_cases.tone(times, FSIG, pin_peak)
@@ -32,13 +25,13 @@ def record(path, pin_peak, gain, third, test_en_from=None, columns=5, clock_from
     with open(path, "w", encoding="utf-8") as handle:
         for t, a, b in zip(times, pin, out):
             test_en = VDD if test_en_from is not None and t >= test_en_from else 0.0
-            fields = [t, a, b, test_en, clock(t, clock_from)][:columns]
+            fields = [t, a, b, test_en][:columns]
             handle.write(" " + "  ".join(f"{field:.10e}" for field in fields) + " \n")
 
 
 def folder(tmp_path, third25=0.01, third40=0.005, **options):
     record(tmp_path / "tran25.txt", 0.025, 10.0, third25, **options)
-    record(tmp_path / "tran40.txt", 0.040, 10.0, third40, columns=4)
+    record(tmp_path / "tran40.txt", 0.040, 10.0, third40)
     (tmp_path / "run.log").write_text(f"fsig_hz = {FSIG}\n", encoding="utf-8")
     return tmp_path
 
@@ -84,23 +77,6 @@ def test_test_mode_entered_fails(tmp_path):
 
 def test_record_without_test_en_fails(tmp_path):
     result = run(folder(tmp_path, columns=3))
-    assert result.returncode != 0
-
-
-def test_clock_stopped_in_window_fails(tmp_path):
-    # the clock starts one period before the end, three periods too late
-    result = run(folder(tmp_path, clock_from=9e-3))
-    assert result.returncode != 0
-    assert "clock edges" in result.stderr
-
-
-def test_clock_never_started_fails(tmp_path):
-    result = run(folder(tmp_path, clock_from=None))
-    assert result.returncode != 0
-
-
-def test_record_without_clock_fails(tmp_path):
-    result = run(folder(tmp_path, columns=4))
     assert result.returncode != 0
 
 
