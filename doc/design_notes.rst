@@ -320,9 +320,10 @@ register after every edge showed that the result also changes with the
 solver and with whether an .ac analysis ran before the transient, so no
 single option was trusted.
 
-The transient benches now carry breakpoints every 0.1 ns from 0.2 to 1.3 ns
-after each clock edge (VBREAK1 to VBREAK3 in benches/fixture.spice, sources
-that connect to nothing in the channel), without the chgtol change. The
+The transient benches then carried breakpoints every 0.1 ns from 0.2 to
+1.3 ns after each clock edge (VBREAK1 to VBREAK3 in benches/fixture.spice,
+sources that connect to nothing in the channel), without the chgtol change.
+Four breakpoints 0.3 ns apart have since replaced them (CI time). The
 testmode bench then divided correctly at every corner (fast 0.0017 dB, tt
 0.0036 dB, slow 0.0645 dB, slow_cold 0.0025 dB), in 22 to 30 minutes a run on one core. The
 testmode bench also checks that pre swings by VDD Cinj / Cf in test mode, and
@@ -384,6 +385,115 @@ against 2.584 uA with them (extracted biquad) and took 2.5 minutes instead of
 4, with other runs alongside. Because signoff starts the testmode runs after
 tran, noise and idle, the last testmode corner waits for idle, so this cut
 shortens CI's critical path.
+
+Since then the 25 mV tone runs with the clock stopped as well (CI time).
+
+CI time
+-------
+
+The clean-clone CI run of commit b060abf took 53 minutes on 8 cores, and
+its runs added up to about 356 core-minutes: testmode 142, settle 67, tran
+59, settle_tone 47, the ac bench's 124 runs 25 and the rest 16 (a run's
+time is taken from its run folder, first file to last). Each transient
+bench now runs only what its rows read, and the clean-clone CI run of
+commit a715d6f took 25.9 minutes (1554 s) with 156 core-minutes of runs
+(155.1 for the channel's rows, 0.9 for its planted faults and 0.2 for the
+biquad's configuration), SIGNOFF PASS for the biquad and the channel, and
+no time-out.
+
+ngspice cuts its step at every breakpoint to a tenth of the gap to the next
+one and restarts at first order, then doubles it, so a breakpoint costs
+about five steps, and by that count the fixture's twelve breakpoints 0.1 ns
+apart after each clock edge cost about sixty steps an edge. It now places four, 0.3 ns apart,
+0.2 to 1.1 ns after each edge (VBREAK in benches/fixture.spice). Breakpoints
+after the rising edges alone were tried first, since the flip-flops only
+switch there: at fast the key was lost and test mode never entered, so the
+falling edges keep theirs. With the four breakpoints the testmode bench
+divided correctly at every corner and read the test gain within 0.001 dB of
+the twelve (outside CI, circuit of commit dcfd437, 10.5 to 12.5 minutes a
+corner with eight runs on the machine).
+
+The testmode bench reads the fourth inj period after entry instead of the
+sixth, 164.5 clocks a run instead of 228.5. In the CI run of b060abf the
+fourth period's fundamental lay within 0.03% of the sixth's at every corner
+and the third 0.2% below it.
+
+The tran bench runs both tones with the clock stopped (clock_from moved past
+the record). In normal mode no output of the controller moves, and the idle
+bench still runs the clock in normal mode for the supply current and checks
+test_en. On the circuit of dcfd437 the stopped clock left the gain within
+0.001 dB at tt, slow and slow_cold and the 40 mV THD unchanged, and raised
+the 25 mV THD by 0.7% at tt (0.1747 against 0.1735%), 3% at slow_cold
+(0.0859 against 0.0835%) and 9% at slow (0.0616 against 0.0567%). Whether
+the clock's edges reached out through the controller's static outputs or
+only forced finer steps on the analog path was not separated. The thd row
+is set at fast, 0.33%. tran now takes 2.6 to 3.8 minutes a corner instead of
+14.5 to 15.3.
+
+The settle bench keeps its probes at 50 ms, 100 ms and 1.3 s after the ramp
+and at 50, 100 and 200 ms and 1 s after the burst, and drops those at 0.3 and
+0.7 s and at 0.5 s after the burst. The burst's breakpoints are 5 us apart
+instead of 2.5 us. On the circuit of dcfd437 the dropped probes left
+settle_s and recover_s as they were at tt and slow (0.2318 s at slow), and
+the wider breakpoints left them too and put out 5 mV higher at the end of
+the record at tt. settle_tone drops its probes at 0.3 and 0.6 s and still
+reads 0.04 s at every corner.
+
+Every row's figure of the run of a715d6f lies within 2% of the run of
+b060abf, except where the top mirrors and the weighted code legs (code
+scaling below) moved it: the noise row (19.78 against 19.33 uV), the stretch
+row thd_40mv (2.03 against 2.10% at slow_cold) and model_f0, whose worst
+became -0.44% at slow_cold (+0.06% at slow before), where the ac bench's
+operating point is solved only to about 1% of f0. Per corner, the 25 mV THD
+rose from 0.057 to 0.072% at slow and from 0.084 to 0.120% at slow_cold,
+where the clock and the circuit both moved it, and fell from 0.334 to
+0.332% at fast, which sets the row.
+
+=================== =================== ===================
+row                 b060abf             a715d6f
+=================== =================== ===================
+f0                  0.925 kHz, slow     0.927 kHz, slow
+f0_mismatch         0.908 kHz           0.916 kHz
+gain                20.13 dB, fast      20.18 dB, fast
+thd                 0.334%, fast        0.332%, fast
+function_corners    19.99 dB            20.05 dB
+noise               19.33 uV            19.78 uV
+supply_current      2.697 uA            2.697 uA
+testmode_gain       -0.0050 dB          -0.0026 dB
+testmode_reads_gain 20.13 dB            20.18 dB
+hpf_corner          31.31 Hz            31.31 Hz
+preamp_stability    80.44 deg           80.44 deg
+settle_s            0.06 s              0.06 s
+recover_s           0.2318 s            0.2299 s
+settle_tone_s       0.04 s              0.04 s
+=================== =================== ===================
+
+=============== ======================= =======================
+bench           b060abf, min a corner   a715d6f, min a corner
+=============== ======================= =======================
+testmode        34.3 to 36.9            12.1 to 13.8
+settle_tone     6.8 to 24.8             3.1 to 18.1
+settle          14.1 to 18.1            8.9 to 9.8
+tran            14.5 to 15.3            2.6 to 3.8
+ac, 124 runs    25.3 in all             13.8 in all
+=============== ======================= =======================
+
+The run of b060abf had another job's three simulations alongside
+throughout. The run of a715d6f had the machine to itself.
+
+settle_tone at slow stays the longest run. Its first 2 ms, the supply ramp
+with the tone on, take 14,058 steps and 351,571 Newton iterations (826 s
+outside CI, circuit of dcfd437), against 679 steps for the first 1 ms at
+tt, with 3,250 steps rejected. The steps crowd where the bias cell's settle
+lines come up, 0.15 to 0.2 ms and 0.3 to 0.45 ms into the ramp (vdd near
+0.3 and 0.6 V). itl4 of 40 gave the same steps. The settle bench, whose ramp
+has no tone, takes no more steps at slow than at tt. This is not mended.
+
+The ac bench's operating point takes 1,822 Newton iterations, 7.7 s of the
+12 s of a run at tt, because the plain Newton iterations fail and ngspice
+falls back to gmin stepping. Skipping them (option noopiter) cut the ac
+runs' time by 18% at tt and slow_cold with 30 samples, but moved the
+nominal f0 at slow_cold from 0.943 to 0.938 kHz, so it was not kept.
 
 THD record not settled at slow
 ------------------------------
@@ -968,8 +1078,13 @@ and bias currents, the switches closed for the operating point and then
 off, with the pfet gates at vdd - 0.27 V, and a transient of 1e6 s at gmin
 1e-21. At tt both gates settle 14.5 to 14.7 mV and both middle wells about
 10 mV below their inputs within 1e3 s and stay there to 1e6 s, and the tail
-keeps 0.27 V. The runs at fast and slow_cold had not finished when this was
-written. The ac bench with every biquad gate held 14.5 to 14.7 mV and every
+keeps 0.27 V. At slow_cold (make unheld on the circuit of commit dcfd437,
+before the top mirrors were widened, and not run since) the gates
+are 0.29 mV below their inputs at 1 s, 24.7 mV at 1e3 s, 55.5 mV at 1e5 s
+and 64.0 mV at 1e6 s, still moving at the end, and the wells 9.9, 23.5,
+27.4 and 29.4 to 30.7 mV below. The tail keeps 0.084 V at 1 s and 0.147 V at
+1e6 s. The run at fast was stopped unfinished and gave no figure, and the ac
+bench has not been run with the slow_cold levels. The ac bench with every biquad gate held 14.5 to 14.7 mV and every
 middle well 10.1 mV below its input (benches/ac_offset.sp, the holds of
 benches/holds_offset.spice, ``signoff sim benches/extra.toml ac_offset
 --corner tt``) reads f0 0.996 kHz, gain 20.12 dB and Q 1.43, within 0.03%
@@ -983,8 +1098,9 @@ Power-up under a tone
 
 The settle_tone bench (benches/settle_tone.sp, benches/settle_tone_post.py)
 ramps the supply from zero as the settle bench does, with a tone at the pin
-from t = 0 through the release to 40 ms, then probes of ten periods at 0.1,
-0.3, 0.6 and 0.99 s. Its parameters are the level at the pin, the code and
+from t = 0 through the release to 40 ms, then probes of ten periods at 0.1
+and 0.99 s (also at 0.3 and 0.6 s in the records below, made before CI's
+time was cut). Its parameters are the level at the pin, the code and
 the tone's phase at t = 0, CI runs 25 mV at f0 at phase 0 for the row
 settle_tone_s, and make settle-tone adds the other phases, 5 mV, and code 0.
 The post prints the swing on each floating node and across each switch over
@@ -1626,6 +1742,26 @@ runs the ac bench at every code and corner and writes doc/code_table.txt.
 Every row now meets f0 within 10% of (code + 1) / 4 of the corner's code-3
 f0 and Q from 1.3 to 1.6; the closest are code 0 at slow (0.911) and code 7
 at slow_cold (0.939).
+
+The record below is ``make codes`` on the circuit of commit df94ed6 (the ac
+bench on the extracted biquad, no mismatch), run twice with the same table;
+doc/code_table.txt, which it writes, gives every corner's row. f0 is in kHz
+at each corner, the ratio is f0 over (code + 1) / 4 times the same corner's
+code-3 f0, and the Q, gain and tail columns give the least and greatest, or
+the least, over the four corners (tails as vdd less each tail node).
+
+====  =====  =====  =====  =========  ===========  ===========  =============  ========
+code  tt     slow   fast   slow_cold  f0 ratio     Q            gain, dB       tails, V
+====  =====  =====  =====  =========  ===========  ===========  =============  ========
+0     0.240  0.211  0.259  0.232      0.911-0.994  1.465-1.507  20.16-20.28    0.298
+1     0.501  0.454  0.531  0.475      0.978-1.017  1.441-1.481  20.14-20.22    0.265
+2     0.787  0.726  0.826  0.742      1.043-1.055  1.428-1.463  20.12-20.20    0.241
+3     0.998  0.927  1.043  0.943      1.000-1.000  1.429-1.452  20.10-20.18    0.228
+4     1.295  1.213  1.352  1.218      1.034-1.046  1.418-1.441  20.07-20.16    0.214
+5     1.484  1.394  1.550  1.397      0.988-1.002  1.417-1.440  20.05-20.15    0.206
+6     1.714  1.610  1.792  1.612      0.977-0.992  1.413-1.442  20.04-20.14    0.197
+7     1.894  1.773  1.983  1.769      0.939-0.956  1.401-1.443  20.02-20.14    0.191
+====  =====  =====  =====  =========  ===========  ===========  =============  ========
 
 At slow_cold the ac bench's operating point is solved only to about 1% of f0
 with ngspice's default tolerances. Two bias cells with the same fingers at

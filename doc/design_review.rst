@@ -317,9 +317,13 @@ closed them.
      - CI took 44 minutes on 8 cores elsewhere, about 330 core-minutes.
      - Each bench's time-out three times its run under a full CI load; the
        run times measured on a clean clone.
-     - README's CI line: 53 minutes and about 356 core-minutes for the run
-       of b060abf, with another job's simulations alongside; the budget is
-       not met yet.
+     - README's CI line: 25.9 minutes and 156 core-minutes for the
+       clean-clone run of a715d6f (testmode 12.1 to 13.8 minutes a corner,
+       settle 8.9 to 9.8, settle_tone 18.1 at slow), no time-out. tran runs
+       with the clock stopped, testmode reads the fourth period after entry,
+       four breakpoints 0.3 ns apart follow each clock edge, and settle and
+       settle_tone dropped the probes that no figure needed (design notes,
+       CI time).
    * - Q1
      - high
      - A slow release rectifies a tone instead of averaging it.

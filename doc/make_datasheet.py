@@ -17,7 +17,7 @@ CORNER_WORDS = {
 # the simulated view behind each bench's figures
 VIEWS = {
     "ac": "transistors, biquad extracted",
-    "tran": "transistors, biquad extracted, logic as cell transistors",
+    "tran": "transistors, biquad extracted, logic as cell transistors, clock stopped",
     "noise": "transistors, biquad extracted, .noise estimate",
     "idle": "transistors, biquad extracted, logic as cell transistors",
     "testmode": "transistors, biquad extracted, logic as cell transistors",

@@ -39,7 +39,7 @@ when the operating point leaves vcm outside the supply.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit 2ee6eef on 2026-12-25 (corners
+`.ci/run` ran it on a clean clone of commit a715d6f on 2026-12-25 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
 row has them). The biquad is simulated from its extracted layout and every
 other block from its schematic (signoff's table labels the rows schematic,
@@ -51,25 +51,25 @@ The same figures, with the main curves, are in the
 
 | row | limit | worst figure | where | margin | source |
 |---|---|---|---|---|---|
-| f0 | 0.70 to 1.35 kHz | 0.925 kHz (0.925 to 1.041) | slow | 0.225 kHz | extracted biquad |
-| f0_mismatch | 0.70 to 1.35 kHz | 0.908 kHz (0.908 to 1.056 over 120 runs) | slow, sample 15 | 0.208 kHz | extracted biquad |
-| gain | 18.5 to 21.5 dB | 20.13 dB (20.04 to 20.13) | fast | 1.37 dB | extracted biquad |
-| gain_mismatch | 18.5 to 21.5 dB | 20.15 dB (20.01 to 20.15 over 120 runs) | fast, sample 17 | 1.35 dB | extracted biquad |
-| thd | at most 1% | 0.334% (0.057 to 0.334), periods 7 to 10 of the tone | fast | 0.67% | extracted biquad |
-| thd_40mv (stretch) | at most 1% | 2.10%, missed (1.02% at slow) | slow_cold | missed | extracted biquad, clock stopped |
-| function_typical | 18.5 to 21.5 dB | 20.12 dB | tt | 1.38 dB | extracted biquad, logic as cell transistors |
-| function_corners | 18.5 to 21.5 dB | 19.99 dB (19.99 to 20.13) | slow_cold | 1.49 dB | extracted biquad, logic as cell transistors |
-| noise | at most 30 uV | 19.3 uV | slow, 70 C | 10.7 uV | extracted biquad, .noise, switch drains as kit diodes |
+| f0 | 0.70 to 1.35 kHz | 0.927 kHz (0.927 to 1.043) | slow | 0.227 kHz | extracted biquad |
+| f0_mismatch | 0.70 to 1.35 kHz | 0.916 kHz (0.916 to 1.053 over 120 runs) | slow, sample 15 | 0.216 kHz | extracted biquad |
+| gain | 18.5 to 21.5 dB | 20.18 dB (20.10 to 20.18) | fast | 1.32 dB | extracted biquad |
+| gain_mismatch | 18.5 to 21.5 dB | 20.21 dB (20.07 to 20.21 over 120 runs) | fast, sample 26 | 1.30 dB | extracted biquad |
+| thd | at most 1% | 0.332% (0.072 to 0.332), periods 7 to 10 of the tone | fast | 0.67% | extracted biquad, clock stopped |
+| thd_40mv (stretch) | at most 1% | 2.03%, missed (1.06% at slow) | slow_cold | missed | extracted biquad, clock stopped |
+| function_typical | 18.5 to 21.5 dB | 20.17 dB | tt | 1.33 dB | extracted biquad, logic as cell transistors, clock stopped |
+| function_corners | 18.5 to 21.5 dB | 20.05 dB (20.05 to 20.18) | slow_cold | 1.45 dB | extracted biquad, logic as cell transistors, clock stopped |
+| noise | at most 30 uV | 19.8 uV | slow, 70 C | 10.2 uV | extracted biquad, .noise, switch drains as kit diodes |
 | supply_current | at most 6 uA | 2.70 uA | tt | 3.30 uA | extracted biquad, logic as cell transistors |
-| testmode_gain | -0.5 to 0.5 dB | -0.005 dB (-0.005 to 0.002) | slow | 0.495 dB | extracted biquad, logic as cell transistors |
-| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 20.13 dB (20.04 to 20.13) | fast | 1.37 dB | extracted biquad, logic as cell transistors |
+| testmode_gain | -0.5 to 0.5 dB | -0.003 dB (-0.003 to 0.002) | slow | 0.497 dB | extracted biquad, logic as cell transistors |
+| testmode_reads_gain (project row) | 18.5 to 21.5 dB | 20.18 dB (20.10 to 20.18) | fast | 1.32 dB | extracted biquad, logic as cell transistors |
 | hpf_corner | at most 100 Hz | 31.3 Hz | fast, 70 C | 68.7 Hz | extracted biquad |
 | preamp_stability | at least 45 deg | 80.4 deg | fast | 35.4 deg | extracted biquad |
 | settle_s (project row) | at most 1 s | 0.06 s at every corner, the first probe | all | 0.94 s | extracted biquad |
 | recover_s (project row) | at most 0.5 s | 0.23 s (0.06 at tt, fast and slow_cold) | slow | 0.27 s | extracted biquad |
 | settle_tone_s (project row) | at most 1 s | 0.04 s at every corner, the end of the first tone | all | 0.96 s | extracted biquad |
-| model_f0 | -5 to 5% | +0.059% (+0.009 to +0.059) | slow | 4.94% | model against the extracted biquad in the channel |
-| dynamic_range (stretch) | at least 60 dB | 67.7 dB, an upper bound (see below) | tt | 7.7 dB | model |
+| model_f0 | -5 to 5% | -0.437% (-0.437 to +0.056) | slow_cold | 4.56% | model against the extracted biquad in the channel |
+| dynamic_range (stretch) | at least 60 dB | 67.4 dB, an upper bound (see below) | tt | 7.4 dB | model |
 | logic_bench | 0 failures | 0 | | | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | RTL and gate netlist in Icarus |
 | flow_violations | 0 | 0 | | | routed controller, OpenROAD |
@@ -82,10 +82,10 @@ record, which CI cannot afford to reach, so that corner is listed in
 signoff/pending (steady_state). At the other corners the ten-period figure
 lies within 7% of the long record's.
 
-The model reaches 1% THD at 59.8 mV peak at tt, against 51.6 mV for the
+The model reaches 1% THD at 59.4 mV peak at tt, against 51.6 mV for the
 transistors in the long-tone record (make long-tone, 300 ms at
 period/1024, commit 036f972, made before the complementary settle
-switches and not run since): 8.2 mV or 16% higher. The model follows the transistors' THD over the first
+switches and not run since): 7.8 mV or 15% higher. The model follows the transistors' THD over the first
 ten periods of a tone (1.31% at 60 mV at tt in both), but leaves out the
 slow shift of pre and out by the pseudo-resistors' rectification, which over
 300 ms raises the transistors' THD at 60 mV to 2.1%. Its 1% amplitude and
@@ -95,22 +95,23 @@ the dynamic range built on it are therefore upper bounds
 The four planted faults are caught: the preamplifier's feedback given twice
 its units by the gain row, OTA2's bias drawn onto the ib1 line by the
 biquad's LVS, the switch of tail2's code1 leg wired to code2 by the
-f0 row (0.646 kHz at slow and 0.706 kHz at tt, and the model's block benches
-read the same bias cell, so the model's f0 moves with it), and the
+f0 row (0.646 kHz at slow and 0.669 kHz at slow_cold, below the row's
+0.70 kHz, and 0.706 kHz at tt; the model's block benches read the same bias
+cell, so the model's f0 moves with it), and the
 divider's last count at code 5 written as the period by the logic bench.
 
 Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 
 | figure | value | bench |
 |---|---|---|
-| f0 | 0.996 kHz | ac |
-| gain at f0, out over the input pin | 20.12 dB | ac |
-| Q | 1.43 | ac |
-| biquad peak gain | 0.13 dB | ac |
-| THD at 25 mV peak, at f0 | 0.174% | tran |
-| THD at 40 mV peak, at f0, clock stopped | 0.347% | tran |
+| f0 | 0.998 kHz | ac |
+| gain at f0, out over the input pin | 20.17 dB | ac |
+| Q | 1.44 | ac |
+| biquad peak gain | 0.17 dB | ac |
+| THD at 25 mV peak, at f0, clock stopped | 0.175% | tran |
+| THD at 40 mV peak, at f0, clock stopped | 0.349% | tran |
 | supply current, reference excluded | 2.70 uA | idle |
-| test-mode gain error | 0.0013 dB (20.12 dB read through test mode) | testmode |
+| test-mode gain error | 0.0013 dB (20.17 dB read through test mode) | testmode |
 | settle_s and recover_s | 0.06 s each, the first probe | settle |
 | settle_tone_s | 0.04 s, the end of the first tone | settle_tone |
 | release of rst_n | every settle switch but the input's opens in 2.2 us, the input's at 0.69 ms; the pfet switches' off level 0.219 V below vdd | settle_tone, settle |
@@ -121,7 +122,7 @@ Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 The biquad is drawn (layout/biquad.tcl, [doc/layout_biquad.png](doc/layout_biquad.png)):
 79,534 um2. signoff/biquad.toml signs it off on its own with zero DRC errors
 in both decks, an LVS match, and f0 of out over pre on the extracted netlist
-of 0.924 to 1.041 kHz in the same run (0.996 kHz at tt). The settle lines
+of 0.927 to 1.043 kHz in the same run (0.998 kHz at tt). The settle lines
 run behind the OTAs' inputs, away from the floating gates, and C1 has one
 unit more than C2 to bring f0 back to 0.99 kHz after the gate wiring.
 
@@ -202,26 +203,25 @@ make codes      # the ac bench at codes 0 to 7 at tt, slow, fast and slow_cold, 
 Their results, with the runs that made them, are in
 [doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings, power-up under a tone).
 
-`.ci/run` installs pytest and runs `make test`. A whole CI run took
-53 minutes on 8 cores (3182 s for `.ci/run` on a clean clone of commit
-b060abf with an empty HOME and the shared folder beside it, ending SIGNOFF
-PASS for the biquad and the channel), with another job's three simulations
-running alongside throughout, and its runs add up to about 356
-core-minutes. The run of commit 2ee6eef, with such runs alongside for part
-of its time, took 51 minutes (3035 s) and about 283 core-minutes. Both
-miss the budget of 30 minutes and 180 core-minutes; no bench timed out.
-The longest benches are testmode (34.3 to 36.9 minutes a corner),
-settle_tone (6.8 to 24.8, the longest at slow), settle (14.1 to 18.1) and
-tran (14.5 to 15.3). The model bench takes 1.4 to 1.6 minutes a corner, the
-flow 2.5 minutes, and the logic bench and the reset test seconds. Each
-bench's time-out in signoff/channel.toml is at least three times its
-longest run in that run.
+`.ci/run` installs pytest and runs `make test`. On a clean clone of commit
+a715d6f with an empty HOME and the shared folder beside it, `.ci/run` took
+25.9 minutes on 8 cores (1554 s) and ended SIGNOFF PASS for the biquad and
+the channel, with no time-out. Its simulation runs add up to 156
+core-minutes, against a budget of 30 minutes and 180 core-minutes. The three
+longest benches are testmode (12.1 to 13.8 minutes a corner), settle (8.9
+to 9.8) and settle_tone (3.1 to 4.8, and 18.1 at slow, where the supply ramp
+under a tone takes most of the run). tran takes 2.6 to 3.8 minutes a corner,
+the ac bench's 124 runs 13.8 minutes in all, the model bench 1.1 to 1.2
+minutes a corner, idle 2.1 and the flow 1.9 minutes. Each bench's time-out in
+signoff/channel.toml is three times its longest run in that run, rounded up
+([doc/design_notes.rst](doc/design_notes.rst), CI time).
 
 The datasheet and its curves are generated from the spec folder of a
 signoff run (matplotlib is needed here only):
 
 ```
-python3 doc/make_datasheet.py --run "the clean-clone CI run of commit b060abf" --spec build/signoff/channel/spec
+python3 doc/make_datasheet.py --run "the clean-clone CI run of commit a715d6f" \
+    --codes-run "make codes on the circuit of commit df94ed6" --spec build/signoff/channel/spec
 ```
 
 | folder | content |
@@ -244,10 +244,10 @@ its rest state. The transient benches (tran, idle, testmode) simulate its
 synthesised netlist as the kit's cell transistors. Each tran tone starts
 0.2 ms after the fixture releases rst_n and runs ten periods, and the THD is
 read over the last four with the drift of out's level taken out. The clock
-runs through that window for the 25 mV tone, which the function rows read,
-and stays stopped for the 40 mV tone, which only the stretch row thd_40mv
-reads, because a clocked record costs seconds of cell transistors a clock
-(doc/design_notes.rst, THD of the tran bench). The settle bench runs the
+stays stopped for both tones, because in normal mode no output of the
+controller moves and a clocked record costs seconds of cell transistors a
+clock. The idle bench runs the clock in normal mode (doc/design_notes.rst,
+CI time). The settle bench runs the
 analog path from a supply ramp with the controller at rest and reads the
 gain in probes of 10 ms of 25 mV at f0 before and after a 100 mV burst, and
 the settle_tone bench runs the same power-up with 25 mV at f0 on the pin
