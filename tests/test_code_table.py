@@ -113,38 +113,35 @@ def test_code_three_sets_each_corner(tmp_path):
     assert table[("slow", 7)][1] == pytest.approx(1.0, abs=5e-4)
 
 
+def assert_fails(tmp_path, path, message=""):
+    # no table is written when a run folder is unusable
+    output = tmp_path / "code_table.txt"
+    result = run(path, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
 def test_missing_folder_fails(tmp_path):
     path = record(tmp_path)
     for item in (path / "spec" / "ac" / "slow_cold_code_6.0").iterdir():
         item.unlink()
     (path / "spec" / "ac" / "slow_cold_code_6.0").rmdir()
-    output = tmp_path / "code_table.txt"
-    result = run(path, output)
-    assert result.returncode != 0
-    assert "slow_cold at code 6" in result.stderr
-    assert not output.exists()
+    assert_fails(tmp_path, path, "slow_cold at code 6")
 
 
 def test_missing_figure_fails(tmp_path):
     path = record(tmp_path)
     log = path / "spec" / "ac" / "fast_code_2.0" / "run.log"
     log.write_text(re.sub(r"^vsd_tail3_v = .*\n", "", log.read_text(), flags=re.M))
-    output = tmp_path / "code_table.txt"
-    result = run(path, output)
-    assert result.returncode != 0
-    assert "vsd_tail3_v" in result.stderr
-    assert not output.exists()
+    assert_fails(tmp_path, path, "vsd_tail3_v")
 
 
 def test_garbled_line_fails(tmp_path):
     path = record(tmp_path)
     log = path / "spec" / "ac" / "tt_code_4.0" / "run.log"
     log.write_text((CASES / "code_table_garbled.log").read_text())
-    output = tmp_path / "code_table.txt"
-    result = run(path, output)
-    assert result.returncode != 0
-    assert "unparsed line" in result.stderr
-    assert not output.exists()
+    assert_fails(tmp_path, path, "unparsed line")
 
 
 def test_failed_measure_fails(tmp_path):
@@ -154,10 +151,7 @@ def test_failed_measure_fails(tmp_path):
     text = log.read_text().replace("q = 1.41\n", "Error: RHS \"fpeak / (fhigh - flow)\" invalid\nq = \n")
     assert "q = \n" in text
     log.write_text(text)
-    output = tmp_path / "code_table.txt"
-    result = run(path, output)
-    assert result.returncode != 0
-    assert not output.exists()
+    assert_fails(tmp_path, path)
 
 
 def test_simulator_error_fails(tmp_path):
@@ -165,8 +159,4 @@ def test_simulator_error_fails(tmp_path):
     path = record(tmp_path)
     log = path / "spec" / "ac" / "fast_code_7.0" / "run.log"
     log.write_text(log.read_text().replace("fpeak ", "Error: measure  flow  when(WHEN) : out of interval\nfpeak ", 1))
-    output = tmp_path / "code_table.txt"
-    result = run(path, output)
-    assert result.returncode != 0
-    assert "out of interval" in result.stderr
-    assert not output.exists()
+    assert_fails(tmp_path, path, "out of interval")
