@@ -23,6 +23,10 @@ VENV envelope 0 dc 0 pwl(0 0 1 0)
 * simulation aid, no part of the channel: a breakpoint every period/divisor
 * while the tone is on, because ngspice loses charge on the floating gates in
 * proportion to its step. Between the probes the step may grow to 1 ms.
+* The breakpoints start 5 ms after the supply, as in the settle bench,
+* because in reset the switches hold every floating node, and breakpoints
+* through the supply ramp cost ngspice 14,000 steps and 13 minutes of Newton
+* iterations at slow in the first 2 ms.
 * trtol is ngspice's own. At tt a run at trtol 40 took the same steps, so the
 * breakpoints alone set the step, at about a quarter of their spacing.
 .param divisor = 128
@@ -79,7 +83,8 @@ let quarter = tick / 4
 let p1 = 0.1
 let p2 = 0.99 - probe
 let tstop = 1 + 3 * period
-let ticks0 = ceil((tone_end + edge) / tick) + 1
+let ticks_from = 5m
+let ticks0 = ceil((tone_end + edge - ticks_from) / tick) + 1
 let ticks = ceil((probe + edge) / tick) + 1
 let t0a = tone_end
 let t0b = tone_end + edge
@@ -99,7 +104,7 @@ alter @iref[pwl] = [ 0 0 1m 100n 10 100n ]
 alter @vrst[pwl] = [ 0 0 10m 0 10.000001m $&supply 10 $&supply ]
 alter @vcar[sin] = [ 0 $&amplitude $&fsig 0 0 $&phase ]
 alter @venv[pwl] = [ 0 1 $&t0a 1 $&t0b 0 $&p1 0 $&p1a 1 $&p1b 1 $&p1c 0 $&p2 0 $&p2a 1 $&p2b 1 $&p2c 0 10 0 ]
-alter @vt0[pulse] = [ 0 1 0 $&quarter $&quarter $&quarter $&tick $&ticks0 ]
+alter @vt0[pulse] = [ 0 1 $&ticks_from $&quarter $&quarter $&quarter $&tick $&ticks0 ]
 alter @vt1[pulse] = [ 0 1 $&p1 $&quarter $&quarter $&quarter $&tick $&ticks ]
 alter @vt2[pulse] = [ 0 1 $&p2 $&quarter $&quarter $&quarter $&tick $&ticks ]
 
