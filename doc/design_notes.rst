@@ -395,11 +395,16 @@ The clean-clone CI run of commit b060abf took 53 minutes on 8 cores, and
 its runs added up to about 356 core-minutes: testmode 142, settle 67, tran
 59, settle_tone 47, the ac bench's 124 runs 25 and the rest 16 (a run's
 time is taken from its run folder, first file to last). Each transient
-bench now runs only what its rows read, and the clean-clone CI run of
-commit a715d6f took 25.9 minutes (1554 s) with 156 core-minutes of runs
-(155.1 for the channel's rows, 0.9 for its planted faults and 0.2 for the
-biquad's configuration), SIGNOFF PASS for the biquad and the channel, and
-no time-out.
+bench now runs only what its rows read. The clean-clone CI run of commit
+7324200 took 23.9 minutes (1435 s) with 150 core-minutes of runs (149.2 for
+the channel's rows, 1.0 for its planted faults and 0.3 for the biquad's
+configuration), SIGNOFF PASS for the biquad and the channel, and no
+time-out. Two runs before it, of commits a715d6f and e92539c, had the same
+benches except settle_tone's breakpoints (below) and took 25.9 and 31.9
+minutes with 156 and 195 core-minutes. The second ran every bench 15 to 30%
+slower on the same machine with nothing else on it, and its settle_tone run
+at slow, 21.9 minutes from 8.4 minutes in, ended last. Every figure of the
+run of 7324200 equals that of a715d6f.
 
 ngspice cuts its step at every breakpoint to a tenth of the gap to the next
 one and restarts at first order, then doubles it, so a breakpoint costs
@@ -439,7 +444,7 @@ the wider breakpoints left them too and put out 5 mV higher at the end of
 the record at tt. settle_tone drops its probes at 0.3 and 0.6 s and still
 reads 0.04 s at every corner.
 
-Every row's figure of the run of a715d6f lies within 2% of the run of
+Every row's figure of the run of 7324200 lies within 2% of the run of
 b060abf, except where the top mirrors and the weighted code legs (code
 scaling below) moved it: the noise row (19.78 against 19.33 uV), the stretch
 row thd_40mv (2.03 against 2.10% at slow_cold) and model_f0, whose worst
@@ -450,7 +455,7 @@ where the clock and the circuit both moved it, and fell from 0.334 to
 0.332% at fast, which sets the row.
 
 =================== =================== ===================
-row                 b060abf             a715d6f
+row                 b060abf             7324200
 =================== =================== ===================
 f0                  0.925 kHz, slow     0.927 kHz, slow
 f0_mismatch         0.908 kHz           0.916 kHz
@@ -468,26 +473,34 @@ recover_s           0.2318 s            0.2299 s
 settle_tone_s       0.04 s              0.04 s
 =================== =================== ===================
 
-=============== ======================= =======================
-bench           b060abf, min a corner   a715d6f, min a corner
-=============== ======================= =======================
-testmode        34.3 to 36.9            12.1 to 13.8
-settle_tone     6.8 to 24.8             3.1 to 18.1
-settle          14.1 to 18.1            8.9 to 9.8
-tran            14.5 to 15.3            2.6 to 3.8
-ac, 124 runs    25.3 in all             13.8 in all
-=============== ======================= =======================
+=============== ==================== ==================== ====================
+minutes         b060abf              a715d6f              7324200
+=============== ==================== ==================== ====================
+testmode        34.3 to 36.9         12.1 to 13.8         13.4 to 13.7
+settle_tone     6.8 to 24.8          3.1 to 18.1          3.6 to 4.6
+settle          14.1 to 18.1         8.9 to 9.8           8.0 to 10.2
+tran            14.5 to 15.3         2.6 to 3.8           3.2 to 4.8
+ac, 124 runs    25.3 in all          13.8 in all          12.9 in all
+whole run       53 min, 356 core-min 25.9 min, 156        23.9 min, 150
+=============== ==================== ==================== ====================
 
 The run of b060abf had another job's three simulations alongside
-throughout. The run of a715d6f had the machine to itself.
+throughout. The later runs had the machine to themselves.
 
-settle_tone at slow stays the longest run. Its first 2 ms, the supply ramp
-with the tone on, take 14,058 steps and 351,571 Newton iterations (826 s
-outside CI, circuit of dcfd437), against 679 steps for the first 1 ms at
-tt, with 3,250 steps rejected. The steps crowd where the bias cell's settle
-lines come up, 0.15 to 0.2 ms and 0.3 to 0.45 ms into the ramp (vdd near
-0.3 and 0.6 V). itl4 of 40 gave the same steps. The settle bench, whose ramp
-has no tone, takes no more steps at slow than at tt. This is not mended.
+settle_tone at slow was then the longest run. Its first 2 ms, the supply
+ramp with the tone on, took 14,058 steps and 351,571 Newton iterations
+(826 s outside CI, circuit of commit dcfd437), against 679 steps for the
+first 1 ms at tt, with 3,250 steps rejected. The steps crowded where the
+bias cell's settle lines come up, 0.15 to 0.2 ms and 0.3 to 0.45 ms into the
+ramp (vdd near 0.3 and 0.6 V). The tone was not the cause (the same ramp
+without it was as slow), nor itl4 (40 gave the same steps): the bench's
+breakpoints ran from t = 0, and at each one ngspice restarts at first order
+with a tenth of the step. The breakpoints now start 5 ms after the supply,
+as the settle bench's do, because while rst_n is low the switches hold every
+floating node. The first 2 ms at slow then took 282 steps and 29 s, and the
+four corners read the same settle_tone_s, gains within 0.0002 dB and levels
+within 1.3 mV of the breakpoints from t = 0 (circuit of df94ed6, outside
+CI). settle_tone now takes 3.6 to 4.6 minutes a corner.
 
 The ac bench's operating point takes 1,822 Newton iterations, 7.7 s of the
 12 s of a run at tt, because the plain Newton iterations fail and ngspice

@@ -317,12 +317,14 @@ closed them.
      - CI took 44 minutes on 8 cores elsewhere, about 330 core-minutes.
      - Each bench's time-out three times its run under a full CI load; the
        run times measured on a clean clone.
-     - README's CI line: 25.9 minutes and 156 core-minutes for the
-       clean-clone run of a715d6f (testmode 12.1 to 13.8 minutes a corner,
-       settle 8.9 to 9.8, settle_tone 18.1 at slow), no time-out. tran runs
+     - README's CI line: 23.9 minutes and 150 core-minutes for the
+       clean-clone run of 7324200 (testmode 13.4 to 13.7 minutes a corner,
+       settle 8.0 to 10.2, settle_tone 3.6 to 4.6), no time-out, and 31.9
+       minutes and 195 core-minutes for a slower run of e92539c. tran runs
        with the clock stopped, testmode reads the fourth period after entry,
        four breakpoints 0.3 ns apart follow each clock edge, and settle and
-       settle_tone dropped the probes that no figure needed (design notes,
+       settle_tone dropped the probes that no figure needed, and
+       settle_tone's breakpoints start after the supply ramp (design notes,
        CI time).
    * - Q1
      - high

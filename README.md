@@ -39,7 +39,7 @@ when the operating point leaves vcm outside the supply.
 ## Results
 
 Every row of the specification, from `signoff run signoff/channel.toml` as
-`.ci/run` ran it on a clean clone of commit a715d6f on 2026-12-25 (corners
+`.ci/run` ran it on a clean clone of commit 7324200 on 2026-12-25 (corners
 tt, slow, fast and slow_cold, 30 fixed-seed mismatch samples a corner where a
 row has them). The biquad is simulated from its extracted layout and every
 other block from its schematic (signoff's table labels the rows schematic,
@@ -204,23 +204,25 @@ Their results, with the runs that made them, are in
 [doc/design_notes.rst](doc/design_notes.rst) (long-tone record, crossings, power-up under a tone).
 
 `.ci/run` installs pytest and runs `make test`. On a clean clone of commit
-a715d6f with an empty HOME and the shared folder beside it, `.ci/run` took
-25.9 minutes on 8 cores (1554 s) and ended SIGNOFF PASS for the biquad and
-the channel, with no time-out. Its simulation runs add up to 156
+7324200 with an empty HOME and the shared folder beside it, `.ci/run` took
+23.9 minutes on 8 cores (1435 s) and ended SIGNOFF PASS for the biquad and
+the channel, with no time-out. Its simulation runs add up to 150
 core-minutes, against a budget of 30 minutes and 180 core-minutes. The three
-longest benches are testmode (12.1 to 13.8 minutes a corner), settle (8.9
-to 9.8) and settle_tone (3.1 to 4.8, and 18.1 at slow, where the supply ramp
-under a tone takes most of the run). tran takes 2.6 to 3.8 minutes a corner,
-the ac bench's 124 runs 13.8 minutes in all, the model bench 1.1 to 1.2
-minutes a corner, idle 2.1 and the flow 1.9 minutes. Each bench's time-out in
-signoff/channel.toml is three times its longest run in that run, rounded up
-([doc/design_notes.rst](doc/design_notes.rst), CI time).
+longest benches are testmode (13.4 to 13.7 minutes a corner), settle (8.0 to
+10.2) and tran (3.2 to 4.8). settle_tone takes 3.6 to 4.6 minutes a corner,
+the ac bench's 124 runs 12.9 minutes in all, the model bench 1.3 to 1.4
+minutes a corner, idle 2.8 and the flow 1.7 minutes. The same machine also
+ran these benches (but for settle_tone's breakpoints) 15 to 30% slower in
+another clean-clone run, of commit e92539c: 31.9 minutes and 195
+core-minutes, its settle_tone run at slow ending last. Each bench's time-out
+in signoff/channel.toml is three times its longest run in those runs,
+rounded up ([doc/design_notes.rst](doc/design_notes.rst), CI time).
 
 The datasheet and its curves are generated from the spec folder of a
 signoff run (matplotlib is needed here only):
 
 ```
-python3 doc/make_datasheet.py --run "the clean-clone CI run of commit a715d6f" \
+python3 doc/make_datasheet.py --run "the clean-clone CI run of commit 7324200" \
     --codes-run "make codes on the circuit of commit df94ed6" --spec build/signoff/channel/spec
 ```
 
