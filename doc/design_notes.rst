@@ -441,8 +441,11 @@ and at 50, 100 and 200 ms and 1 s after the burst, and drops those at 0.3 and
 instead of 2.5 us. On the circuit of dcfd437 the dropped probes left
 settle_s and recover_s as they were at tt and slow (0.2318 s at slow), and
 the wider breakpoints left them too and put out 5 mV higher at the end of
-the record at tt. settle_tone drops its probes at 0.3 and 0.6 s and still
-reads 0.04 s at every corner.
+the record at tt. Dropping also the probes at 100 ms and at 100 ms after the
+burst moved recover_s at slow from 0.2299 to 0.2245 s (the probes' own
+charge on the gates moves out's level after the burst), so those two stay.
+settle_tone drops its probes at 0.3 and 0.6 s and still reads 0.04 s at
+every corner.
 
 Every row's figure of the run of 7324200 lies within 2% of the run of
 b060abf, except where the top mirrors and the weighted code legs (code
