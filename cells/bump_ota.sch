@@ -434,7 +434,7 @@ C {lab_pin.sym} 1160 5990 0 1 {name=l325 lab=t1}
 C {lab_pin.sym} 1120 5960 0 0 {name=l326 lab=a1}
 C {lab_pin.sym} 1160 5930 0 1 {name=l327 lab=m9_1}
 C {lab_pin.sym} 1160 5960 0 1 {name=l328 lab=vdd}
-T {top mirror, strong inversion, W 2.52. With W 0.84 its vsg at 8 units of code 7 left a1 at 0.19 to 0.27 V at 1.62 V, which put the cascode M7 in triode and cut f0 by a quarter} 1210 5910 0 0 0.2 0.2 {}
+T {top mirror, long for flicker noise, W 2.52. Moderate inversion: vsg - vth about 90 mV at the nominal code and 150 mV at code 7. With W 0.84 its vsg at 8 units of code 7 left a1 at 0.19 to 0.27 V at 1.62 V, which put the cascode M7 in triode and cut f0 by a quarter} 1210 5910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 5960 0 0 {name=M92 W=2.52 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 5990 0 1 {name=l329 lab=m9_1}
 C {lab_pin.sym} 1540 5960 0 0 {name=l330 lab=a1}

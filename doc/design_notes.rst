@@ -1743,8 +1743,10 @@ gm at slow (0.94 at tt), and code 7 read 1.35 kHz and Q 1.17 at slow and
 because a1 sits a fixed vsg below vdd. The top mirrors are now W 2.52, three
 times as wide, which lowers their overdrive by about the square root of 3
 and to first order keeps their flicker noise, which goes as the current
-over L squared in strong inversion. At
-code 7 (8.75 units) a1 is then at 0.40 V at slow and 0.31 V at slow_cold,
+over L squared in strong inversion. The wider mirror is no longer in strong
+inversion: an operating point of OTA2 (schematic) gives vsg - vth of 90 mV
+at code 3 at tt, slow and slow_cold and 150 mV at code 7, so it sits in
+moderate inversion and its noise rose (below). At code 7 (8.75 units) a1 is then at 0.40 V at slow and 0.31 V at slow_cold,
 and M7 keeps 103 and 67 mV against a vdsat of 54 and 43 mV (schematic). The
 thin margin at slow_cold is the next limit if the top code rises. A lower ib
 at the top codes also frees M7, but it takes the cascodes' current headroom
