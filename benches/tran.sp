@@ -23,9 +23,11 @@ meas ac kin find divider at=fpeak
 let fsig = fpeak
 let tstep = 1 / (divisor * fpeak)
 * The fixture holds rst_n low for three clocks, and a tone present when the
-* settle switches open is stored on the floating gates (at tt it doubled the
-* THD read here), so each tone starts 0.2 ms after the release. The record
-* runs ten periods and the post reads the last four, where out has settled.
+* early settle switches open is stored on the floating gates (at tt it doubled
+* the THD read here), so each tone starts at 0.2 ms, 0.11 ms after rst_n
+* rises. The input's own switch opens about 0.6 ms later, under the tone, and
+* leaves the tone's value at that instant on the pin. The record runs ten
+* periods and the post reads the last four, where out has settled.
 let tstart = 0.2m
 let tstop = tstart + 10 / fpeak
 let amp25 = 0.025 / kin

@@ -25,11 +25,26 @@ Source follower input range
 ---------------------------
 
 The sf_buffer follower drops 0.5 to 0.6 V at its bias current, so a tap below
-about 0.6 V pushes its sink into triode. Every tap rests at vcm (0.77 V at tt),
-so the buffer works for the normal swing, but a tap driven below 0.6 V is read
-low. The follower is biased at 100 nA from the bias cell, half the 200 nA it
-was sized for, which keeps the supply current down in test mode and moves the
-limit by about one UT.
+about 0.6 V pushes its sink into triode. The follower is biased at 100 nA from
+the bias cell, half the 200 nA it was sized for, which keeps the supply
+current down in test mode and moves the limit by about one UT.
+
+Every tap rests at vcm, which is 0.775 V at tt but 0.630 V at slow and
+0.553 V at slow_cold. The model bench's FOLLOWER_GAIN, the slope of atest
+against out at out's level with 10 pF on atest, reads 0.813 at tt, 0.799 at
+slow, 0.825 at fast and 0.666 at slow_cold (one ``signoff sim`` of the model
+bench a corner on commit 3cd082b, the circuit of commit 7324200). At
+slow_cold the sink is in triode at rest, atest sits at 66 mV, and the slope
+of that DC sweep rises from 0.26 at 0.45 V to 0.80 at 0.65 V, so atest does
+not follow out's test tone linearly there. This stays in signoff/pending
+(follower_headroom). The testmode rows read out, so no bench reads the gain
+at atest.
+
+The datasheet's tester procedure first took the gain as atest's fundamental
+over (2 VDD / pi) / 100. That leaves out the follower's gain, -1.8 dB at tt
+by FOLLOWER_GAIN, which puts a die of 20.17 dB at about 18.4 dB, below the
+gain row's 18.5 dB. The procedure now divides by the follower's gain and
+gives the figures above.
 
 Q below its ratio
 -----------------
@@ -1554,12 +1569,13 @@ closed and opened under the first 92 us of each tone and stored its
 instantaneous value on the floating gates. At tt the 25 mV record then read
 0.283% THD, and 0.144% with rst_n held high through a scratch copy of the
 bench. Each window also read a level that still moved, which leaks into
-every harmonic. The bench now starts each tone 0.2 ms after the release,
-runs ten periods at period/256 and reads the last four, and the post takes
-the drift out of the window (the slope between the means of its first and
-last period). The clock runs only from half a clock before that window,
-because the clocked cells cost most of the run, and the post fails the run
-when fewer clock edges than the window holds are found in it. All runs
+every harmonic. The bench now starts each tone at 0.2 ms, 0.11 ms after
+rst_n rises, runs ten periods at period/256 and reads the last four, and the
+post takes the drift out of the window (the slope between the means of its
+first and last period). The clock then ran only from half a clock before
+that window, because the clocked cells cost most of the run, and the post
+failed the run when fewer clock edges than the window holds were found in it
+(the clock has since been stopped for both tones, CI time). All runs
 below are ``signoff sim signoff/channel.toml tran --corner tt`` on the
 extracted biquad, with 8 to 11 other runs on the machine, THD at 25 and
 40 mV in percent:
@@ -1593,6 +1609,22 @@ The clean-clone CI run of commit aff0086 read 0.132, 0.076, 0.179 and
 to 11 before. In every record out comes within 1 mV of its operating level
 by the fourth period, and the clock gave 145 to 163 edges through the last
 four and a half periods.
+
+The sequenced release of the complementary settle switches (commit 2ee6eef)
+opens the input's switch about 0.69 ms after rst_n rises, so since then the
+tone is already on when that switch opens, and the pin keeps the tone's
+value at that instant (power_up_under_tone). The bench's comment, the README
+and the datasheet kept the earlier words, a tone after the release, and the
+typical THD figures named no tone start. At tt in's DC through the read
+window sits 5.1 mV below its level before the tone at 25 mV, and 8.1 mV
+below at 40 mV. A scratch copy of the bench with only its tone start moved
+to 2.5 ms keeps in at its level and reads 0.248% at 25 mV and 0.463% at
+40 mV, against 0.175% and 0.349% for the bench as it stands (both
+``signoff sim signoff/channel.toml tran --corner tt`` on commit 3cd082b). In
+both, out's level drifts by 0.46 mV a period at 25 mV and 1.1 mV at 40 mV
+through the read window, and the post takes that out. The README and the
+datasheet now name the tone's start beside each typical THD figure. The thd
+row's 1% is far from either figure.
 
 Biquad layout
 -------------

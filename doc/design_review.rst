@@ -6,13 +6,13 @@ by hand calculation of concrete failing cases at the worst corner. Each
 finding below has its fix and the run that covers it. A second review of the
 plan added A1, the review of the first channel added L1 to L10, the review
 of the revised plan V1 to V5, the review of the corners and the drawn biquad
-P1 to P5, and the review of the revised settle path Q1 to Q5. The figures
-of R1 to R11 and of P1 to Q5 are from the clean-clone CI run of commit
-2ee6eef (``signoff run signoff/channel.toml``: tt, slow, fast and slow_cold,
-30 mismatch samples where a row has them, the biquad extracted from its
-layout and every other block from its schematic) unless the entry says
-otherwise. The entries from A1 to V5 give the figures of the runs that
-closed them.
+P1 to P5, the review of the revised settle path Q1 to Q5, and the review of
+the datasheet D1. The figures of R1 to R11 and of P1 to Q5 are from the
+clean-clone CI run of commit 2ee6eef (``signoff run signoff/channel.toml``:
+tt, slow, fast and slow_cold, 30 mismatch samples where a row has them, the
+biquad extracted from its layout and every other block from its schematic)
+unless the entry says otherwise. The entries from A1 to V5 give the figures
+of the runs that closed them, and the design notes give D1's.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +371,9 @@ closed them.
      - Every switch drain on a floating node as a kit diode sized from the
        drawn drain (0.1218 um2, 1.42 um).
      - Row noise at slow and 70 C with those diodes: 19.3 uV against 30 uV (18.9 uV before).
+   * - D1
+     - medium
+     - Tester gain at atest omits the follower's 0.67 to 0.82, failing good
+       dies. Typical THD named no tone start.
+     - Divide by the follower's gain, and name the tone start.
+     - Model bench's FOLLOWER_GAIN, tran bench at tt.

@@ -385,9 +385,11 @@ production tester read the channel's gain on every die through a shared pad.
 
 At the typical corner the channel is centred at {f0:.3f} kHz with a gain of
 {gain:.2f} dB from the input pin, draws {current:.2f} uA, and reads {thd:.3f}%
-THD at 25 mV peak. Its input-referred noise from 100 Hz to 10 kHz is
-{noise:.1f} uV rms at the slow corner and 70 C. These figures come from the
-transistors with the extracted biquad, in {run}.
+THD at 25 mV peak for a tone that starts 0.11 ms after rst_n rises, before
+the input's settle switch opens. A tone applied after the release reads
+higher (design notes, THD of the tran bench). Its input-referred noise from
+100 Hz to 10 kHz is {noise:.1f} uV rms at the slow corner and 70 C. These
+figures come from the transistors with the extracted biquad, in {run}.
 
 Pins
 ----
@@ -445,7 +447,8 @@ Typical curves
    THD at out against the tone at the input pin, at f0. Lines: the
    real-number model with its parameters from the block benches of each
    corner. Points: the transistors with the extracted biquad at 25 and 40 mV,
-   read over periods 7 to 10 of the tone (tran bench). Both are from {run}.
+   read over periods 7 to 10 of a tone that starts 0.11 ms after rst_n rises,
+   before the input's settle switch opens (tran bench). Both are from {run}.
    The model reaches 1% THD at {model_thd1:.1f} mV peak at tt. Under a tone
    held for 300 ms the transistors' THD rises further at slow, as the design
    notes give (long-tone record).
@@ -498,8 +501,17 @@ To read the gain on a tester, enter the key with tap 1 (out), sweep clk
 over 32 times the f0 window (22.4 to 43.2 kHz at the nominal code) and take
 the largest fundamental of atest at clk / 32. The gain is that fundamental
 over (2 VDD / pi) / 100, the square wave's fundamental referred to the input
-pin through the drawn capacitor ratio. Because f0 is untrimmed the sweep,
-not a fixed clock, finds the peak.
+pin through the drawn capacitor ratio, divided by the follower's gain.
+Because f0 is untrimmed the sweep, not a fixed clock, finds the peak.
+
+The follower's gain is the slope of atest against out at out's operating
+level, with 10 pF on atest: 0.813 at tt, 0.799 at slow, 0.825 at fast and
+0.666 at slow_cold (FOLLOWER_GAIN of the model bench, one signoff sim a
+corner on commit 3cd082b, whose circuit is that of commit 7324200). At
+slow_cold out rests at 0.553 V, where the follower's current sink is in
+triode, and the slope rises from 0.26 to 0.80 between 0.45 and 0.65 V, so
+atest does not follow out's test tone linearly there. The testmode rows read
+out itself, and no bench reads the gain at atest.
 
 Power-up and overload recovery
 ------------------------------

@@ -108,8 +108,8 @@ Figures at the typical corner (tt, 1.8 V, 27 C), from the same run:
 | gain at f0, out over the input pin | 20.17 dB | ac |
 | Q | 1.44 | ac |
 | biquad peak gain | 0.17 dB | ac |
-| THD at 25 mV peak, at f0, clock stopped | 0.175% | tran |
-| THD at 40 mV peak, at f0, clock stopped | 0.349% | tran |
+| THD at 25 mV peak, at f0, clock stopped, tone from 0.11 ms after rst_n rises, before the input's settle switch opens | 0.175% | tran |
+| THD at 40 mV peak, the same tone start | 0.349% | tran |
 | supply current, reference excluded | 2.70 uA | idle |
 | test-mode gain error | 0.0013 dB (20.17 dB read through test mode) | testmode |
 | settle_s and recover_s | 0.06 s each, the first probe | settle |
@@ -139,7 +139,9 @@ design faults found on the way and not mended yet, each with its figure:
 steady_state, dc_shift, power_up_under_tone (a tone at power-up still leaves
 the input's DC at the tone's value, which the preamplifier carries for
 minutes at 0 C), switch_leakage (the settle switches' drain diodes lift
-every floating gate about 200 mV at 70 C) and the stretch row thd_40mv. [doc/design_notes.rst](doc/design_notes.rst) gives the cause of
+every floating gate about 200 mV at 70 C), follower_headroom (at slow_cold
+out rests where the follower's sink is in triode, so atest does not follow
+out's test tone linearly) and the stretch row thd_40mv. [doc/design_notes.rst](doc/design_notes.rst) gives the cause of
 each, its attempts and the next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
 Products, chapter 5 (Type 4191), sections 5.7 and 5.8.
@@ -172,7 +174,9 @@ Because f0 is untrimmed, the tester sweeps clk over 32 times the f0 range,
 test-mode gain is that fundamental over (2 VDD / pi) Cinj / Cin, with
 Cin / Cinj = 100 as drawn, and it agrees with the normal-mode gain at f0
 within 0.5 dB. The testmode bench clocks at 32 times the corner's f0, which is
-the sweep's peak, and compares with the ac gain at f0.
+the sweep's peak, and compares with the ac gain at f0. Read at atest, the
+fundamental also carries the source follower's gain, which the datasheet
+gives with the tester's procedure.
 
 ## Using it
 
@@ -247,9 +251,11 @@ python3 doc/make_datasheet.py --run "the clean-clone CI run of commit 7324200" \
 
 The small-signal benches (ac, noise, hpf, loop) hold the test controller in
 its rest state. The transient benches (tran, idle, testmode) simulate its
-synthesised netlist as the kit's cell transistors. Each tran tone starts
-0.2 ms after the fixture releases rst_n and runs ten periods, and the THD is
-read over the last four with the drift of out's level taken out. The clock
+synthesised netlist as the kit's cell transistors. Each tran tone starts at
+0.2 ms, 0.11 ms after the fixture releases rst_n and about 0.6 ms before the
+input's settle switch opens, and runs ten periods, and the THD is read over
+the last four with the drift of out's level taken out. A tone applied after
+the release reads higher (doc/design_notes.rst, THD of the tran bench). The clock
 stays stopped for both tones, because in normal mode no output of the
 controller moves and a clocked record costs seconds of cell transistors a
 clock. The idle bench runs the clock in normal mode (doc/design_notes.rst,
