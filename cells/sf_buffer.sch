@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {the follower drops 0.5 to 0.6 V at 200 nA, so mux below ~0.6 V pushes the sink into triode} 200 -200 0 0 0.3 0.3 {}
-T {W 2 L 4: matching, vdsat ~70 mV} 200 260 0 0 0.3 0.3 {}
-T {W 10 L 1: weak inversion at 200 nA} 560 50 0 0 0.3 0.3 {}
+T {the follower drops about 0.5 V at its 100 nA, so mux below ~0.6 V pushes the sink toward triode; at slow_cold out rests at 0.553 V, at its edge} 200 -200 0 0 0.3 0.3 {}
+T {W 2 L 4: matching, vdsat ~55 mV} 200 260 0 0 0.3 0.3 {}
+T {W 10 L 1: weak inversion at 100 nA} 560 50 0 0 0.3 0.3 {}
 T {atest runs to the pad: ~10 pF plus tester} 560 110 0 0 0.3 0.3 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=vss}

@@ -34,8 +34,10 @@ Every tap rests at vcm, which is 0.775 V at tt but 0.630 V at slow and
 against out at out's level with 10 pF on atest, reads 0.813 at tt, 0.799 at
 slow, 0.825 at fast and 0.666 at slow_cold (one ``signoff sim`` of the model
 bench a corner on commit 3cd082b, the circuit of commit 7324200). At
-slow_cold the sink is in triode at rest, atest sits at 66 mV, and the slope
-of that DC sweep rises from 0.26 at 0.45 V to 0.80 at 0.65 V, so atest does
+slow_cold the sink is at the edge of triode at rest: atest rests at 61 mV,
+against the sink's vdsat of 53 mV, and the sink carries 85 nA of its 100 nA
+(operating point of that bench's follower deck). The same sweep puts atest
+at 3, 29, 96 and 176 mV for out at 0.4, 0.5, 0.6 and 0.7 V, so atest does
 not follow out's test tone linearly there. This stays in signoff/pending
 (follower_headroom). The testmode rows read out, so no bench reads the gain
 at atest.

@@ -508,10 +508,10 @@ The follower's gain is the slope of atest against out at out's operating
 level, with 10 pF on atest: 0.813 at tt, 0.799 at slow, 0.825 at fast and
 0.666 at slow_cold (FOLLOWER_GAIN of the model bench, one signoff sim a
 corner on commit 3cd082b, whose circuit is that of commit 7324200). At
-slow_cold out rests at 0.553 V, where the follower's current sink is in
-triode, and the slope rises from 0.26 to 0.80 between 0.45 and 0.65 V, so
-atest does not follow out's test tone linearly there. The testmode rows read
-out itself, and no bench reads the gain at atest.
+slow_cold out rests where the follower's current sink is at the edge of
+triode, so atest does not follow out's test tone linearly there
+(follower_headroom in signoff/pending). The testmode rows read out itself,
+and no bench reads the gain at atest.
 
 Power-up and overload recovery
 ------------------------------

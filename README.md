@@ -140,7 +140,7 @@ steady_state, dc_shift, power_up_under_tone (a tone at power-up still leaves
 the input's DC at the tone's value, which the preamplifier carries for
 minutes at 0 C), switch_leakage (the settle switches' drain diodes lift
 every floating gate about 200 mV at 70 C), follower_headroom (at slow_cold
-out rests where the follower's sink is in triode, so atest does not follow
+out rests where the follower's sink is at the edge of triode, so atest does not follow
 out's test tone linearly) and the stretch row thd_40mv. [doc/design_notes.rst](doc/design_notes.rst) gives the cause of
 each, its attempts and the next steps. The microphone model takes 18 pF and a 200 V
 polarization from the Microphone Handbook for the Falcon Range of Microphone
