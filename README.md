@@ -219,10 +219,11 @@ minutes a corner, idle 2.8 and the flow 1.7 minutes. The same machine also
 ran these benches (but for settle_tone's breakpoints) 15 to 30% slower in
 another clean-clone run, of commit e92539c: 31.9 minutes and 195
 core-minutes, its settle_tone run at slow ending last. The last check, a
-fresh clone of commit 4500702 (benches and figures as 7324200, every printed
-value equal), took 17.7 minutes (1061 s) and 112 core-minutes of runs
-(testmode 9.3 to 10.6 minutes a corner, settle 6.8 to 7.7, settle_tone 2.7
-to 3.0, tran 2.1 to 2.9), SIGNOFF PASS, no time-out. Each bench's time-out
+fresh clone of commit e88aa70 (circuit and benches as 7324200, every
+datasheet figure equal), took 17.7 minutes (1064 s) and about 116
+core-minutes of runs (testmode 10.8 minutes at its longest, settle 7.5, tran
+3.6, settle_tone 3.0, the ac bench's 124 runs 10.8 in all), SIGNOFF PASS
+for the biquad and the channel, no time-out. Each bench's time-out
 in signoff/channel.toml is three times its longest run in those runs,
 rounded up ([doc/design_notes.rst](doc/design_notes.rst), CI time).
 
